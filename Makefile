@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------
+# Makefile  builds, benches and checks of urbeam
+# ------------------------------------------------------------------
+
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CONFIG  := signoff/urbeam.toml
+CORNER  ?= tt
+SCRATCH := build/runs
+
+export TMPDIR ?= /tmp
+
+include flow/cells.mk
+
+.PHONY: all rtl flow typ wake seq-bench test unit signoff detector levels clean
+
+all: rtl
+
+# ---------------------------------------------------------------- logic
+rtl: rtl/urbeam_seq.vvp
+
+rtl/urbeam_seq.vvp: rtl/urbeam_seq.sv
+	iverilog -g2012 -o $@ $<
+
+build/seq/urbeam_seq_tb.vvp: rtl/urbeam_seq.sv tb/urbeam_seq_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# Prints failures and unknown_outputs for the sequencer rows.
+seq-bench: build/seq/urbeam_seq_tb.vvp
+	@vvp -n $< | tee build/seq/urbeam_seq_tb.log | grep -E '^(FAIL|UNKNOWN|failures|unknown_outputs)'
+	@grep -q '^failures = ' build/seq/urbeam_seq_tb.log
+	@grep -q '^unknown_outputs = ' build/seq/urbeam_seq_tb.log
+
+# ---------------------------------------------------------------- benches
+typ: rtl seq-cells
+	signoff sim $(CONFIG) train --corner tt
+
+wake: rtl seq-cells
+	signoff sim $(CONFIG) wake --corner $(CORNER)
+
+# ---------------------------------------------------------------- design runs
+# Runs of the design review that no locked row names.
+detector:
+	for corner in ff_cold ss_hot; do signoff sim $(CONFIG) detector --corner $$corner || exit 1; done
+
+levels:
+	for corner in ss_cold ff_hot; do signoff sim $(CONFIG) levels --corner $$corner || exit 1; done
+
+flow:
+	bash flow/run.sh
+
+# ---------------------------------------------------------------- checks
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl seq-cells
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf build rtl/*.vvp

@@ -1,0 +1,56 @@
+bias bench: detector bias at code 30 into the shorted wire
+* ------------------------------------------------------------------
+* bias.sp  detector bias at DAC code 30, DC
+* ------------------------------------------------------------------
+
+.include $ROOT/circuits/bias.sp
+.include $ROOT/circuits/dac.sp
+.include $ROOT/circuits/shunt.sp
+.include $ROOT/benches/snspd.sp
+.include $ROOT/benches/harness.sp
+
+* ------------------------------------------------------------------
+* supplies and reference
+* ------------------------------------------------------------------
+Vdd      vdd      0  {vdd}
+Xref     0 iref benchref
+
+* ------------------------------------------------------------------
+* static levels
+* ------------------------------------------------------------------
+Xhi      high     vdd 0 sg13g2_tiehi
+Xlo      low      vdd 0 sg13g2_tielo
+
+* ------------------------------------------------------------------
+* wake
+* ------------------------------------------------------------------
+* With 10 kOhm alone the wire also has a latched DC state, which an
+* operating point may pick. The bench starts asleep and wakes the bias,
+* so the wire takes its current while superconducting.
+Ven      enable   0   PWL(0 0 20n 0 21n {vdd})
+Xenbuf   en_bias  enable  vdd 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------
+* bias, DAC at code 30, shunt open
+* ------------------------------------------------------------------
+Xbias    vdd 0 iref en_bias nb pb bias
+Xdac     vdd 0 nb pb en_bias low high high high high low det dac
+Xsh      vdd 0 det low low low shunt
+
+* ------------------------------------------------------------------
+* detector through pad and bond wire
+* ------------------------------------------------------------------
+Xdet     det photon 0 snspd
+Rphoton  photon 0 1k
+
+.options method=gear reltol=1e-4
+.save i(v.xdet.vwire)
+.tran 1n 1u
+.control
+run
+meas tran wire avg i(v.xdet.vwire) from=0.8u to=1u
+let ibias_ua = wire*1e6
+echo "ibias_ua = $&ibias_ua"
+.endc
+
+.end

@@ -1,0 +1,104 @@
+loop bench: load-bias loop margins and gain at 30 MHz
+* ------------------------------------------------------------------
+* loop.sp  load-bias loop margins and closed-loop gain
+* ------------------------------------------------------------------
+
+.include $ROOT/circuits/bias.sp
+.include $ROOT/circuits/dac.sp
+.include $ROOT/circuits/refs.sp
+.include $ROOT/circuits/amp.sp
+.include $ROOT/circuits/fbamp.sp
+.include $ROOT/circuits/comparator.sp
+.include $ROOT/circuits/shunt.sp
+.include $ROOT/benches/snspd.sp
+
+* ------------------------------------------------------------------
+* supplies and static inputs
+* ------------------------------------------------------------------
+Vdd      vdd      0        {vdd}
+Vhigh    high     0        {vdd}
+Ren      high     en_bias  1k
+Rpre     preset   0        1k
+Rquench  quench   0        1k
+Rqw1     qw1      0        1k
+Rqw0     high     qw0      1k
+Rd5      d5       0        1k
+Rd4      high     d4       1k
+Rd3      high     d3       1k
+Rd2      high     d2       1k
+Rd1      high     d1       1k
+Rd0      d0       0        1k
+
+* bench reference, PMOS mirror from its own supply
+Vbench   bench    0        {vdd}
+Iset     ref_g    0        1u
+Xref_d   ref_g    ref_g    bench bench sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+Xref_m   iref     ref_g    bench bench sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* ------------------------------------------------------------------
+* front end, armed and idle
+* ------------------------------------------------------------------
+Xbias    vdd 0 iref en_bias nb pb                          bias
+Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                 refs
+Xdac     vdd 0 nb pb en_bias d5 d4 d3 d2 d1 d0 det         dac
+Xsh      vdd 0 det quench qw1 qw0                          shunt
+Xamp     vdd 0 det nb pb vl_amp vref_fb preset aout        amp
+Xfb      vdd 0 nb pb aout vref_fb preset vl_fb             fbamp
+Xcmp     vdd 0 pb aout vref_cmp fire                       comparator
+Xdet     det photon 0                                      snspd
+Rphoton  photon   0        1k
+Xw_fire  fire     0        cparasitic c=2f
+
+* Loop broken at vload. The inductor closes it at DC, so the operating
+* point is the armed one, and the capacitor drives the amplifier side.
+Lbreak   vl_fb    vl_amp   1g
+Cinject  vl_amp   inject   1
+Vinject  inject   0        dc 0 ac 1
+
+* hotspot current for the closed-loop gain
+Ihot     0        det      dc 0 ac 0
+
+* idle operating point
+* The wire model also has a latched solution at code 30. Source stepping
+* brings the DAC current up from zero, so the operating point is the
+* superconducting one.
+.options noopiter gminsteps=0
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* open loop
+ac dec 40 1k 10g
+let loopgain = -v(vl_fb)/v(vl_amp)
+let loopdb   = db(loopgain)
+let loopph   = 180/pi*cph(loopgain)
+meas ac crossover_hz when loopdb=0 fall=1
+meas ac phase_cross  find loopph at=crossover_hz
+meas ac f180_hz      when loopph=-180 fall=1
+meas ac gain_at180   find loopdb at=f180_hz
+let phase_margin_deg = 180 + phase_cross
+let gain_margin_db   = -gain_at180
+let crossover_mhz    = crossover_hz/1e6
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "gain_margin_db = $&gain_margin_db"
+echo "crossover_mhz = $&crossover_mhz"
+
+* closed loop, hotspot current into det
+alter lbreak = 1e-12
+alter @vinject[acmag] = 0
+alter @ihot[acmag] = 1u
+ac dec 40 1meg 1g
+let gain = db(v(aout)/v(xamp.gate))
+meas ac gain30_db find gain at=30e6
+meas ac gain_dc_db find gain at=1e6
+let peak = vecmax(gain)
+meas ac f3db_hz when gain=peak-3 fall=last
+let bandwidth_mhz = f3db_hz/1e6
+
+echo "gain30_db = $&gain30_db"
+echo "bandwidth_mhz = $&bandwidth_mhz"
+.endc
+
+.end

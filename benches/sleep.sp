@@ -1,0 +1,41 @@
+* urbeam sleep: wake, then power down and read the idle currents
+* ------------------------------------------------------------------
+* sleep.sp  power-down current from a transient
+* ------------------------------------------------------------------
+*
+* The sequencer runs here as the flow's kit cells on the macro's supply,
+* so its leakage and clock gate count in the figure.
+
+.include $ROOT/circuits/urbeam.sp
+.include $ROOT/benches/snspd.sp
+.include $ROOT/benches/harness.sp
+.include $ROOT/build/seq/urbeam_seq_cells.sp
+
+Vdd     vdd    0 {vdd}
+Ven     en     0 pwl(0 0 20n 0 20.1n {vdd} 620n {vdd} 620.1n 0)
+Rph     photon 0 1k
+
+* channel
+Xref    0 iref benchref
+Xseq    vdd 0 en en_bias preset hold arm sequencer_cells
+Xt_lo   code_lo vdd 0 sg13g2_tielo
+Xt_hi   code_hi vdd 0 sg13g2_tiehi
+Xdut    vdd 0 det iref code_lo code_hi code_hi code_hi code_hi code_lo code_lo code_hi
++       en_bias preset hold arm count urbeam
+Xb_cnt  count_out count vdd 0 sg13g2_buf_1
+Xdet    det photon 0 snspd
+
+* Events need no tighter tolerance, and it halves the run time.
+.options method=gear reltol=1e-3
+.save i(vdd) i(v.xref.viref) i(v.xseq.vclk) v(xseq.clk_src) v(arm)
+.tran 1n 1.1u
+
+* idle currents after the biases have bled away
+* The clock's share is the power its source delivers, over vdd.
+.meas tran vdd_ua   avg par('-1e6*i(vdd)')            from=0.9u to=1.1u
+.meas tran iref_ua  avg par('1e6*i(v.xref.viref)')    from=0.9u to=1.1u
+.meas tran clock_ua avg par('-1e6*i(v.xseq.vclk)*v(xseq.clk_src)/{vdd}') from=0.9u to=1.1u
+.meas tran idle_ua  param='vdd_ua + iref_ua + clock_ua'
+.meas tran awake_ua avg par('-1e6*i(vdd)')            from=560n to=610n
+.meas tran t_arm    when v(arm)=0.6 rise=1
+.end

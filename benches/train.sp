@@ -1,0 +1,46 @@
+* urbeam train: wake, then 12 photons at 12.5 MHz
+* ------------------------------------------------------------------
+* train.sp  whole readout on a 12.5 MHz photon train
+* ------------------------------------------------------------------
+
+.include $ROOT/circuits/urbeam.sp
+.include $ROOT/benches/snspd.sp
+.include $ROOT/benches/harness.sp
+
+.param period  = 80n
+.param first   = 700n
+.param photons = 12
+.param tstop   = {first + photons*period}
+
+* supplies and stimulus
+Vdd     vdd 0 {vdd}
+Ven     en  0 pwl(0 0 20n 0 20.1n {vdd})
+Iph     0   photon pulse(0 1u {first} 20p 20p 100p {period} {photons})
+
+Xh      vdd 0 en photon det count arm harness
+
+* Events need no tighter tolerance, and it halves the run time.
+.options method=gear reltol=1e-3
+.save v(vdd) v(count) v(arm) v(en) v(det) i(vdd) i(v.xh.xref.viref) i(v.xh.xdet.vphoton) i(v.xh.xdet.vwire)
+.tran 1n {tstop}
+
+* power over the train
+.meas tran idd_avg  avg i(vdd)        from={first - 20n} to={tstop}
+.meas tran iref_avg avg i(v.xh.xref.viref) from={first - 20n} to={tstop}
+.meas tran vsupply  avg v(vdd)        from={first - 20n} to={tstop}
+.meas tran power_uw param='1e6*vsupply*(iref_avg - idd_avg)'
+
+.control
+run
+
+* events for the counter
+let count  = v(count)
+let photon = i(v.xh.xdet.vphoton)
+let wire   = i(v.xh.xdet.vwire)
+let en     = v(en)
+let arm    = v(arm)
+set wr_singlescale
+set wr_vecnames
+wrdata events.txt count photon wire en arm
+.endc
+.end

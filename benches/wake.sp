@@ -1,0 +1,33 @@
+* urbeam wake: enable, count, sleep and enable again under photons
+* ------------------------------------------------------------------
+* wake.sp  enable to first valid count, worst of two wakes
+* ------------------------------------------------------------------
+
+.include $ROOT/circuits/urbeam.sp
+.include $ROOT/benches/snspd.sp
+.include $ROOT/benches/harness.sp
+
+* photons every 80 ns, off the clock's grid
+Vdd     vdd 0 {vdd}
+Ven     en  0 pwl(0 0 20n 0 20.1n {vdd} 1100n {vdd} 1100.1n 0 1400n 0 1400.1n {vdd})
+Iph     0   photon pulse(0 1u 13n 20p 20p 100p 80n)
+
+Xh      vdd 0 en photon det count arm harness
+
+* Events need no tighter tolerance, and it halves the run time.
+.options method=gear reltol=1e-3
+.save v(count) v(arm) v(en) i(v.xh.xdet.vphoton) i(v.xh.xdet.vwire)
+.tran 1n 2.4u
+
+.control
+run
+let count  = v(count)
+let photon = i(v.xh.xdet.vphoton)
+let wire   = i(v.xh.xdet.vwire)
+let en     = v(en)
+let arm    = v(arm)
+set wr_singlescale
+set wr_vecnames
+wrdata events.txt count photon wire en arm
+.endc
+.end

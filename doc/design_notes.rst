@@ -1,0 +1,615 @@
+=====================
+urbeam design notes
+=====================
+
+1 Detector and shunt
+====================
+
+Every figure in this section is from the schematic, made by
+``benches/detector.sp`` at the corner named beside it. The detector bench
+model is corner-independent, so the ideal-shunt figures are equal at tt,
+ff_cold and ss_hot to the last printed digit.
+
+1.1 Detector bench model
+------------------------
+
+``benches/snspd.sp`` holds the dynamic hotspot model of Berggren et al. as
+set out in chapter 3 and appendix B of "Cryo-CMOS Readout of SNSPDs for
+Diamond-based Quantum Computers", with the thermal parameters of its table
+B.1 (Stekly parameter 32.21, growth constant 4.73e-13, whole-wire resistance
+761 kOhm). The wire has Isw = 18.5 uA and Lk = 400 nH, and the pad side has
+150 fF of pad, a 2 nH bond wire and 50 fF on the detector side. A bench
+photon is a 1 uA, 100 ps current into the photon port, and with the thesis's
+gain of 10 it nucleates a hotspot whenever the wire carries more than 8.5 uA.
+
+The thesis's hard switches (hotspot alive or cleared) were replaced by tanh
+steps of 50 nA in current and a fraction of the 4.6 uV hold voltage, and a
+dead hotspot is cleared in 10 ps. The growth law, its 0.005 floor under the
+root and every constant are the thesis's. The model holds only behavioural
+sources and ideal L and C, so nothing scales with the simulator temperature.
+With R_L alone it latches at 104 mV and 23 kOhm, as the passive latching
+argument predicts.
+
+1.2 Pulse at the amplifier input
+--------------------------------
+
+The bench closes the shunt 1.5 ns after the pad crosses 10 mV, which stands
+for the amplifier, comparator, latch and driver. The amplifier input is
+modelled by 1 pF into 5 kOhm. The table below gives one photon's pulse.
+
+=====================================  ==============  ===================
+Figure                                 Ideal shunt     Transistor shunt,
+                                       (250 Ohm)       qw = 1
+=====================================  ==============  ===================
+photon to pad at 10 mV                 0.46 ns         0.46 ns
+pad peak, at shunt closing             30.0 mV         26.1 to 27.0 mV
+pad rise rate, 20 to 80 %              19.9 mV/ns      16.7 to 17.0 mV/ns
+high-pass (gate) peak                  23.8 mV         20.9 to 21.7 mV
+lowest wire current                    2.27 uA         n/a
+=====================================  ==============  ===================
+
+The transistor column spans ff_cold and ss_hot. The pad rises more slowly than
+the plan's I/C estimate, because the hotspot resistance takes about 0.3 ns to
+reach the 3.3 kOhm of R_L in parallel with the gate resistor. The shunt
+block's own 88 fF at det (section 1.6) lowers the rise further.
+
+1.3 Hotspot collapse
+--------------------
+
+The collapse time t_c runs from the shunt closing to the hotspot clearing.
+It is 0.27 ns with the ideal shunt at 250 Ohm (tt, ff_cold, ss_hot), and 0.41
+to 0.59 ns with the transistor shunt (ff_cold to ss_hot), where the gate
+driver adds its own edge. T_d is therefore set by the release overshoot and
+not by t_c.
+
+1.4 Shunt window
+----------------
+
+The window is that of R_sh in parallel with R_L. Above the latching edge the
+hotspot is still alive at release and the wire latches. Below the
+release-overshoot edge the current still flowing in the shunt at release
+rings in Lk and the pad, drives the wire above Isw and makes a new hotspot.
+Each edge is a log bisection of 7 runs between 20 and 2000 Ohm, so it is
+known to about 3 %. The table gives the edges, which are equal at ff_cold and
+ss_hot (ideal shunt, 100 ps edges).
+
+=======  ==============  ===================  ==============
+T_d      latching edge   overshoot edge       window
+=======  ==============  ===================  ==============
+3 ns     466 Ohm         142 Ohm              3.3 : 1
+4 ns     466 Ohm          99 Ohm              4.7 : 1
+8 ns     466 Ohm          42 Ohm              11 : 1
+=======  ==============  ===================  ==============
+
+The latching edge is the stability limit of the hotspot and does not move
+with T_d. Shorter delays, run by hand with the same deck at tt, give 2.6 : 1
+at 2.5 ns and 2.0 : 1 at 2 ns. The overshoot edge also depends on the time
+from photon to shunt closing, because the amplifier's coupling capacitor
+returns its charge through the wire after release. With 3.5 ns in place of
+1.5 ns, the 4 ns window narrows to 137 to 466 Ohm (3.4 : 1, tt).
+
+1.5 Chosen T_d and default code
+-------------------------------
+
+T_d is 4 ns. The smallest delay with a 3 : 1 window is about 2.8 ns, but
+the current-starved chain and the photon-to-quench latency both move over
+the corners. At 4 ns the window stays at least 3.3 : 1 when the chain runs
+25 % fast (3 ns) and 3.4 : 1 when the latency grows to 3.5 ns.
+
+The default code is qw = 1 (two legs). It puts R_sh in parallel with R_L at
+215 Ohm, which is the geometric centre of the 4 ns window, and the other
+codes step by about 1.3x either side. The shunt resistance of each code is
+given below from a DC operating point of the block with quench high.
+
+======  ====  ==========  ==========  ==========
+Code    Legs  ff_cold     tt          ss_hot
+======  ====  ==========  ==========  ==========
+0       1     254 Ohm     280 Ohm     310 Ohm
+1       2     194 Ohm     215 Ohm     239 Ohm
+2       3     149 Ohm     165 Ohm     184 Ohm
+3       4     117 Ohm     130 Ohm     145 Ohm
+======  ====  ==========  ==========  ==========
+
+At qw = 1 the margin is 1.95x to the latching edge at ss_hot and 1.96x to the
+overshoot edge at ff_cold. Every code lies inside the 4 ns window at both
+corners, so qw can trim for a detector whose Lk differs from 400 nH.
+
+1.6 Shunt block
+---------------
+
+``circuits/shunt.sp`` has the ports below.
+
+=======  ======  ==================================================
+Port     Dir     Description
+=======  ======  ==================================================
+vdd      supply  1.2 V
+vss      supply  ground
+det      inout   pad node
+quench   in      shunt closed while high
+qw1 qw0  in      static code, legs on = qw + 1
+=======  ======  ==================================================
+
+The block contains the 10 kOhm rppd readout resistor and four legs, each an
+rppd resistor over an sg13_lv_nmos switch at the vss end. The switches are
+32, 10, 13 and 15 um wide, so the on-resistance stays at 9 % of its leg at
+ss_hot and the leg spread is that of rppd (about +-10 % from bcs to wcs).
+Each leg has its own gate from a NAND-type decode of quench and qw. The gate
+closes fast through a PMOS and opens through an rppd of tau 1.8 ns. A dummy
+switch of about 0.27 of the switch width, with drain and source on the leg
+node, is driven by the mirror edge, which rises through an rppd scaled to the
+dummy. Static current is 0.1 to 73 nA (ss_cold to ff_hot). The block adds
+88 fF at det in the open state (tt, 500 MHz), which is most of the plan's
+100 fF on-chip budget for det.
+
+1.7 Charge at release
+---------------------
+
+The budget is 1 fC into det at release, because a charge Q on the pad rings
+in Lk with a wire current of about Q x 3.1e9 against 3.5 uA of headroom. In
+the bench the shunt closes before the wire takes its bias (as at wake), opens
+after 20 ns with no photon, and the charge into det is integrated for 20 ns
+from the quench falling edge with the detector model attached. The table
+gives the result at qw = 1.
+
+=======================  ==========  ==========  ==========
+Figure                   ff_cold     tt          ss_hot
+=======================  ==========  ==========  ==========
+charge into det          -0.72 fC    -0.08 fC    +0.51 fC
+wire ring, half swing    0.79 uA     0.75 uA     0.74 uA
+wire headroom to Isw     3.12 uA     3.19 uA     3.26 uA
+gate (high-pass) peak    0.39 mV     0.37 mV     0.38 mV
+=======================  ==========  ==========  ==========
+
+A copy of this case run by hand at ss_cold and ff_hot gave +0.85 fC and
+-0.71 fC. With det held at 0 V by a source (a hand-run deck not kept), a
+5 ns quench pulse gives -0.55 to +1.29 fC at qw = 1 over the five corners,
+the high end at ss_cold, and up to +2.6 fC at qw = 3 (ss_cold). That measure
+exceeds the budget at ss_cold. The wire headroom stays above 3 uA because
+the slow release spreads the residue over several nanoseconds.
+
+1.8 Window with the transistor shunt
+------------------------------------
+
+With T_d = 4 ns the quench source rises at the instant the ideal shunt
+closed, and each code takes one photon. No code latched or counted falsely at
+ff_cold or ss_hot. The table gives the wire headroom to Isw after release.
+
+======  ==========  ==========
+Code    ff_cold     ss_hot
+======  ==========  ==========
+0       2.55 uA     2.75 uA
+1       2.94 uA     3.07 uA
+2       2.77 uA     3.02 uA
+3       2.50 uA     2.86 uA
+======  ==========  ==========
+
+The window edges at this T_d are 466 Ohm and 99 Ohm. The highest shunt
+resistance (code 0, ss_hot, 310 Ohm) is 1.5x below the latching edge and the
+lowest (code 3, ff_cold, 117 Ohm) is 1.2x above the overshoot edge.
+
+1.9 Failures met and fixes
+--------------------------
+
+The failures met during design, with their causes and fixes, are listed
+below.
+
+* A bare 24 um switch put 7.4 fC into det at release whatever its gate fall
+  time, because half of it is the drain overlap and the rest leaves while the
+  channel is still a few times the leg resistance. Dummy switches on the leg
+  node take it back.
+* Dummy gates driven by weak long transistors tracked the switch edge badly
+  across corners (up to +-0.55 fC a leg). Both gate edges are now RC on rppd,
+  so the two exponentials mirror each other at every corner.
+* A fixed wire capacitance on the gate net alone skewed the RC mirror of the
+  small legs. Each gate net and each dummy net now carries the same 1 fF.
+* With a 0.7 ns gate tau the net charge met the budget, but the switch gave
+  its charge about 1 ns before the dummy took it back. The pair rang the wire
+  to 18.1 uA after release (0.4 uA headroom, tt). A 1.8 ns tau spreads both
+  over several nanoseconds and restores about 3 uA.
+* The first dark bench closed the shunt onto a biased wire. The closing edge
+  kicked the wire to 18.9 uA and made a hotspot. The dark bench now closes the
+  shunt before the bias rises, as at wake, and the closing kick is harmless
+  after a photon because the wire then carries 2 to 6 uA.
+
+2 Front end
+===========
+
+Every figure in this section is from the schematic and names the deck in
+``benches/`` and the corner that made it. Figures marked "stand-ins" were
+made before the DAC and comparator existed, with an ideal 15 uA source and
+15 fF for the DAC and a 3 um by 1 um PMOS pair for the comparator. All other
+figures use the real ``dac.sp`` and ``comparator.sp``.
+
+2.1 Design
+----------
+
+The main amplifier (``circuits/amp.sp``) is a cascoded NMOS common source.
+The pad step reaches the gate through Cc (1 pF cap_cmim, bottom plate on
+det), and Rb (5 kOhm rppd) returns the gate to gbias, the drain of a
+quarter-size replica diode fed with 3 uA from pb. The input device carries
+12 uA with a gm of about 270 uS. An NMOS cascode keeps the Miller
+capacitance of the input off det and raises the output resistance to about
+0.5 MOhm, so the gain at 30 MHz is set by gm over the aout capacitance. The
+load is a fixed PMOS on pb carrying 7 uA in parallel with Xload_v on vload,
+which carries the remaining 5 uA in strong inversion.
+
+The feedback amplifier (``circuits/fbamp.sp``) is a five-transistor OTA with
+a PMOS pair. aout drives the diode side, so aout rising raises vload and
+reduces the load current. The pair has split tails of 0.125 uA each joined by
+1.5 MOhm of rppd, which brings its transconductance to about 1 uS without
+costing headroom. The compensation capacitor (0.94 pF) returns to vdd
+through 5 kOhm.
+
+The references (``circuits/refs.sp``) divide vdd with an rppd ladder of
+300 kOhm, opened at its foot in sleep.
+
+While preset is high, a replica of the whole gain stage at four times its
+size drives vload, aout is tied to vref_fb, and a booster branch at the
+density of the gate-bias diode adds 9 uA to gbias so that Cc charges in
+time. All three are off once preset falls.
+
+2.2 Ports
+---------
+
+The ports follow the block interface. None was appended.
+
+=========  =========================================================
+Block      Ports
+=========  =========================================================
+amp        vdd vss det nb pb vload vref_fb preset aout (nb unused)
+fbamp      vdd vss nb pb aout vref_fb preset vload (preset unused)
+refs       vdd vss pb en_bias vref_fb vref_cmp (pb unused)
+=========  =========================================================
+
+2.3 Levels
+----------
+
+vref_fb is 0.52 V at 1.2 V, 20 mV above the plan. The cascode stack needs
+two saturated devices under aout, which takes 0.46 V at ss_cold and 0.55 V
+at ff_hot by the 100 mV rule. The PMOS fbamp pair needs vref_fb low at
+ss_cold for its tails. A ladder on a mirrored current moves the levels with
+the rppd corner, high at ss and low at ff, which is the wrong way for both
+needs, so the ladder divides vdd instead and its levels follow the supply.
+The threshold distance stays at 150 mV at 1.2 V and scales with vdd. The
+levels below are from ``levels.sp`` with the real DAC and comparator, and
+are equal to the stand-in figures to the millivolt.
+
+=========  ========  =========  ========  ========
+Corner     vref_fb   vref_cmp   aout      vload
+=========  ========  =========  ========  ========
+tt         0.521 V   0.371 V    0.525 V   0.401 V
+ss_cold    0.469 V   0.334 V    0.471 V   0.423 V
+ff_hot     0.573 V   0.408 V    0.576 V   0.394 V
+=========  ========  =========  ========  ========
+
+vload stays inside the fbamp output range with 206 mV to spare at ss_cold
+and 99 mV at ff_hot. The saturation margins (Vds - Vdsat - 100 mV) that
+miss are listed here. Diodes are saturated by their connection and are left
+out of the worst case.
+
+=========  ===================  =========  =========
+Corner     Device               Margin     Kind
+=========  ===================  =========  =========
+ss_cold    amp Xin              -36 mV     stack
+ss_cold    fbamp Xtail_a, _r    -17 mV     tail
+ff_hot     amp Xcas             -47 mV     stack
+ff_hot     amp Xgb_n            -57 mV     diode
+ff_hot     fbamp Xmir_d         -26 mV     diode
+ff_hot     fbamp Xref_p         -11 mV     diode
+ff_hot     bias Xdiode          +3 mV      diode
+=========  ===================  =========  =========
+
+The stack has about 40 mV of margin in total at both corners, but the Vds
+split between Xin and Xcas moves by about 120 mV from ss_cold to ff_hot,
+because vcas comes from a strong-inversion diode. Every device is still
+saturated. ``levels.sp`` does not yet list the DAC, comparator and shunt
+devices.
+
+2.4 Load loop
+-------------
+
+The loop is broken at vload by a 1 GH inductor, and the closed-loop gain is
+taken from a hotspot current at det to aout over gate, in ``loop.sp``. The
+table gives the margins. The tt row with the real DAC and comparator follows
+it.
+
+=================  ======  =======  =========  ========  =========
+Corner             PM      GM       Crossover  Gain      Bandwidth
+                                    (MHz)      30 MHz    (-3 dB)
+=================  ======  =======  =========  ========  =========
+tt, stand-ins      87 deg  17.6 dB  2.28       30.4 dB   6.8 MHz
+ss_cold, stand-ins 90 deg  19.3 dB  1.64       29.9 dB   5.4 MHz
+ss_hot, stand-ins  93 deg  21.1 dB  1.03       28.9 dB   8.1 MHz
+ff_cold, stand-ins 73 deg  15.3 dB  4.67       32.4 dB   6.6 MHz
+ff_hot, stand-ins  87 deg  17.3 dB  2.41       31.1 dB   8.3 MHz
+tt                 92 deg  18.3 dB  2.39       33.2 dB   n/a
+=================  ======  =======  =========  ========  =========
+
+The real comparator loads aout less than the stand-in, so the gain at
+30 MHz rises by about 3 dB. The -3 dB point of the stage sits near 7 MHz,
+because the cascode makes its DC gain about 42 dB. What matters at the
+photon edge is gm over the aout capacitance.
+
+2.5 Start-up
+------------
+
+``startup.sp`` times the wake from en_bias rising to the last moment at
+which aout or vload leaves a band of 5 mV around its value at 1 us,
+counted no earlier than the fall of preset, and takes the worst of the four
+rail pairs. It also prints dip_mv, the largest excursion of aout from its
+final value after preset falls. The table gives the figures, each from the
+worst rail pair.
+
+=========  ==========  ========
+Corner     settle      dip
+=========  ==========  ========
+tt         734 ns      365 mV
+ss_cold    971 ns      226 mV
+ss_hot     966 ns      254 mV
+ff_cold    701 ns      506 mV
+ff_hot     562 ns      348 mV
+=========  ==========  ========
+
+At the slow corners aout is still moving at 1 us, so the settle figure
+there is a lower bound. Every dip crosses the 150 mV threshold distance. At
+release vload is still about 20 mV from its final value and the booster
+leaves a step on gbias. The 42 dB of DC gain turns both into a large swing
+of aout, which the 1 to 5 MHz loop then removes slowly. The replica is also
+open loop, so any mismatch between it and the gain stage reaches aout
+multiplied by the same gain.
+
+The start-up row is not met. A preset without the replica was tried in part
+and is not in the netlist. During preset it holds aout near vref_fb through
+a switch and about 30 kOhm, and a fast preset amplifier in the fbamp
+balances the load against the input current at vref_fb. Only charge
+injection and the offset between the two amplifiers then remain at release,
+mismatch in the gain stage included.
+
+2.6 Jitter
+----------
+
+``jitter.sp`` divides the noise of aout against vref_cmp, integrated from
+100 kHz to 1 GHz, by the slope of aout at the threshold in a one-photon
+transient. The table gives the figures.
+
+=========  =========  ===========  ==========
+Corner     sigma      slope        jitter
+=========  =========  ===========  ==========
+tt         9.78 mV    0.224 V/ns   43.8 ps
+ss_cold    9.63 mV    0.213 V/ns   45.1 ps
+ss_hot     8.19 mV    0.166 V/ns   49.2 ps
+ff_cold    9.95 mV    0.268 V/ns   37.2 ps
+ff_hot     10.17 mV   0.224 V/ns   45.4 ps
+=========  =========  ===========  ==========
+
+The jitter row (40 ps) is met at ff_cold alone. At tt the bias chain
+carries about 60 % of the noise power at aout: the gate-bias diode and its
+source (28 %), the bench reference mirror (18 %), the bias block's diode
+(6 %) and the cascode bias (8 %). The rest is the input device (13 %), Rb
+(8 %) and the loads (9 %). The bias noise reaches the gate through Rb
+wherever the wire shorts det, and pb noise reaches aout directly through the
+fixed load.
+
+The table below gives two noise fixes measured at tt with trial netlists
+that are not in the project. Each row adds to the one above it.
+
+=============================================================  ==========
+Change                                                         jitter
+=============================================================  ==========
+none                                                           43.8 ps
+3 MOhm and 1 pF low-pass between gbias and Rb, Rb raised to    31.1 ps
+15 kOhm, 0.2 pF on vcas with the cascode bias at 2 uA
+fixed load on a 3 MOhm and 0.1 pF low-pass of pb               26.4 ps
+=============================================================  ==========
+
+Both cost start-up time, because Cf, the vcas capacitor and the pb
+low-pass must charge from the bias currents during preset. With a switch
+across each 3 MOhm resistor while preset is high and the booster on gbias,
+the middle row took 980 ns in ``startup.sp`` at tt with the present preset.
+Neither is in the netlist yet.
+
+2.7 Failures met and fixes
+--------------------------
+
+The failures met during design, with their causes and fixes, are listed
+below.
+
+* With the real DAC the operating point of ``jitter.sp``, ``loop.sp`` and
+  ``levels.sp`` settled on a latched wire (det at 106 mV, hotspot 23.7
+  kOhm at tt), because the wire model has a second DC solution at code 30.
+  The decks now skip the direct Newton step and gmin stepping, so source
+  stepping brings the DAC current up from zero. One trial netlist still
+  latched at ss_hot this way, so a ``jitter.sp`` run whose share_rl_pct
+  exceeds 1 % (0.08 % at tt) needs its det level checked.
+* The noise in ``jitter.sp`` was taken after the photon transient, from a
+  wire latched because the bench leaves the shunt open. The noise now runs
+  first, and it is taken against vref_cmp so that the threshold noise
+  counts.
+* A low-pass between gbias and Rb takes the gbias impedance out of the gate
+  path. The gate then sees Rb alone, and the gate peak fell from 41 mV to
+  34 mV at tt (stand-ins). Rb at 15 kOhm restores it.
+* Holding aout on vref_fb through 30 kOhm while the gate bias is still
+  rising dragged the ladder node to 0.85 V at tt, since the ladder's
+  Thevenin resistance is about 120 kOhm.
+* Bypassing a pb low-pass for the fixed load during preset hangs its
+  capacitor on pb, which then reached 0.68 V at 150 ns against 0.65 V
+  without it (tt).
+* Moving the fixed load onto vload (3 uA fixed, 9 uA trimmed) removed the
+  pb noise path but raised the loop crossover to 9.8 MHz at ff_cold, with
+  40 deg of phase margin. Raising the fbamp degeneration from 1.5 to
+  2.7 MOhm moved the crossover up to 11.2 MHz instead of down. The cause
+  was not found.
+
+2.8 Runs
+--------
+
+Each deck runs by hand with a header holding the corner's model lines,
+``.temp`` and ``.param vdd``, followed by the deck with ``$ROOT`` replaced
+by the checkout and the kit's standard-cell netlist included where a deck
+uses kit cells. For the levels at ss_cold the header holds ``mos_ss``,
+``res_wcs``, ``cap_wcs``, ``.temp -40`` and ``.param vdd=1.08``, and at
+ff_hot ``mos_ff``, ``res_bcs``, ``cap_bcs``, ``.temp 85`` and
+``.param vdd=1.32``. The run is ``ngspice -b levels_ss_cold.sp`` in a folder
+whose ``.spiceinit`` loads the OSDI models.
+
+With the real DAC and comparator, ``jitter.sp`` and ``startup.sp`` ran at
+all five corners, ``loop.sp`` at tt, and ``levels.sp`` at tt, ss_cold and
+ff_hot. The mismatch runs of the start-up were not made.
+
+3 Back end
+==========
+
+Every figure in this section is from the schematic. Bench figures name the
+deck and corner that made them; the DAC mismatch runs were made by hand on
+``benches/bias.sp`` with the kit's mismatch sections (``mos_tt_mismatch``
+and ``res_typ_mismatch``, or their ss counterparts) and ``.option seed``
+set from 1 to 20.
+
+3.1 Detector bias DAC
+---------------------
+
+Four separate nb units sink 4 uA from a local PMOS diode of eight DAC units,
+and each unit (w = 1 um, l = 3 um) mirrors 0.5 uA into a common node. A
+single grounded-gate PMOS cascode carries the sum into det, which sits near
+0 V through the wire. The code switches the unit gates, so no switch carries
+bias current, and a cleared bit holds its gates at vdd. In sleep a PMOS
+clamps the diode node to vdd and every unit is off.
+
+The nb units of the kit lose much of their output resistance to
+drain-induced barrier lowering. A unit whose drain sits at the PMOS diode
+level carries 7 % more than the nb diode at tt and 13 % more at ff_cold, so
+the sinks are cascoded to the diode's level. The cascode gate is one replica
+gate-source drop above a copy of the nb diode, fed by one pb unit.
+
+The DAC ports are listed below.
+
+=======================  ======  =========================================
+Port                     Dir     Description
+=======================  ======  =========================================
+vdd, vss                 supply  1.2 V core supply
+nb, pb                   in      bias gates from the bias block
+en_bias                  in      high when awake; low clamps the mirror off
+d5 to d0                 in      static code, 0.5 uA a step
+det                      out     bias current into the pad
+=======================  ======  =========================================
+
+The wire current at code 30 is given below at each corner, from
+``benches/bias.sp`` without mismatch. The bench wakes the bias from sleep,
+because the wire with 10 kOhm alone also has a latched DC state that an
+operating point may pick.
+
+===========  ==============
+Corner       ibias_ua
+===========  ==============
+tt           15.08
+ss_cold      14.82
+ss_hot       14.90
+ff_cold      15.25
+ff_hot       15.23
+===========  ==============
+
+With 20 mismatch seeds the bench gave a mean of 15.04 uA and a sigma of
+0.34 uA at tt, and 14.69 uA with 0.43 uA at ss_cold. Mean minus three sigma
+is 14.01 uA at tt and 13.41 uA at ss_cold, so the bias row is not met. These
+runs used a stand-in shunt holding the 10 kOhm readout resistor, made before
+``circuits/shunt.sp`` existed. Runs at tt with 12 seeds and mismatch in one
+part at a time put 1.6 % sigma on the nb diode of the bias block, 0.8 % on
+the DAC's nb units and 0.9 % on the PMOS units of an earlier, smaller unit
+(w = 0.4 um, l = 2 um). The nb diode is a single 4 um2 unit at a gm/Id of
+11 to 14 per volt, and the limit of four units on nb caps the sinks at the
+same area again, so this chain alone takes most of the 1 uA budget at three
+sigma.
+
+The DAC draws 20 uA at tt (15 uA into det, 4 uA of local reference and
+1 uA of cascode bias) and adds 3.7 fF at det (AC probe at 10 MHz, tt). In
+the wake run of ``benches/bias.sp`` at tt the wire current settles within
+1 % about 280 ns after en_bias rises and peaks at 16.2 uA on the way.
+
+3.2 Comparator
+--------------
+
+The comparator follows section 4.2.5 of the thesis "Cryo-CMOS Readout of
+SNSPDs for Diamond-based Quantum Computers". A PMOS pair in its own well
+takes 4 uA from four pb units. The aout side is four copies of the
+threshold side, as is its NMOS load, so the output branch carries four
+fifths of the tail. The stage output feeds a low-threshold inverter and a
+second inverter, so fire is high while aout is below vref_cmp.
+
+The comparator figures at tt are listed below. The threshold and offset
+come from a DC sweep of aout with vref_cmp at 0.35 V and pb from a bench
+diode, with 20 mismatch seeds.
+
+=========================================  ==============
+Figure                                     tt
+=========================================  ==============
+Current                                    4.4 uA
+Trip point, no mismatch                    0.339 V
+Trip point over 20 seeds, mean             0.336 V
+Trip point over 20 seeds, sigma            13.2 mV
+Input capacitance at aout = 0.50 V         2.6 fF
+Input capacitance at the trip point        17.9 fF
+=========================================  ==============
+
+Three sigma of the trip point is 40 mV against the 45 mV allowed, and the
+trip point sits 11 mV to 14 mV below vref_cmp. The input capacitance is
+small while idle and rises near the trip point, where the stage swings.
+
+3.3 Latch and delay
+-------------------
+
+The latch is a NAND set-reset pair. The set input is a three-input NAND of
+fire, the inverted delay output and arm, so a reset always wins and fire
+cannot set the latch while the delay output is high or arm is low. Q drives
+count through two inverters sized for the pin and a buffer input, and
+quench is Q or hold through a NOR and an inverter sized for 30 fF.
+
+The delay is two current-starved inverters, each loading a 6 fF MIM
+capacitor, with two restoring inverters after each. Each edge passes one
+ramp charged from pb and one discharged from a local NMOS sink, so both
+edges see nearly the same delay. The starve current of each ramp is one
+subcircuit parameter, ``starve`` in uA (2.4 gives T_d = 4.0 ns at tt, and
+T_d scales about as its inverse). In sleep both starve devices are off, so a
+unit mirror against a weak pull-up flags sleep and clamps each ramp to its
+idle level. The delay draws 1.1 uA of static current at tt; the latch draws
+only switching current.
+
+3.4 Quench cycle
+----------------
+
+The quench cycle at each corner is given below, from ``benches/quench.sp``.
+aout is a PWL ramp at 100 mV/ns through 10 kOhm of rppd into 30 fF, and the
+bias block makes pb. t_fire and t_q are timed from the threshold crossing
+of aout. Width is the count pulse, blank the time from Q falling to the
+delay output falling, and dead the time from the crossing to the end of
+blanking.
+
+===========  ======  ======  ======  ======  ======
+Figure (ns)  tt      ss_cold ss_hot  ff_cold ff_hot
+===========  ======  ======  ======  ======  ======
+t_fire       2.59    2.54    2.83    2.42    2.83
+t_q          2.91    3.03    3.35    2.64    3.07
+width        4.64    6.34    5.31    4.24    4.02
+blank        4.00    6.02    4.70    3.62    3.27
+dead         11.52   15.34   13.30   10.48   10.33
+===========  ======  ======  ======  ======  ======
+
+At every corner a second crossing of aout during the reset or blanking was
+not counted, a photon 100 ns later was counted again, and a crossing with
+arm low made fire rise but no count. At ss_cold and ss_hot the second fire
+rose just before Q fell, so there the run shows the reset winning rather
+than blanking. The dead time at ss_cold is 15.3 ns, over the 15 ns budget,
+because the delay runs 50 % slow there. A starve current of 2.6 uA would
+bring it to about 14.4 ns and T_d at tt to about 3.7 ns; that setting was
+not run.
+
+With en_bias low the bias block, comparator, latch and delay together drew
+2.5 nA at tt and 0.11 uA at ff_hot from vdd (a run of ``benches/quench.sp``
+cut to 360 ns). Awake with the latch idle they drew 9.9 uA at tt.
+
+3.5 Not run
+-----------
+
+The bias row was run with mismatch at tt and ss_cold only, and the
+comparator offset at tt only. ``benches/bias.sp`` with the real shunt ran
+without mismatch at the five corners. The comparator delay was not run at
+50 or 150 mV/ns, and no part of this section ran in the whole readout.

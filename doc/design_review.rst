@@ -1,0 +1,111 @@
+.. ------------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. ------------------------------------------------------------------
+
+=====================
+urbeam design review
+=====================
+
+1 Findings
+==========
+
+The plan was reviewed before any circuit was designed, by reviewers who had
+no part in it and worked from the requirements and the plan alone. A second
+review of the plan followed later and added the cases R2-1 and R2-2. The
+table below keeps every finding with its fix and the run that covers it.
+"Shown" gives what that run printed, at the corner named, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Run and what it showed
+   * - DR1
+     - fatal
+     - A Miller capacitor from vload to aout turns the load into a diode
+       above the loop crossover, so the gain at the photon edge falls to
+       about one and nothing is counted.
+     - The compensation capacitor goes from vload to vdd, and the feedback
+       amplifier runs at about 0.5 uS.
+     - ``loop`` prints the closed-loop gain at 30 MHz beside the margins.
+       Shown: PENDING.
+   * - DR2
+     - serious
+     - An NMOS comparator pair at a 0.45 V threshold runs out of headroom at
+       ss_cold, and an NMOS feedback pair pushes the load into weak
+       inversion.
+     - aout idles near 0.50 V, the threshold is near 0.35 V, the comparator
+       has a PMOS pair and the load runs in strong inversion.
+     - ``make levels`` lists Vds - Vdsat for every device at ss_cold and
+       ff_hot. Shown: PENDING.
+   * - DR3
+     - serious
+     - A plain NMOS shunt spreads about 3:1 over corners, wider than the
+       window of R_sh parallel R_L, so no code holds both ss_hot and
+       ff_cold.
+     - Each leg is rppd in series with a wide NMOS of at most a tenth of the
+       leg, qw picks the legs, and T_d is the least delay with a 3:1 window.
+     - ``make detector`` sweeps the shunt at T_d of 3, 4 and 8 ns at ff_cold
+       and ss_hot. Shown: PENDING.
+   * - DR4
+     - serious
+     - The plan's rebias tail was a unit slip (Lk/R_L is 40 ps) and forced a
+       dead time of 41 to 66 ns.
+     - The rule was dropped. Blanking equals T_d and covers the pad ring,
+       and the dead time stays under 15 ns.
+     - ``make detector`` prints the pad voltage, wire current and high-pass
+       output through one quench cycle, and ``train20`` runs at 20 MHz.
+       Shown: PENDING.
+   * - DR5
+     - fatal
+     - A photon between hold falling and arm rising latches the wire with
+       the count path dead, and the AC-coupled amplifier never sees it.
+     - The sequencer raises arm one cycle before it drops hold.
+     - ``seq`` checks the order of arm and hold on every cycle, and
+       ``make wake-steps`` steps one photon through the wake window at
+       ss_hot and ff_cold. Shown: PENDING.
+   * - DR6
+     - serious
+     - From power-down the load loop needs 0.5 to 1.3 us to settle, so the
+       channel counts at arm and fails the dark row.
+     - vload and aout are preset while the biases settle, and the free loop
+       settles before arm.
+     - ``startup`` starts aout and vload at each of the four rail pairs, and
+       ``dark`` and ``wake`` run at every corner. Shown: PENDING.
+   * - DR7
+     - fatal
+     - In sleep the reference diode takes the whole 1 uA, and a running
+       clock costs 2 to 3 uA, so the idle current is about 4 uA.
+     - A switch opens the reference line, the clock is gated at the input
+       by en, and every flop is held in reset while idle.
+     - ``sleep`` reads the vdd and reference currents after power-down.
+       Shown: PENDING.
+   * - DR8
+     - serious
+     - With gm = 80 uS and 40 fF on aout the amplifier's band is 10 MHz and
+       the jitter is 46 to 57 ps.
+     - gm of at least 200 uS, Cc about 1 pF and Rb about 5 kOhm, with the
+       coupling capacitance counted at det.
+     - ``jitter`` prints each noise source's share. Shown: PENDING.
+   * - R2-1
+     - serious
+     - With the preset held until arm, a 7 mV mismatch between the amplifier
+       and its replica moves aout by about 200 mV when the loop is released
+       armed, and a count fires in the dark.
+     - preset has its own signal and ends after 200 ns. hold stays high for
+       300 ns of free settling, and arm rises only then.
+     - ``startup`` times settling from the end of the preset, and ``seq``
+       checks that preset and arm never overlap. Shown: PENDING.
+   * - R2-2
+     - serious
+     - The wide shunt switch couples about 5 fC into det as it opens, and
+       the ring in Lk drives the wire above its switching current with no
+       photon.
+     - A budget of 1 fC at det, met by a slow gate release with a
+       complementary dummy switch on each leg.
+     - ``make detector`` measures the charge into det at release and the
+       peak wire current with the transistor shunt. Shown: PENDING.
