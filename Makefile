@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 
 include flow/cells.mk
 
-.PHONY: all rtl flow typ wake seq-bench test unit signoff detector levels clean
+.PHONY: all rtl flow typ wake seq-bench test unit signoff detector levels wake-steps clean
 
 all: rtl
 
@@ -49,6 +49,14 @@ levels:
 
 flow:
 	bash flow/run.sh
+
+# One photon stepped from en's rise to past arm, at the two corners of the
+# review. Each step must leave the wire recovered and count a later photon.
+STEPS := 20n,70n,120n,170n,220n,270n,320n,370n,420n,470n,520n,570n,620n
+wake-steps: rtl
+	for corner in ss_hot ff_cold; do \
+	    signoff sim $(CONFIG) wake_step --corner $$corner --at tphoton=$(STEPS) || exit 1; \
+	done
 
 # ---------------------------------------------------------------- checks
 unit:

@@ -51,6 +51,8 @@ run
 meas tran wire avg i(v.xdet.vwire) from=0.8u to=1u
 let ibias_ua = wire*1e6
 echo "ibias_ua = $&ibias_ua"
+* The deck has its own .tran, which batch mode would run again.
+quit
 .endc
 
 .end

@@ -38,14 +38,14 @@ Xref_m   iref     ref_g    bench bench sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p 
 * ------------------------------------------------------------------
 * front end, armed and idle
 * ------------------------------------------------------------------
-Xbias    vdd 0 iref en_bias nb pb                          bias
-Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                 refs
-Xdac     vdd 0 nb pb en_bias d5 d4 d3 d2 d1 d0 det         dac
-Xsh      vdd 0 det quench qw1 qw0                          shunt
-Xamp     vdd 0 det nb pb vload vref_fb preset aout        amp
-Xfb      vdd 0 nb pb aout vref_fb preset vload             fbamp
-Xcmp     vdd 0 pb aout vref_cmp fire                       comparator
-Xdet     det photon 0                                      snspd
+Xbias    vdd 0 iref en_bias nb pb                           bias
+Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                  refs
+Xdac     vdd 0 nb pb en_bias d5 d4 d3 d2 d1 d0 det          dac
+Xsh      vdd 0 det quench qw1 qw0                           shunt
+Xamp     vdd 0 det nb pb vload vref_fb preset aout en_bias  amp
+Xfb      vdd 0 nb pb aout vref_fb preset vload              fbamp
+Xcmp     vdd 0 pb aout vref_cmp fire                        comparator
+Xdet     det photon 0                                       snspd
 Rphoton  photon   0        1k
 Xw_fire  fire     0        cparasitic c=2f
 

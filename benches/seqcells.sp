@@ -98,5 +98,7 @@ echo "seq_order_ok = $&seq_order_ok"
 echo "seq_active_ua = $&seq_active_ua"
 echo "seq_sleep_ua = $&seq_sleep_ua"
 echo "seq_clock_sleep_ua = $&seq_clock_sleep_ua"
+* The deck has its own .tran, which batch mode would run again.
+quit
 .endc
 .end

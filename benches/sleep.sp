@@ -12,7 +12,7 @@
 .include $ROOT/build/seq/urbeam_seq_cells.sp
 
 Vdd     vdd    0 {vdd}
-Ven     en     0 pwl(0 0 20n 0 20.1n {vdd} 620n {vdd} 620.1n 0)
+Ven     en     0 pwl(0 0 20n 0 20.1n {vdd} 760n {vdd} 760.1n 0)
 Rph     photon 0 1k
 
 * channel
@@ -28,14 +28,14 @@ Xdet    det photon 0 snspd
 * Events need no tighter tolerance, and it halves the run time.
 .options method=gear reltol=1e-3
 .save i(vdd) i(v.xref.viref) i(v.xseq.vclk) v(xseq.clk_src) v(arm)
-.tran 1n 1.1u
+.tran 1n 1.2u
 
 * idle currents after the biases have bled away
 * The clock's share is the power its source delivers, over vdd.
-.meas tran vdd_ua   avg par('-1e6*i(vdd)')            from=0.9u to=1.1u
-.meas tran iref_ua  avg par('1e6*i(v.xref.viref)')    from=0.9u to=1.1u
-.meas tran clock_ua avg par('-1e6*i(v.xseq.vclk)*v(xseq.clk_src)/{vdd}') from=0.9u to=1.1u
+.meas tran vdd_ua   avg par('-1e6*i(vdd)')            from=1.0u to=1.2u
+.meas tran iref_ua  avg par('1e6*i(v.xref.viref)')    from=1.0u to=1.2u
+.meas tran clock_ua avg par('-1e6*i(v.xseq.vclk)*v(xseq.clk_src)/{vdd}') from=1.0u to=1.2u
 .meas tran idle_ua  param='vdd_ua + iref_ua + clock_ua'
-.meas tran awake_ua avg par('-1e6*i(vdd)')            from=560n to=610n
+.meas tran awake_ua avg par('-1e6*i(vdd)')            from=700n to=750n
 .meas tran t_arm    when v(arm)=0.6 rise=1
 .end

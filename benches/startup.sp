@@ -20,14 +20,14 @@ Vbench   bench    0        {vdd}
 Iset     ref_g    0        1u
 Xref_d   ref_g    ref_g    bench bench sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 Xref_m   iref     ref_g    bench bench sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-Xbias    vdd 0 iref en_bias nb pb                          bias
-Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                 refs
-Xdac     vdd 0 nb pb en_bias vdd0 vdd vdd vdd vdd vdd0 det dac
-Xsh      vdd 0 det hold vss0 vdd                           shunt
-Xamp     vdd 0 det nb pb vload vref_fb preset aout         amp
-Xfb      vdd 0 nb pb aout vref_fb preset vload             fbamp
-Xcmp     vdd 0 pb aout vref_cmp fire                       comparator
-Xdet     det photon 0                                      snspd
+Xbias    vdd 0 iref en_bias nb pb                           bias
+Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                  refs
+Xdac     vdd 0 nb pb en_bias vdd0 vdd vdd vdd vdd vdd0 det  dac
+Xsh      vdd 0 det hold vss0 vdd                            shunt
+Xamp     vdd 0 det nb pb vload vref_fb preset aout en_bias  amp
+Xfb      vdd 0 nb pb aout vref_fb preset vload              fbamp
+Xcmp     vdd 0 pb aout vref_cmp fire                        comparator
+Xdet     det photon 0                                       snspd
 Rphoton  photon   0        1k
 Rvdd0    vdd0     0        1k
 Rvss0    vss0     0        1k
@@ -37,11 +37,12 @@ Xw_fire  fire     0        cparasitic c=2f
 * ------------------------------------------------------------------
 * supplies and sequence
 * ------------------------------------------------------------------
-* en_bias and preset rise together at 10 ns and preset falls 200 ns
-* later, as the sequencer drives them. hold stays high for the whole run.
+* en_bias and preset rise together at 10 ns and preset falls 300 ns
+* later (15 cycles), as the sequencer drives them. hold stays high for
+* the whole run.
 Vdd      vdd      0        {vdd}
 Ven      en_src   0        pwl(0 0 10n 0 10.1n {vdd})
-Vpre     pre_src  0        pwl(0 0 10n 0 10.1n {vdd} 210n {vdd} 210.1n 0)
+Vpre     pre_src  0        pwl(0 0 10n 0 10.1n {vdd} 310n {vdd} 310.1n 0)
 Vhold    hold_src 0        {vdd}
 Xbuf_en  en_bias  en_src   vdd 0 sg13g2_buf_1
 Xbuf_pre preset   pre_src  vdd 0 sg13g2_buf_1

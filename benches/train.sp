@@ -8,7 +8,7 @@
 .include $ROOT/benches/harness.sp
 
 .param period  = 80n
-.param first   = 700n
+.param first   = 760n
 .param photons = 12
 .param tstop   = {first + photons*period}
 
@@ -42,5 +42,7 @@ let arm    = v(arm)
 set wr_singlescale
 set wr_vecnames
 wrdata events.txt count photon wire en arm
+* The deck has its own .tran, which batch mode would run again.
+quit
 .endc
 .end

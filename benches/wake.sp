@@ -29,5 +29,7 @@ let arm    = v(arm)
 set wr_singlescale
 set wr_vecnames
 wrdata events.txt count photon wire en arm
+* The deck has its own .tran, which batch mode would run again.
+quit
 .endc
 .end

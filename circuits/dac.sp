@@ -26,14 +26,14 @@ Xrep_up      cgate    cgate    mid      vss    sg13_lv_nmos w=0.5u  l=1u    as=0
 Xrep_low     mid      mid      srep     vss    sg13_lv_nmos w=1u    l=4u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ copy of the nb diode
 Xrrep        srep     vss      vss    rppd w=0.5u l=288u b=0                                                            $ 150k, as the nb diode
 
-Xdiode1      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
-Xdiode2      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
-Xdiode3      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
-Xdiode4      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
-Xdiode5      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
-Xdiode6      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
-Xdiode7      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
-Xdiode8      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
+Xdiode1      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
+Xdiode2      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
+Xdiode3      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
+Xdiode4      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
+Xdiode5      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
+Xdiode6      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
+Xdiode7      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
+Xdiode8      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA
 Xsleep       ref      en_bias  vdd      vdd    sg13_lv_pmos w=0.5u  l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u          $ holds every unit off in sleep
 
 * ------------------------------------------------------------------
@@ -89,79 +89,79 @@ Xbit0_off    gate0    d0       vdd      vdd    sg13_lv_pmos w=0.5u  l=0.13u as=0
 * Separate instances, not m, so that every unit draws its own offset.
 
 * bit 5, 32 units
-Xunit5_1     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_2     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_3     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_4     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_5     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_6     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_7     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_8     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_9     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_10    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_11    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_12    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_13    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_14    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_15    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_16    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_17    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_18    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_19    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_20    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_21    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_22    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_23    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_24    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_25    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_26    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_27    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_28    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_29    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_30    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_31    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit5_32    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_1     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_2     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_3     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_4     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_5     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_6     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_7     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_8     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_9     sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_10    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_11    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_12    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_13    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_14    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_15    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_16    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_17    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_18    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_19    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_20    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_21    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_22    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_23    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_24    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_25    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_26    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_27    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_28    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_29    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_30    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_31    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit5_32    sum      gate5    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
 
 * bit 4, 16 units
-Xunit4_1     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_2     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_3     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_4     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_5     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_6     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_7     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_8     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_9     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_10    sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_11    sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_12    sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_13    sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_14    sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_15    sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit4_16    sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_1     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_2     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_3     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_4     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_5     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_6     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_7     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_8     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_9     sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_10    sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_11    sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_12    sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_13    sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_14    sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_15    sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit4_16    sum      gate4    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
 
 * bit 3, 8 units
-Xunit3_1     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit3_2     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit3_3     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit3_4     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit3_5     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit3_6     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit3_7     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit3_8     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit3_1     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit3_2     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit3_3     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit3_4     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit3_5     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit3_6     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit3_7     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit3_8     sum      gate3    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
 
 * bit 2, 4 units
-Xunit2_1     sum      gate2    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit2_2     sum      gate2    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit2_3     sum      gate2    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit2_4     sum      gate2    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit2_1     sum      gate2    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit2_2     sum      gate2    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit2_3     sum      gate2    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit2_4     sum      gate2    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
 
 * bit 1, 2 units
-Xunit1_1     sum      gate1    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
-Xunit1_2     sum      gate1    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit1_1     sum      gate1    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit1_2     sum      gate1    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
 
 * bit 0, 1 units
-Xunit0_1     sum      gate0    vdd      vdd    sg13_lv_pmos w=1u    l=3u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
+Xunit0_1     sum      gate0    vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ matches the diode
 
 * ------------------------------------------------------------------
 * output cascode

@@ -225,8 +225,10 @@ figures use the real ``dac.sp`` and ``comparator.sp``.
 
 The main amplifier (``circuits/amp.sp``) is a cascoded NMOS common source.
 The pad step reaches the gate through Cc (1 pF cap_cmim, bottom plate on
-det), and Rb (5 kOhm rppd) returns the gate to gbias, the drain of a
-quarter-size replica diode fed with 3 uA from pb. The input device carries
+det), and Rb (15 kOhm rppd) returns the gate to gfilt, a 50 kHz low-pass
+(3 MOhm, 1 pF) of gbias. gbias is the drain of a quarter-size replica
+diode fed with 3 uA from pb. The cascode gate vcas comes from a diode fed
+with 2 uA and carries 0.1 pF. The input device carries
 12 uA with a gm of about 270 uS. An NMOS cascode keeps the Miller
 capacitance of the input off det and raises the output resistance to about
 0.5 MOhm, so the gain at 30 MHz is set by gm over the aout capacitance. The
@@ -243,21 +245,28 @@ through 5 kOhm.
 The references (``circuits/refs.sp``) divide vdd with an rppd ladder of
 300 kOhm, opened at its foot in sleep.
 
-While preset is high, a replica of the whole gain stage at four times its
-size drives vload, aout is tied to vref_fb, and a booster branch at the
-density of the gate-bias diode adds 9 uA to gbias so that Cc charges in
-time. All three are off once preset falls.
+While preset is high the load loop is closed through a fast path. aout
+is tied through 150 kOhm to vpre, a tap of vdd at the ladder's ratio with
+20 kOhm Thevenin resistance, so the clamp current does not load the
+ladder. A fast amplifier in the fbamp (split tails of about 10 uA each
+from pb, 14 kOhm between them) compares the clamp end of that resistor
+with vpre and drives vload until no current flows in it. A booster branch
+at the density of the gate-bias diode adds 9 uA to gbias, and a switch
+shorts the 3 MOhm filter resistor, so that Cc and the filter capacitor
+charge in time. Every preset branch that mirrors pb is switched at its
+gate, so that no gate charge reaches pb at release. In sleep a switch
+empties gfilt, so Xin carries no current once en_bias falls.
 
 2.2 Ports
 ---------
 
-The ports follow the block interface. None was appended.
+The ports follow the block interface, with en_bias appended to amp.
 
 =========  =========================================================
 Block      Ports
 =========  =========================================================
-amp        vdd vss det nb pb vload vref_fb preset aout (nb unused)
-fbamp      vdd vss nb pb aout vref_fb preset vload (preset unused)
+amp        vdd vss det nb pb vload vref_fb preset aout en_bias (nb unused)
+fbamp      vdd vss nb pb aout vref_fb preset vload
 refs       vdd vss pb en_bias vref_fb vref_cmp (pb unused)
 =========  =========================================================
 
@@ -271,8 +280,8 @@ ss_cold for its tails. A ladder on a mirrored current moves the levels with
 the rppd corner, high at ss and low at ff, which is the wrong way for both
 needs, so the ladder divides vdd instead and its levels follow the supply.
 The threshold distance stays at 150 mV at 1.2 V and scales with vdd. The
-levels below are from ``levels.sp`` with the real DAC and comparator, and
-are equal to the stand-in figures to the millivolt.
+levels below are from ``levels.sp`` with the real DAC and comparator, run
+on the netlist before the closed-loop preset, and were not rerun since.
 
 =========  ========  =========  ========  ========
 Corner     vref_fb   vref_cmp   aout      vload
@@ -310,25 +319,23 @@ devices.
 
 The loop is broken at vload by a 1 GH inductor, and the closed-loop gain is
 taken from a hotspot current at det to aout over gate, in ``loop.sp``. The
-table gives the margins. The tt row with the real DAC and comparator follows
-it.
+table gives the figures of the present netlist in normal mode (preset low).
 
-=================  ======  =======  =========  ========  =========
-Corner             PM      GM       Crossover  Gain      Bandwidth
-                                    (MHz)      30 MHz    (-3 dB)
-=================  ======  =======  =========  ========  =========
-tt, stand-ins      87 deg  17.6 dB  2.28       30.4 dB   6.8 MHz
-ss_cold, stand-ins 90 deg  19.3 dB  1.64       29.9 dB   5.4 MHz
-ss_hot, stand-ins  93 deg  21.1 dB  1.03       28.9 dB   8.1 MHz
-ff_cold, stand-ins 73 deg  15.3 dB  4.67       32.4 dB   6.6 MHz
-ff_hot, stand-ins  87 deg  17.3 dB  2.41       31.1 dB   8.3 MHz
-tt                 92 deg  18.3 dB  2.39       33.2 dB   n/a
-=================  ======  =======  =========  ========  =========
+=========  ======  =======  =========  ========  =========
+Corner     PM      GM       Crossover  Gain      Bandwidth
+                            (MHz)      30 MHz    (-3 dB)
+=========  ======  =======  =========  ========  =========
+tt         108 deg 20.0 dB  3.13       33.3 dB   11.1 MHz
+ss_hot     107 deg 22.3 dB  1.09       31.2 dB   13.2 MHz
+ff_cold    97 deg  18.6 dB  6.74       34.7 dB   9.6 MHz
+ff_hot     104 deg 17.9 dB  3.54       33.7 dB   13.1 MHz
+=========  ======  =======  =========  ========  =========
 
-The real comparator loads aout less than the stand-in, so the gain at
-30 MHz rises by about 3 dB. The -3 dB point of the stage sits near 7 MHz,
-because the cascode makes its DC gain about 42 dB. What matters at the
-photon edge is gm over the aout capacitance.
+At ss_cold source stepping fails in this deck and ngspice falls back to a
+transient operating point, which leaves the 1 pF filter capacitor and Cc
+short of their charge (gate 0.30 V against 0.40 V on gbias). The ss_cold
+run therefore gives no valid figure. The preset loop was not run in
+``loop.sp``; its transients settle without ringing at tt.
 
 2.5 Start-up
 ------------
@@ -336,77 +343,49 @@ photon edge is gm over the aout capacitance.
 ``startup.sp`` times the wake from en_bias rising to the last moment at
 which aout or vload leaves a band of 5 mV around its value at 1 us,
 counted no earlier than the fall of preset, and takes the worst of the four
-rail pairs. It also prints dip_mv, the largest excursion of aout from its
-final value after preset falls. The table gives the figures, each from the
-worst rail pair.
+rail pairs. Preset now lasts 300 ns (15 cycles of 20 ns). dip_mv is the
+largest excursion of aout from its final value after preset falls. The
+table gives the figures, each from the worst rail pair.
 
 =========  ==========  ========
 Corner     settle      dip
 =========  ==========  ========
-tt         734 ns      365 mV
-ss_cold    971 ns      226 mV
-ss_hot     966 ns      254 mV
-ff_cold    701 ns      506 mV
-ff_hot     562 ns      348 mV
+tt         341 ns      10.8 mV
+ss_cold    956 ns      277 mV
+ss_hot     965 ns      139 mV
+ff_cold    532 ns      71 mV
+ff_hot     510 ns      36 mV
 =========  ==========  ========
 
-At the slow corners aout is still moving at 1 us, so the settle figure
-there is a lower bound. Every dip crosses the 150 mV threshold distance. At
-release vload is still about 20 mV from its final value and the booster
-leaves a step on gbias. The 42 dB of DC gain turns both into a large swing
-of aout, which the 1 to 5 MHz loop then removes slowly. The replica is also
-open loop, so any mismatch between it and the gain stage reaches aout
-multiplied by the same gain.
-
-The start-up row is not met. A preset without the replica was tried in part
-and is not in the netlist. During preset it holds aout near vref_fb through
-a switch and about 30 kOhm, and a fast preset amplifier in the fbamp
-balances the load against the input current at vref_fb. Only charge
-injection and the offset between the two amplifiers then remain at release,
-mismatch in the gain stage included.
+The start-up row is met at tt alone. At ss_cold the gate bias settles
+only about 300 ns after en_bias, so the preset loop has not converged at
+release. At ff_cold the fast amplifier settles with 18 mV across the
+clamp resistor (6 mV at ff_hot, 1.6 mV at tt), and the current left in it
+moves aout by about six times that at release. The bypass switch of the
+gate filter also leaves up to 1.3 mV on gfilt at release, which the 3 us
+filter holds, so vload drifts by about 15 mV for microseconds. The
+mismatch runs of the start-up were not made.
 
 2.6 Jitter
 ----------
 
 ``jitter.sp`` divides the noise of aout against vref_cmp, integrated from
 100 kHz to 1 GHz, by the slope of aout at the threshold in a one-photon
-transient. The table gives the figures.
+transient. The table gives the figures of the present netlist.
 
 =========  =========  ===========  ==========
 Corner     sigma      slope        jitter
 =========  =========  ===========  ==========
-tt         9.78 mV    0.224 V/ns   43.8 ps
-ss_cold    9.63 mV    0.213 V/ns   45.1 ps
-ss_hot     8.19 mV    0.166 V/ns   49.2 ps
-ff_cold    9.95 mV    0.268 V/ns   37.2 ps
-ff_hot     10.17 mV   0.224 V/ns   45.4 ps
+tt         6.26 mV    0.231 V/ns   27.1 ps
+ss_hot     5.33 mV    0.159 V/ns   33.6 ps
+ff_cold    6.30 mV    0.281 V/ns   22.4 ps
+ff_hot     6.62 mV    0.236 V/ns   28.0 ps
 =========  =========  ===========  ==========
 
-The jitter row (40 ps) is met at ff_cold alone. At tt the bias chain
-carries about 60 % of the noise power at aout: the gate-bias diode and its
-source (28 %), the bench reference mirror (18 %), the bias block's diode
-(6 %) and the cascode bias (8 %). The rest is the input device (13 %), Rb
-(8 %) and the loads (9 %). The bias noise reaches the gate through Rb
-wherever the wire shorts det, and pb noise reaches aout directly through the
-fixed load.
-
-The table below gives two noise fixes measured at tt with trial netlists
-that are not in the project. Each row adds to the one above it.
-
-=============================================================  ==========
-Change                                                         jitter
-=============================================================  ==========
-none                                                           43.8 ps
-3 MOhm and 1 pF low-pass between gbias and Rb, Rb raised to    31.1 ps
-15 kOhm, 0.2 pF on vcas with the cascode bias at 2 uA
-fixed load on a 3 MOhm and 0.1 pF low-pass of pb               26.4 ps
-=============================================================  ==========
-
-Both cost start-up time, because Cf, the vcas capacitor and the pb
-low-pass must charge from the bias currents during preset. With a switch
-across each 3 MOhm resistor while preset is high and the booster on gbias,
-the middle row took 980 ns in ``startup.sp`` at tt with the present preset.
-Neither is in the netlist yet.
+The ss_cold run falls back to a transient operating point as ``loop.sp``
+does and prints 2.2 ps from 0.50 mV of noise, which is not a valid
+figure. At tt the input device carries 29 % of the noise power, Rb 22 %
+and the loads 21 %; the gate-bias chain is below 1 %.
 
 2.7 Failures met and fixes
 --------------------------
@@ -434,6 +413,19 @@ below.
 * Bypassing a pb low-pass for the fixed load during preset hangs its
   capacitor on pb, which then reached 0.68 V at 150 ns against 0.65 V
   without it (tt).
+* Preset branches mirrored from pb and switched at their drains moved
+  their gate charge onto pb at release, which rose by 28 mV and pulled
+  aout down by 170 mV. They are now switched at their gates.
+* A cascode-bias booster switched at the diode's drain put the diode's
+  gate charge onto vcas and dropped it by 75 mV at release. The booster
+  was removed, and a smaller diode gate and 0.1 pF settle vcas in time.
+* The common source of the fast pair tied to vref_fb in sleep kicked
+  vref_fb by 40 mV at release. It now floats.
+* With 30 kOhm in the clamp, the fast amplifier's offset over that
+  resistor left a current which aout turned into a 50 mV dip at release
+  (tt). 150 kOhm cuts the gain from offset to dip to about six.
+* A 140 kOhm degeneration held the fast amplifier to 2 uA of output at a
+  0.3 V error, so vload had not left the rail when preset fell.
 * Moving the fixed load onto vload (3 uA fixed, 9 uA trimmed) removed the
   pb noise path but raised the loop crossover to 9.8 MHz at ff_cold, with
   40 deg of phase margin. Raising the fbamp degeneration from 1.5 to
@@ -452,9 +444,9 @@ ff_hot ``mos_ff``, ``res_bcs``, ``cap_bcs``, ``.temp 85`` and
 ``.param vdd=1.32``. The run is ``ngspice -b levels_ss_cold.sp`` in a folder
 whose ``.spiceinit`` loads the OSDI models.
 
-With the real DAC and comparator, ``jitter.sp`` and ``startup.sp`` ran at
-all five corners, ``loop.sp`` at tt, and ``levels.sp`` at tt, ss_cold and
-ff_hot. The mismatch runs of the start-up were not made.
+``jitter.sp``, ``startup.sp`` and ``loop.sp`` ran at all five corners with
+the present netlist. ``levels.sp`` was not rerun, and the mismatch runs of
+the start-up and of the fast amplifier were not made.
 
 3 Back end
 ==========

@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module urbeam_seq #(
-    parameter int PRESET_CYCLES = 10,
+    parameter int PRESET_CYCLES = 15,
     parameter int SETTLE_CYCLES = 15
 ) (
     input  logic clk,
@@ -17,7 +17,7 @@ module urbeam_seq #(
     output logic arm
 );
 
-    localparam int COUNT_BITS = $clog2(PRESET_CYCLES + SETTLE_CYCLES + 2);
+    localparam int COUNT_BITS = $clog2((PRESET_CYCLES > SETTLE_CYCLES) ? PRESET_CYCLES : SETTLE_CYCLES);
 
     typedef enum logic [1:0] {
         SLEEP  = 2'd0,

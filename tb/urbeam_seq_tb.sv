@@ -6,7 +6,7 @@
 
 module urbeam_seq_tb;
 
-    localparam int    PRESET_CYCLES = 10;
+    localparam int    PRESET_CYCLES = 15;
     localparam int    SETTLE_CYCLES = 15;
     localparam real   PERIOD        = 20.0;
     localparam int    PHASES        = 20;

@@ -1,0 +1,32 @@
+* urbeam wake_step: one photon inside the wake window, then one after arm
+* ------------------------------------------------------------------
+* wake_step.sp  photon stepped through the wake window
+* ------------------------------------------------------------------
+*
+* Run with --at tphoton=... to step the first photon from en's rise to
+* past arm. The wire must recover from it, and the photon at 800 ns must
+* be counted.
+
+.include $ROOT/circuits/urbeam.sp
+.include $ROOT/benches/snspd.sp
+.include $ROOT/benches/harness.sp
+
+.param tphoton = 300n
+
+Vdd     vdd 0 {vdd}
+Ven     en  0 pwl(0 0 20n 0 20.1n {vdd})
+Iph     0   photon pwl(0 0 {tphoton} 0 {tphoton + 20p} 1u {tphoton + 120p} 1u {tphoton + 140p} 0
++                      800n 0 800.02n 1u 800.12n 1u 800.14n 0)
+
+Xh      vdd 0 en photon det count arm harness
+
+* Events need no tighter tolerance, and it halves the run time.
+.options method=gear reltol=1e-3
+.save v(count) v(arm) i(v.xh.xdet.vwire)
+.tran 1n 900n
+
+.meas tran wire_ua   avg par('1e6*i(v.xh.xdet.vwire)') from=760n to=795n
+.meas tran t_arm     when v(arm)=0.6 rise=1
+.meas tran t_count   when v(count)=0.6 rise=1 from=800n
+.meas tran late_ns   param='1e9*(t_count - 800n)'
+.end

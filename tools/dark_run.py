@@ -1,0 +1,183 @@
+# ------------------------------------------------------------------
+# dark_run.py  dark-count bench with noise sized from .noise
+# ------------------------------------------------------------------
+"""Runs the dark bench at one corner and sample, as a signoff command.
+
+Transistors make no noise in an ngspice transient. The bench therefore
+first runs .noise on the biased channel, and sizes a seeded white current
+at the pad so that the noise at aout has the rms that .noise gives. The
+transient then wakes the channel through the sequencer and counts in the
+dark. Both decks run in $SIGNOFF_DIR on $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import train_events  # noqa: E402
+
+# Seeded noise samples every SAMPLE_S, so the injected current is white up
+# to 1 / (2 SAMPLE_S), and .noise is integrated over the same band.
+SAMPLE_S = 2e-9
+BAND_HZ = 1.0 / (2.0 * SAMPLE_S)
+
+# The dark time starts once the sequencer arms, about 670 ns after en.
+STOP_S = 2.75e-6
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class DarkError(Exception):
+    pass
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR", "VDD")}
+    except KeyError as missing:
+        raise DarkError(f"{missing.args[0]} is not set; run this through signoff") from None
+
+
+def top_without_includes(root):
+    """circuits/urbeam.sp less its .include lines, since the netlist holds the blocks."""
+    text = (root / "circuits" / "urbeam.sp").read_text()
+    return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
+
+
+def harness_for_run(root, folder):
+    """benches/harness.sp with the sequencer's Icarus file linked into the run folder.
+
+    ngspice lowers the case of a path in sim_args, so the file is named
+    by a short link here.
+    """
+    link = folder / "urbeam_seq.vvp"
+    target = root / "rtl" / "urbeam_seq.vvp"
+    if not target.is_file():
+        raise DarkError(f"{target} is missing; run make rtl first")
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(target)
+    text = (root / "benches" / "harness.sp").read_text()
+    text, count = re.subn(r"\$ROOT/rtl/urbeam_seq\.vvp", "./urbeam_seq.vvp", text)
+    if count != 1:
+        raise DarkError("benches/harness.sp does not name $ROOT/rtl/urbeam_seq.vvp once")
+    return text
+
+
+def run(deck, folder, log_name):
+    deck_path = folder / f"{log_name}.sp"
+    deck_path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{log_name}.log").write_text(done.stdout)
+    bad = [line for line in done.stdout.split("\n")
+           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line)]
+    if done.returncode != 0 or bad:
+        raise DarkError(f"ngspice failed on {deck_path.name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    return done.stdout
+
+
+def value(log, name):
+    found = re.findall(rf"(?m)^{name}\s*=\s*({NUMBER})", log)
+    if not found:
+        raise DarkError(f"the noise run printed no {name}")
+    number = float(found[-1])
+    if not math.isfinite(number):
+        raise DarkError(f"the noise run printed {name} = {number}")
+    return number
+
+
+def common(env, root, folder):
+    cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return "\n".join([
+        f".include {env['HEADER']}",
+        f".include {env['NETLIST']}",
+        f".include {cells}",
+        top_without_includes(root),
+        (root / "benches" / "snspd.sp").read_text(),
+        harness_for_run(root, folder),
+    ])
+
+
+def noise_deck(env, root, folder):
+    return f"""* urbeam dark, noise sizing on the biased channel
+{common(env, root, folder)}
+Vdd     vdd     0 {{vdd}}
+Xq      vdd 0 det photon count biased
+Rph     photon  0 1k
+Iac     0       det dc 0 ac 1
+.options method=gear
+.control
+noise v(xq.xdut.aout) Iac dec 20 1k {BAND_HZ:g}
+setplot noise2
+let vn_aout = onoise_total
+ac dec 20 1k {BAND_HZ:g}
+let h2 = mag(v(xq.xdut.aout))^2
+let fr = real(frequency)
+let last = length(fr) - 1
+let width = fr[1,last] - fr[0,last - 1]
+let middle = 0.5*(h2[1,last] + h2[0,last - 1])
+let gain_band = mean(width*middle)*last
+let sigma_pad = sqrt(noise2.vn_aout^2/gain_band/(2*{SAMPLE_S:g}))
+let vn_aout_mv = 1e3*noise2.vn_aout
+print vn_aout_mv sigma_pad
+.endc
+.end
+"""
+
+
+def dark_deck(env, root, folder, sigma):
+    return f"""* urbeam dark, wake and {STOP_S * 1e6:g} us without photons
+{common(env, root, folder)}
+Vdd     vdd     0 {{vdd}}
+Ven     en      0 pwl(0 0 20n 0 20.1n {{vdd}})
+Rph     photon  0 1k
+Xh      vdd 0 en photon det count arm harness
+Inoise  0       det trrandom(2 {SAMPLE_S:g} 0 {sigma:.6e} 0)
+.options method=gear reltol=1e-3
+.save v(count) v(arm) v(en) v(photon) i(v.xh.xdet.vwire)
+.tran 1n {STOP_S:g}
+.control
+run
+let count  = v(count)
+let photon = v(photon)
+let wire   = i(v.xh.xdet.vwire)
+let en     = v(en)
+let arm    = v(arm)
+set wr_singlescale
+set wr_vecnames
+wrdata events.txt count photon wire en arm
+.endc
+.end
+"""
+
+
+def main():
+    try:
+        env = environment()
+        root = Path.cwd()
+        folder = Path(env["DIR"])
+        log = run(noise_deck(env, root, folder), folder, "noise")
+        vn_aout_mv = value(log, "vn_aout_mv")
+        sigma = value(log, "sigma_pad")
+        if sigma <= 0:
+            raise DarkError(f"the noise run sized the pad noise at {sigma}")
+        run(dark_deck(env, root, folder, sigma), folder, "dark")
+        figures = train_events.score_dark(train_events.read_events(folder / "events.txt"), float(env["VDD"]))
+    except (DarkError, train_events.EventsError, OSError) as error:
+        print(f"dark_run: {error}", file=sys.stderr)
+        return 1
+    print(f"vn_aout_mv = {vn_aout_mv:.6g}")
+    print(f"noise_na = {sigma * 1e9:.6g}")
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}" if isinstance(number, float) else f"{name} = {number}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
