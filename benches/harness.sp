@@ -14,14 +14,14 @@
 * when the macro opens it in sleep. Viref reads the current it gives.
 * The diode runs at ten times the output, or the step of the line at
 * wake couples through the output's triode channel and holds nb high
-* for some hundred nanoseconds. Long devices keep the bench's own
-* mismatch out of the figures.
+* for some hundred nanoseconds. The devices are long for matching and
+* small enough that the reference settles within 30 ns of power-up.
 .subckt benchref vss iref
 Vbench  bench   vss {vdd}
 Viref   bench   bench_m 0
 Iset    ref_g   vss 10u
-Xref_d  ref_g   ref_g bench   bench   sg13_lv_pmos w=40u l=16u ng=10 as=2.9p ad=2.9p ps=60u pd=60u
-Xref_m  iref    ref_g bench_m bench_m sg13_lv_pmos w=4u  l=16u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+Xref_d  ref_g   ref_g bench   bench   sg13_lv_pmos w=8u   l=8u  ng=10 as=0.232p ad=0.232p ps=3.18u pd=3.18u
+Xref_m  iref    ref_g bench_m bench_m sg13_lv_pmos w=0.8u l=8u  as=0.232p ad=0.232p ps=3.18u pd=3.18u
 Xw_iref iref    vss cparasitic c=50f
 .ends benchref
 

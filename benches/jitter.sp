@@ -67,6 +67,16 @@ Ihot     0        det      dc 0 ac 1u
 set num_threads=1
 set sqrnoise
 
+* operating point check
+* Where source stepping fails, ngspice falls back to a transient operating
+* point that leaves Cc and Cf uncharged, and every figure after it is
+* wrong. The gate must sit on its bias, so the figures are withheld when
+* the two differ by more than 2 mV.
+op
+let op_gate_mv = 1000*abs(v(xamp.gate) - v(xamp.gbias))
+echo "op_gate_mv = $&op_gate_mv"
+let op_good = op_gate_mv < 2
+
 * ------------------------------------------------------------------
 * noise at aout
 * ------------------------------------------------------------------
@@ -125,7 +135,11 @@ echo "slope_v_per_ns = $&slope_v_per_ns"
 
 * jitter, sigma over slope
 let jitter_ps = noise1.sigma_mv/slope_v_per_ns
-echo "jitter_ps = $&jitter_ps"
+if op1.op_good
+  echo "jitter_ps = $&jitter_ps"
+else
+  echo "jitter_ps = failed"
+end
 .endc
 
 .end

@@ -11,7 +11,9 @@
 .include $ROOT/benches/harness.sp
 .include $ROOT/build/seq/urbeam_seq_cells.sp
 
-Vdd     vdd    0 {vdd}
+* The supply ramps up from zero and the run starts there, since an
+* operating point of the sleeping channel does not converge at ss_cold.
+Vdd     vdd    0 pwl(0 0 5n {vdd})
 Ven     en     0 pwl(0 0 20n 0 20.1n {vdd} 760n {vdd} 760.1n 0)
 Rph     photon 0 1k
 
@@ -28,7 +30,7 @@ Xdet    det photon 0 snspd
 * Events need no tighter tolerance, and it halves the run time.
 .options method=gear reltol=1e-3
 .save i(vdd) i(v.xref.viref) i(v.xseq.vclk) v(xseq.clk_src) v(arm)
-.tran 1n 1.2u
+.tran 1n 1.2u uic
 
 * idle currents after the biases have bled away
 * The clock's share is the power its source delivers, over vdd.

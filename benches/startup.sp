@@ -57,14 +57,16 @@ Bhalf    half     0        V = {vdd}/2
 * ------------------------------------------------------------------
 * One copy is run four times, once from each rail pair of aout and
 * vload. Four copies in one deck stall the timestep while the bias
-* settles, so the pairs are stepped with alterparam instead.
+* settles, so the pairs are stepped with alterparam instead. The upper
+* rail is read from the first run as a number, since a reset loses vdd
+* when alterparam names it.
 .param astart = 0
 .param lstart = 0
 Xfe      vdd en_bias preset hold aout vload frontend
 .ic v(aout)={astart} v(vload)={lstart}
 
 .options method=gear reltol=1e-4
-.save v(aout) v(vload) v(preset) v(en_bias) v(half)
+.save v(aout) v(vload) v(preset) v(en_bias) v(half) v(vdd)
 
 .control
 set num_threads=1
@@ -83,6 +85,8 @@ let late    = (time gt tfall)*(outside gt 0)*time
 let last    = (vecmax(late) gt tfall)*vecmax(late) + (vecmax(late) le tfall)*tfall
 let settle  = 1e9*(last - ten)
 let dip     = 1000*vecmax((time gt tfall)*abs(v(aout) - afinal))
+let rail = v(vdd)[length(v(vdd)) - 1]
+set rail = $&rail
 set settle1 = "$&settle"
 set dip1 = "$&dip"
 echo "settle_ns_1 = $&settle"
@@ -90,7 +94,7 @@ echo "dip_mv_1 = $&dip"
 
 * aout 0, vload vdd
 alterparam astart = 0
-alterparam lstart = {vdd}
+alterparam lstart = $rail
 reset
 tran 0.2n 1000n
 meas tran ten when v(en_bias)=v(half) rise=1
@@ -108,7 +112,7 @@ echo "settle_ns_2 = $&settle"
 echo "dip_mv_2 = $&dip"
 
 * aout vdd, vload 0
-alterparam astart = {vdd}
+alterparam astart = $rail
 alterparam lstart = 0
 reset
 tran 0.2n 1000n
@@ -127,8 +131,8 @@ echo "settle_ns_3 = $&settle"
 echo "dip_mv_3 = $&dip"
 
 * aout vdd, vload vdd
-alterparam astart = {vdd}
-alterparam lstart = {vdd}
+alterparam astart = $rail
+alterparam lstart = $rail
 reset
 tran 0.2n 1000n
 meas tran ten when v(en_bias)=v(half) rise=1

@@ -13,7 +13,9 @@
 .param tstop   = {first + photons*period}
 
 * supplies and stimulus
-Vdd     vdd 0 {vdd}
+* The supply ramps up from zero and the run starts there, since an
+* operating point of the sleeping channel does not converge at ss_cold.
+Vdd     vdd 0 pwl(0 0 5n {vdd})
 Ven     en  0 pwl(0 0 20n 0 20.1n {vdd})
 Iph     0   photon pulse(0 1u {first} 20p 20p 100p {period} {photons})
 
@@ -22,7 +24,7 @@ Xh      vdd 0 en photon det count arm harness
 * Events need no tighter tolerance, and it halves the run time.
 .options method=gear reltol=1e-3
 .save v(vdd) v(count) v(arm) v(en) v(det) i(vdd) i(v.xh.xref.viref) i(v.xh.xdet.vphoton) i(v.xh.xdet.vwire)
-.tran 1n {tstop}
+.tran 1n {tstop} uic
 
 * power over the train
 .meas tran idd_avg  avg i(vdd)        from={first - 20n} to={tstop}

@@ -8,7 +8,9 @@
 .include $ROOT/benches/harness.sp
 
 * photons every 80 ns, off the clock's grid
-Vdd     vdd 0 {vdd}
+* The supply ramps up from zero and the run starts there, since an
+* operating point of the sleeping channel does not converge at ss_cold.
+Vdd     vdd 0 pwl(0 0 5n {vdd})
 Ven     en  0 pwl(0 0 20n 0 20.1n {vdd} 1100n {vdd} 1100.1n 0 1400n 0 1400.1n {vdd})
 Iph     0   photon pulse(0 1u 13n 20p 20p 100p 80n)
 
@@ -17,7 +19,7 @@ Xh      vdd 0 en photon det count arm harness
 * Events need no tighter tolerance, and it halves the run time.
 .options method=gear reltol=1e-3
 .save v(count) v(arm) v(en) i(v.xh.xdet.vphoton) i(v.xh.xdet.vwire)
-.tran 1n 2.4u
+.tran 1n 2.4u uic
 
 .control
 run

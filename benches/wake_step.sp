@@ -13,7 +13,9 @@
 
 .param tphoton = 300n
 
-Vdd     vdd 0 {vdd}
+* The supply ramps up from zero and the run starts there, since an
+* operating point of the sleeping channel does not converge at ss_cold.
+Vdd     vdd 0 pwl(0 0 5n {vdd})
 Ven     en  0 pwl(0 0 20n 0 20.1n {vdd})
 Iph     0   photon pwl(0 0 {tphoton} 0 {tphoton + 20p} 1u {tphoton + 120p} 1u {tphoton + 140p} 0
 +                      800n 0 800.02n 1u 800.12n 1u 800.14n 0)
@@ -23,7 +25,7 @@ Xh      vdd 0 en photon det count arm harness
 * Events need no tighter tolerance, and it halves the run time.
 .options method=gear reltol=1e-3
 .save v(count) v(arm) i(v.xh.xdet.vwire)
-.tran 1n 900n
+.tran 1n 900n uic
 
 .meas tran wire_ua   avg par('1e6*i(v.xh.xdet.vwire)') from=760n to=795n
 .meas tran t_arm     when v(arm)=0.6 rise=1

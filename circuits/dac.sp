@@ -7,13 +7,13 @@
 * ------------------------------------------------------------------
 * local reference, 4 uA
 * ------------------------------------------------------------------
-Xsink1       tail     nb       ssink1   vss    sg13_lv_nmos w=1u    l=4u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ nb unit, separate for averaging
+Xsink1       tail     nb       ssink1   vss    sg13_lv_nmos w=0.5u  l=2u    as=0.145p ad=0.145p ps=1.58u pd=1.58u            $ nb unit, separate for averaging
 Xrsink1      ssink1   vss      vss    rppd w=0.5u l=288u b=0                                                            $ 150k, nb unit degeneration
-Xsink2       tail     nb       ssink2   vss    sg13_lv_nmos w=1u    l=4u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ nb unit, separate for averaging
+Xsink2       tail     nb       ssink2   vss    sg13_lv_nmos w=0.5u  l=2u    as=0.145p ad=0.145p ps=1.58u pd=1.58u            $ nb unit, separate for averaging
 Xrsink2      ssink2   vss      vss    rppd w=0.5u l=288u b=0                                                            $ 150k, nb unit degeneration
-Xsink3       tail     nb       ssink3   vss    sg13_lv_nmos w=1u    l=4u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ nb unit, separate for averaging
+Xsink3       tail     nb       ssink3   vss    sg13_lv_nmos w=0.5u  l=2u    as=0.145p ad=0.145p ps=1.58u pd=1.58u            $ nb unit, separate for averaging
 Xrsink3      ssink3   vss      vss    rppd w=0.5u l=288u b=0                                                            $ 150k, nb unit degeneration
-Xsink4       tail     nb       ssink4   vss    sg13_lv_nmos w=1u    l=4u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ nb unit, separate for averaging
+Xsink4       tail     nb       ssink4   vss    sg13_lv_nmos w=0.5u  l=2u    as=0.145p ad=0.145p ps=1.58u pd=1.58u            $ nb unit, separate for averaging
 Xrsink4      ssink4   vss      vss    rppd w=0.5u l=288u b=0                                                            $ 150k, nb unit degeneration
 
 * The nb units show strong drain-induced barrier lowering (13% more current
@@ -23,7 +23,7 @@ Xrsink4      ssink4   vss      vss    rppd w=0.5u l=288u b=0                    
 Xcasc_n      ref      cgate    tail     vss    sg13_lv_nmos w=2u    l=1u    as=0.58p ad=0.58p ps=4.58u pd=4.58u            $ four replicas, same density
 Xrep_src     cgate    pb       vdd      vdd    sg13_lv_pmos w=1u    l=2u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ pb unit, 1 uA
 Xrep_up      cgate    cgate    mid      vss    sg13_lv_nmos w=0.5u  l=1u    as=0.145p ad=0.145p ps=1.58u pd=1.58u          $ replica of the cascode
-Xrep_low     mid      mid      srep     vss    sg13_lv_nmos w=1u    l=4u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ copy of the nb diode
+Xrep_low     mid      mid      srep     vss    sg13_lv_nmos w=0.5u  l=2u    as=0.145p ad=0.145p ps=1.58u pd=1.58u            $ copy of the nb diode
 Xrrep        srep     vss      vss    rppd w=0.5u l=288u b=0                                                            $ 150k, as the nb diode
 
 Xdiode1      ref      ref      vdd      vdd    sg13_lv_pmos w=1u    l=6u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ DAC unit, eight make 4 uA

@@ -4,9 +4,10 @@
 
 .subckt delay vdd vss nb pb in out
 
-* Starve current of each ramp in uA. T_d scales as its inverse, about
-* 4 ns at 2.0 and 3 ns at 2.7 at tt.
-.param starve=2.4
+* Starve current of each ramp in uA. T_d scales as its inverse. At 1.6
+* the count lasts 7.5 ns at tt, long enough for the amplifier to recover
+* above threshold before the blanking ends.
+.param starve=1.6
 
 * ------------------------------------------------------------------
 * starve bias

@@ -11,7 +11,7 @@
 * that they keep their Vds with the pair at vref_fb on a 1.08 V supply.
 * Each pair device sits in its own well tied to its source for the same
 * reason. The diode carries one nb unit and each tail an eighth of it.
-Xref_n   pdiode   nb       sref  vss sg13_lv_nmos w=1u    l=4u as=0.29p  ad=0.29p  ps=2.58u pd=2.58u  $ nb unit, 1 uA
+Xref_n   pdiode   nb       sref  vss sg13_lv_nmos w=0.5u  l=2u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ nb unit, 1 uA
 Xref_r   sref     vss      vss   rppd w=0.5u l=288u b=0                                                $ 150k, nb unit degeneration
 Xref_p   pdiode   pdiode   vdd   vdd sg13_lv_pmos w=16u   l=1u as=4.64p  ad=4.64p  ps=32.6u pd=32.6u  $ weak inversion
 Xtail_a  src_a    pdiode   vdd   vdd sg13_lv_pmos w=2u    l=1u as=0.58p  ad=0.58p  ps=4.58u pd=4.58u  $ 0.125 uA, an eighth of the diode

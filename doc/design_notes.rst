@@ -461,7 +461,8 @@ set from 1 to 20.
 ---------------------
 
 Four separate nb units sink 4 uA from a local PMOS diode of eight DAC units,
-and each unit (w = 1 um, l = 3 um) mirrors 0.5 uA into a common node. A
+and each unit (w = 1 um, l = 6 um since section 4.2) mirrors 0.5 uA into a
+common node. A
 single grounded-gate PMOS cascode carries the sum into det, which sits near
 0 V through the wire. The code switches the unit gates, so no switch carries
 bias current, and a cleared bit holds its gates at vdd. In sleep a PMOS
@@ -605,3 +606,71 @@ The bias row was run with mismatch at tt and ss_cold only, and the
 comparator offset at tt only. ``benches/bias.sp`` with the real shunt ran
 without mismatch at the five corners. The comparator delay was not run at
 50 or 150 mV/ns, and no part of this section ran in the whole readout.
+
+4 Integration
+=============
+
+This section covers the bias block, the benches of the whole channel and
+the changes made once every block ran together. Figures are from the
+schematic and name the signoff bench and corner that made them.
+
+4.1 Bias distribution
+---------------------
+
+``circuits/bias.sp`` takes the 1 uA bench reference into an NMOS diode
+through a transmission gate that opens the line in sleep. Four NMOS units
+mirror it into a PMOS diode of four units, so pb carries 4 uA and settles
+against the gate load of every block. In sleep nb is clamped to vss and pb
+to vdd. Every NMOS unit on nb, the diode included, is w = 0.5 um, l = 2 um
+over 150 kOhm of rppd, and the PMOS unit on pb is w = 1 um, l = 2 um.
+
+4.2 Failures met and fixes
+--------------------------
+
+The list below gives each failure of the whole channel, its cause and the
+fix.
+
+- Bias row at three sigma (bench ``bias``, 20 seeds). The first cut gave a
+  sigma of 0.34 uA at tt and 14.0 to 16.1 uA at three sigma, because the
+  single 4 um2 nb diode and the DAC's nb units ran in weak inversion. The
+  nb units now carry 150 kOhm of source degeneration, which cut the sigma to
+  0.14 uA at tt, and the DAC's PMOS units went from l = 3 um to l = 6 um,
+  which cut it at ss_cold from 0.23 to 0.11 uA.
+- Bias collapse at ss_cold. With the degenerated diode nb sits near 0.55 V
+  at ss_cold, where the single NMOS switch in the reference line was barely
+  on and the bench mirror ran out of headroom (11.2 uA into the wire). The
+  switch is now a wide transmission gate (14.6 uA).
+- Slow wake of nb. The 1 uA reference alone charges every gate on nb, and
+  with 4 um2 units nb was still 0.2 V short of its point 300 ns after
+  en_bias at ss_cold. The units were shrunk to 1 um2, which the
+  degeneration allows, and the front end now needs a preset of 300 ns.
+- fbamp tail current. The fbamp's quarter-size nb device had no
+  degeneration, so on the degenerated nb it would have carried many times
+  its current. It is now a whole nb unit into a diode four times larger.
+- Overflow in the detector model. The trial points of an operating-point
+  search drove the hotspot state and the wire current far enough to
+  overflow the squares in ``benches/snspd.sp`` (ngspice error "out of
+  range"). Both are clamped, far outside their physical range.
+- Operating point at ss_cold. Neither gmin nor source stepping converges
+  for the sleeping channel at ss_cold, and the transient fallback failed.
+  The whole-channel benches now start from zero with the supply ramping in
+  5 ns, as a power-up, and wake the channel through the sequencer. The
+  ``jitter`` bench, which needs an operating point, withholds its figure
+  when the gate of the amplifier is not on its bias.
+- Bench reference. A large 1:1 PMOS mirror held nb high for some hundred
+  nanoseconds through its triode channel at wake, and a 40 by 16 um mirror
+  took 250 ns to settle from power-up. The bench mirror is now 10:1 on
+  w = 0.8 um fingers of l = 8 um.
+- Second run in batch mode. A deck with its own .tran and a .control
+  section that runs it is simulated twice in batch mode, and the second run
+  cannot reuse the Icarus simulation. Such decks end their .control with
+  quit.
+- Run time. ngspice limits its step to the print step by default, so a
+  .tran with a 20 ps step took 16,000 points in 300 ns. The whole-channel
+  benches use a 1 ns step and reltol = 1e-3, which brought the train at tt
+  from over 20 minutes to about 4.5 minutes of one core.
+- Sleep current of the sequencer. Its decap fill leaked 4.3 uA at ff_hot,
+  against a 1 uA limit for the macro. The flow now fills with plain filler
+  cells, and the hold margin went from 0.1 to 0.05 ns, which took the hold
+  buffers from 21 to 16.
+

@@ -32,7 +32,10 @@ table below keeps every finding with its fix and the run that covers it.
      - The compensation capacitor goes from vload to vdd, and the feedback
        amplifier runs at about 0.5 uS.
      - ``loop`` prints the closed-loop gain at 30 MHz beside the margins.
-       Shown: PENDING.
+       Shown: 31.2 to 34.7 dB at 30 MHz, phase margin 97 to 108 deg and
+       gain margin 17.9 to 22.3 dB at tt, ss_hot, ff_cold and ff_hot. The
+       ss_cold run has no valid operating point (section 4.2 of the design
+       notes) and stays open.
    * - DR2
      - serious
      - An NMOS comparator pair at a 0.45 V threshold runs out of headroom at
@@ -41,7 +44,10 @@ table below keeps every finding with its fix and the run that covers it.
      - aout idles near 0.50 V, the threshold is near 0.35 V, the comparator
        has a PMOS pair and the load runs in strong inversion.
      - ``make levels`` lists Vds - Vdsat for every device at ss_cold and
-       ff_hot. Shown: PENDING.
+       ff_hot. Shown on the first front end: every device saturated, with
+       Xin 36 mV and the fbamp tails 17 mV short of the 100 mV margin at
+       ss_cold and Xcas 47 mV short at ff_hot. Not run on the current
+       front end.
    * - DR3
      - serious
      - A plain NMOS shunt spreads about 3:1 over corners, wider than the
@@ -50,7 +56,8 @@ table below keeps every finding with its fix and the run that covers it.
      - Each leg is rppd in series with a wide NMOS of at most a tenth of the
        leg, qw picks the legs, and T_d is the least delay with a 3:1 window.
      - ``make detector`` sweeps the shunt at T_d of 3, 4 and 8 ns at ff_cold
-       and ss_hot. Shown: PENDING.
+       and ss_hot. Shown: a window of 99 to 466 Ohm at 4 ns at both corners,
+       and qw = 1 at 194 Ohm (ff_cold) and 239 Ohm (ss_hot), inside it.
    * - DR4
      - serious
      - The plan's rebias tail was a unit slip (Lk/R_L is 40 ps) and forced a
@@ -59,7 +66,8 @@ table below keeps every finding with its fix and the run that covers it.
        and the dead time stays under 15 ns.
      - ``make detector`` prints the pad voltage, wire current and high-pass
        output through one quench cycle, and ``train20`` runs at 20 MHz.
-       Shown: PENDING.
+       Shown: a dead time of 10.3 to 15.3 ns over the five corners in
+       ``quench`` (15.3 ns at ss_cold, over the 15 ns budget).
    * - DR5
      - fatal
      - A photon between hold falling and arm rising latches the wire with
@@ -67,7 +75,8 @@ table below keeps every finding with its fix and the run that covers it.
      - The sequencer raises arm one cycle before it drops hold.
      - ``seq`` checks the order of arm and hold on every cycle, and
        ``make wake-steps`` steps one photon through the wake window at
-       ss_hot and ff_cold. Shown: PENDING.
+       ss_hot and ff_cold. Shown: ``seq`` passes with no failure. The
+       wake-step run was not made in this cut.
    * - DR6
      - serious
      - From power-down the load loop needs 0.5 to 1.3 us to settle, so the
@@ -75,31 +84,39 @@ table below keeps every finding with its fix and the run that covers it.
      - vload and aout are preset while the biases settle, and the free loop
        settles before arm.
      - ``startup`` starts aout and vload at each of the four rail pairs, and
-       ``dark`` and ``wake`` run at every corner. Shown: PENDING.
+       ``dark`` and ``wake`` run at every corner. Shown: settling in 341 ns
+       at tt and 510 to 965 ns at the other corners, so the start-up row is
+       open.
    * - DR7
      - fatal
      - In sleep the reference diode takes the whole 1 uA, and a running
        clock costs 2 to 3 uA, so the idle current is about 4 uA.
      - A switch opens the reference line, the clock is gated at the input
        by en, and every flop is held in reset while idle.
-     - ``sleep`` reads the vdd and reference currents after power-down.
-       Shown: PENDING.
+     - ``sleep`` reads the vdd and reference currents after power-down,
+       with the sequencer as the flow's kit cells. Shown: the decap fill of
+       the flow leaked 4.3 uA at ff_hot and was replaced by plain filler.
    * - DR8
      - serious
      - With gm = 80 uS and 40 fF on aout the amplifier's band is 10 MHz and
        the jitter is 46 to 57 ps.
      - gm of at least 200 uS, Cc about 1 pF and Rb about 5 kOhm, with the
        coupling capacitance counted at det.
-     - ``jitter`` prints each noise source's share. Shown: PENDING.
+     - ``jitter`` prints each noise source's share. Shown: 22.4 to 33.6 ps
+       at tt, ss_hot, ff_cold and ff_hot, with the bias chain under 1 % of
+       the noise after a 50 kHz filter on the gate bias. ss_cold has no
+       valid operating point and stays open.
    * - R2-1
      - serious
      - With the preset held until arm, a 7 mV mismatch between the amplifier
        and its replica moves aout by about 200 mV when the loop is released
        armed, and a count fires in the dark.
-     - preset has its own signal and ends after 200 ns. hold stays high for
+     - preset has its own signal and ends after 300 ns. hold stays high for
        300 ns of free settling, and arm rises only then.
      - ``startup`` times settling from the end of the preset, and ``seq``
-       checks that preset and arm never overlap. Shown: PENDING.
+       checks that preset and arm never overlap. The open-loop replica was
+       replaced by a closed-loop preset. Shown: a dip of 11 mV at release at
+       tt and 36 to 277 mV at the other corners, so the case stays open.
    * - R2-2
      - serious
      - The wide shunt switch couples about 5 fC into det as it opens, and
@@ -108,4 +125,6 @@ table below keeps every finding with its fix and the run that covers it.
      - A budget of 1 fC at det, met by a slow gate release with a
        complementary dummy switch on each leg.
      - ``make detector`` measures the charge into det at release and the
-       peak wire current with the transistor shunt. Shown: PENDING.
+       peak wire current with the transistor shunt. Shown: -0.72 fC at
+       ff_cold, -0.08 fC at tt and +0.51 fC at ss_hot, with 3.1 to 3.3 uA
+       of headroom left to the switching current.

@@ -27,6 +27,8 @@ SAMPLE_S = 2e-9
 BAND_HZ = 1.0 / (2.0 * SAMPLE_S)
 
 # The dark time starts once the sequencer arms, about 670 ns after en.
+# The transient starts from zero with the supply ramping, since an
+# operating point of the sleeping channel does not converge at ss_cold.
 STOP_S = 2.75e-6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -134,14 +136,14 @@ print vn_aout_mv sigma_pad
 def dark_deck(env, root, folder, sigma):
     return f"""* urbeam dark, wake and {STOP_S * 1e6:g} us without photons
 {common(env, root, folder)}
-Vdd     vdd     0 {{vdd}}
+Vdd     vdd     0 pwl(0 0 5n {{vdd}})
 Ven     en      0 pwl(0 0 20n 0 20.1n {{vdd}})
 Rph     photon  0 1k
 Xh      vdd 0 en photon det count arm harness
 Inoise  0       det trrandom(2 {SAMPLE_S:g} 0 {sigma:.6e} 0)
 .options method=gear reltol=1e-3
 .save v(count) v(arm) v(en) v(photon) i(v.xh.xdet.vwire)
-.tran 1n {STOP_S:g}
+.tran 1n {STOP_S:g} uic
 .control
 run
 let count  = v(count)

@@ -35,7 +35,30 @@ The table below gives each row of the specification with its figure. Every
 figure comes from the schematic (no block is drawn yet), and names the
 signoff bench and corner that made it.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Run (schematic) | Status |
+|---|---|---|---|---|
+| Photons counted once, no latching, 12.5 MHz, typical | 0 events | 0 events, latency 5.4 ns | `train`, tt | met |
+| Photons counted once, no latching, every corner | 0 events | 0 at tt, ss_hot and ff_hot; 5 at ff_cold; 64 at ss_cold | `train`, five corners | open |
+| No count in 2 us of dark after wake, with mismatch | 0 counts | 0 at tt (6 samples); 1 in 6 samples at ss_hot | `dark`, tt and ss_hot | open |
+| Jitter, rms, from .noise over the slope | 40 ps | 22 to 34 ps; ss_cold has no operating point | `jitter`, four corners | open |
+| Detector bias at code 30, three sigma | 14 to 16 uA | 14.29 to 15.57 uA at tt; 13.81 uA low end at ss_cold | `bias`, 20 samples | open |
+| Enable to first valid count | 1000 ns | 637 ns at tt, 647 ns at ss_cold | `wake`, tt and ss_cold | met where run |
+| Active power at 12.5 MHz, typical | 100 uW | 69.3 uW | `train`, tt | met |
+| Power-down current | 1 uA | 1.17 uA at ff_hot | `sleep`, ff_hot | open |
+| Load loop phase margin | 45 deg | 97 to 108 deg; ss_cold not measured | `loop`, four corners | open |
+| Load loop gain margin | 10 dB | 17.9 to 22.3 dB; ss_cold not measured | `loop`, four corners | open |
+| Load loop settling after enable | 400 ns | 643 ns at tt, over 500 ns at every corner | `startup`, tt; design notes section 2 | open |
+| Model latency against transistors | 15 % | no model yet | none | open |
+| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | `seq` (Icarus) | met |
+| Sequencer slack, slow and fast, 5 % derate | 0 ns | 0.048 ns worst (hold, fast) | `flow` (OpenROAD) | met |
+| Sequencer routing violations | 0 | 0 | `flow` (OpenROAD) | met |
+| Stretch: 20 MHz train | 0 events | not yet run at every corner | `train20` | printed only |
+| Stretch: jitter 25 ps | 25 ps | 22 ps at ff_cold, up to 34 ps elsewhere | `jitter` | printed only |
+
+Each figure comes from `signoff sim` on the bench and corner named, on the
+schematic of the blocks as committed with this table, or from the
+design-review runs that `doc/design_review.rst` names. The CI run of
+`signoff run` writes every corner to `build/signoff/urbeam/spec/table.md`.
 
 Rows that are not met yet are listed in `signoff/pending` with their reason.
 
