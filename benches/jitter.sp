@@ -75,7 +75,8 @@ set sqrnoise
 op
 let op_gate_mv = 1000*abs(v(xamp.gate) - v(xamp.gbias))
 echo "op_gate_mv = $&op_gate_mv"
-let op_good = op_gate_mv < 2
+let op_good = op_gate_mv lt 2
+set op_good = $&op_good
 
 * ------------------------------------------------------------------
 * noise at aout
@@ -135,7 +136,7 @@ echo "slope_v_per_ns = $&slope_v_per_ns"
 
 * jitter, sigma over slope
 let jitter_ps = noise1.sigma_mv/slope_v_per_ns
-if op1.op_good
+if $op_good
   echo "jitter_ps = $&jitter_ps"
 else
   echo "jitter_ps = failed"

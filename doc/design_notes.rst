@@ -673,4 +673,22 @@ fix.
   against a 1 uA limit for the macro. The flow now fills with plain filler
   cells, and the hold margin went from 0.1 to 0.05 ns, which took the hold
   buffers from 21 to 16.
+- Repeated counts. With T_d at 4 ns the whole channel counted one photon
+  in twelve twice at tt and two at ff_cold (bench ``train``), because aout
+  was still below the threshold when the blanking ended. The gate now
+  returns through 15 kOhm, for the jitter, which slows the recovery. The
+  delay's starve current went from 2.4 to 1.6 uA, which makes the count
+  7.5 ns wide at tt with 6.7 ns of blanking after it (bench ``quench``),
+  and tt then counts every photon once. ff_cold still counts five of
+  twelve twice, and the dead time is now 17.2 ns at tt and 22.6 ns at
+  ss_cold, over the plan's 15 ns.
+
+4.3 Run time
+------------
+
+The train at tt takes about 4.4 minutes of one core, against the plan's
+4 minutes, and a whole ``signoff run`` took 168 CPU-minutes (23 minutes
+on 8 cores) before the last changes, against 150. The dark bench at
+ss_cold runs longest, because the channel counts on its own there and
+every count is a burst of short time steps.
 

@@ -6,8 +6,9 @@ DAC, amplifies the step that a photon makes at the pad, fires one count and
 closes a shunt across the wire until the hotspot has collapsed, so that the
 wire never latches. It is built for the photon-detection chip of a
 colour-centre quantum processor, where channels are woken only for qubit
-readout and heralding windows. It counts at 12.5 MHz under 100 uW and wakes
-from power-down in under 1 us.
+readout and heralding windows. It is specified to count at 12.5 MHz under
+100 uW and to wake from power-down in under 1 us; section 2 gives what the
+schematic meets so far.
 
 ## 1 Block diagram
 
@@ -39,21 +40,21 @@ signoff bench and corner that made it.
 |---|---|---|---|---|
 | Photons counted once, no latching, 12.5 MHz, typical | 0 events | 0 events, latency 5.4 ns | `train`, tt | met |
 | Photons counted once, no latching, every corner | 0 events | 0 at tt, ss_hot and ff_hot; 5 at ff_cold; 64 at ss_cold | `train`, five corners | open |
-| No count in 2 us of dark after wake, with mismatch | 0 counts | 0 at tt (6 samples); 1 in 6 samples at ss_hot | `dark`, tt and ss_hot | open |
-| Jitter, rms, from .noise over the slope | 40 ps | 22 to 34 ps; ss_cold has no operating point | `jitter`, four corners | open |
-| Detector bias at code 30, three sigma | 14 to 16 uA | 14.29 to 15.57 uA at tt; 13.81 uA low end at ss_cold | `bias`, 20 samples | open |
-| Enable to first valid count | 1000 ns | 637 ns at tt, 647 ns at ss_cold | `wake`, tt and ss_cold | met where run |
+| No count in 2 us of dark after wake, with mismatch | 0 counts | 0 in every sample at tt, ff_cold and ff_hot; 2 of 6 samples count at ss_hot and 4 of 6 at ss_cold | `dark`, five corners, 6 samples | open |
+| Jitter, rms, from .noise over the slope | 40 ps | 32.4 ps at tt, 30.7 to 36.6 ps at ss_hot, ff_cold and ff_hot; ss_cold has no operating point | `jitter`, five corners | open |
+| Detector bias at code 30, three sigma | 14 to 16 uA | 13.81 to 15.79 uA over the five corners, low end at ss_cold | `bias`, 20 samples | open |
+| Enable to first valid count | 1000 ns | 647 to 717 ns over the five corners | `wake`, five corners | met |
 | Active power at 12.5 MHz, typical | 100 uW | 69.3 uW | `train`, tt | met |
-| Power-down current | 1 uA | 1.17 uA at ff_hot | `sleep`, ff_hot | open |
+| Power-down current | 1 uA | 0.18 uA at best, 1.17 uA at ff_hot | `sleep`, five corners | open |
 | Load loop phase margin | 45 deg | 97 to 108 deg; ss_cold not measured | `loop`, four corners | open |
 | Load loop gain margin | 10 dB | 17.9 to 22.3 dB; ss_cold not measured | `loop`, four corners | open |
-| Load loop settling after enable | 400 ns | 643 ns at tt, over 500 ns at every corner | `startup`, tt; design notes section 2 | open |
+| Load loop settling after enable | 400 ns | 510 to 972 ns over the five corners | `startup`, five corners | open |
 | Model latency against transistors | 15 % | no model yet | none | open |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | `seq` (Icarus) | met |
 | Sequencer slack, slow and fast, 5 % derate | 0 ns | 0.048 ns worst (hold, fast) | `flow` (OpenROAD) | met |
 | Sequencer routing violations | 0 | 0 | `flow` (OpenROAD) | met |
-| Stretch: 20 MHz train | 0 events | not yet run at every corner | `train20` | printed only |
-| Stretch: jitter 25 ps | 25 ps | 22 ps at ff_cold, up to 34 ps elsewhere | `jitter` | printed only |
+| Stretch: 20 MHz train | 0 events | 3 of 5 runs stop with a time step too small at the reference line | `train20`, five corners | printed only |
+| Stretch: jitter 25 ps | 25 ps | 30.7 ps at best (ff_cold) | `jitter` | printed only |
 
 Each figure comes from `signoff sim` on the bench and corner named, on the
 schematic of the blocks as committed with this table, or from the
