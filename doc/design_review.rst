@@ -32,8 +32,8 @@ table below keeps every finding with its fix and the run that covers it.
      - The compensation capacitor goes from vload to vdd, and the feedback
        amplifier runs at about 0.5 uS.
      - ``loop`` prints the closed-loop gain at 30 MHz beside the margins.
-       Shown: 31.2 to 34.7 dB at 30 MHz, phase margin 97 to 108 deg and
-       gain margin 17.9 to 22.3 dB at tt, ss_hot, ff_cold and ff_hot. The
+       Shown: 31.4 to 34.3 dB at 30 MHz, phase margin 75 to 96 deg and
+       gain margin 14.0 to 22.1 dB at tt, ss_hot, ff_cold and ff_hot. The
        ss_cold run has no valid operating point (section 4.2 of the design
        notes) and stays open.
    * - DR2
@@ -76,7 +76,8 @@ table below keeps every finding with its fix and the run that covers it.
      - ``seq`` checks the order of arm and hold on every cycle, and
        ``make wake-steps`` steps one photon through the wake window at
        ss_hot and ff_cold. Shown: ``seq`` passes with no failure. The
-       wake-step run was not made in this cut.
+       wake-step run was not made in this cut. ``wake`` gives 647 to
+       717 ns from enable to the first valid count.
    * - DR6
      - serious
      - From power-down the load loop needs 0.5 to 1.3 us to settle, so the
@@ -84,9 +85,9 @@ table below keeps every finding with its fix and the run that covers it.
      - vload and aout are preset while the biases settle, and the free loop
        settles before arm.
      - ``startup`` starts aout and vload at each of the four rail pairs, and
-       ``dark`` and ``wake`` run at every corner. Shown: settling in 341 ns
-       at tt and 510 to 965 ns at the other corners, so the start-up row is
-       open.
+       ``dark`` and ``wake`` run at every corner. Shown: settling in 510 to
+       972 ns over the five corners, so the start-up row is open, and two of
+       six dark samples count at ss_hot.
    * - DR7
      - fatal
      - In sleep the reference diode takes the whole 1 uA, and a running
@@ -94,17 +95,18 @@ table below keeps every finding with its fix and the run that covers it.
      - A switch opens the reference line, the clock is gated at the input
        by en, and every flop is held in reset while idle.
      - ``sleep`` reads the vdd and reference currents after power-down,
-       with the sequencer as the flow's kit cells. Shown: the decap fill of
-       the flow leaked 4.3 uA at ff_hot and was replaced by plain filler.
+       with the sequencer as the flow's kit cells. Shown: 0.18 to 0.72 uA at
+       four corners and 1.17 uA at ff_hot, after the flow's decap fill
+       (4.3 uA at ff_hot) was replaced by plain filler.
    * - DR8
      - serious
      - With gm = 80 uS and 40 fF on aout the amplifier's band is 10 MHz and
        the jitter is 46 to 57 ps.
      - gm of at least 200 uS, Cc about 1 pF and Rb about 5 kOhm, with the
        coupling capacitance counted at det.
-     - ``jitter`` prints each noise source's share. Shown: 22.4 to 33.6 ps
-       at tt, ss_hot, ff_cold and ff_hot, with the bias chain under 1 % of
-       the noise after a 50 kHz filter on the gate bias. ss_cold has no
+     - ``jitter`` prints each noise source's share. Shown: 30.7 to 36.6 ps
+       at tt, ss_hot, ff_cold and ff_hot, with the gate-bias chain under 1 %
+       of the noise after a 50 kHz filter on the gate bias. ss_cold has no
        valid operating point and stays open.
    * - R2-1
      - serious

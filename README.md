@@ -42,12 +42,12 @@ signoff bench and corner that made it.
 | Photons counted once, no latching, every corner | 0 events | 0 at tt, ss_hot and ff_hot; 5 at ff_cold; 64 at ss_cold | `train`, five corners | open |
 | No count in 2 us of dark after wake, with mismatch | 0 counts | 0 in every sample at tt, ff_cold and ff_hot; 2 of 6 samples count at ss_hot and 4 of 6 at ss_cold | `dark`, five corners, 6 samples | open |
 | Jitter, rms, from .noise over the slope | 40 ps | 32.4 ps at tt, 30.7 to 36.6 ps at ss_hot, ff_cold and ff_hot; ss_cold has no operating point | `jitter`, five corners | open |
-| Detector bias at code 30, three sigma | 14 to 16 uA | 13.81 to 15.79 uA over the five corners, low end at ss_cold | `bias`, 20 samples | open |
+| Detector bias at code 30, three sigma | 14 to 16 uA | 13.81 to 15.79 uA over the five corners; ss_cold and ss_hot fall below 14 uA | `bias`, 20 samples | open |
 | Enable to first valid count | 1000 ns | 647 to 717 ns over the five corners | `wake`, five corners | met |
 | Active power at 12.5 MHz, typical | 100 uW | 69.3 uW | `train`, tt | met |
 | Power-down current | 1 uA | 0.18 uA at best, 1.17 uA at ff_hot | `sleep`, five corners | open |
-| Load loop phase margin | 45 deg | 97 to 108 deg; ss_cold not measured | `loop`, four corners | open |
-| Load loop gain margin | 10 dB | 17.9 to 22.3 dB; ss_cold not measured | `loop`, four corners | open |
+| Load loop phase margin | 45 deg | 75 to 96 deg; ss_cold not measured | `loop`, five corners | open |
+| Load loop gain margin | 10 dB | 14.0 to 22.1 dB; ss_cold not measured | `loop`, five corners | open |
 | Load loop settling after enable | 400 ns | 510 to 972 ns over the five corners | `startup`, five corners | open |
 | Model latency against transistors | 15 % | no model yet | none | open |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | `seq` (Icarus) | met |
@@ -56,9 +56,9 @@ signoff bench and corner that made it.
 | Stretch: 20 MHz train | 0 events | 3 of 5 runs stop with a time step too small at the reference line | `train20`, five corners | printed only |
 | Stretch: jitter 25 ps | 25 ps | 30.7 ps at best (ff_cold) | `jitter` | printed only |
 
-Each figure comes from `signoff sim` on the bench and corner named, on the
-schematic of the blocks as committed with this table, or from the
-design-review runs that `doc/design_review.rst` names. The CI run of
+Every figure but jitter comes from `signoff run` of commit 7475d67 in a
+fresh clone (the CI run), on the schematic. Jitter comes from `signoff sim`
+at the five corners after the bench's operating-point check was mended.
 `signoff run` writes every corner to `build/signoff/urbeam/spec/table.md`.
 
 Rows that are not met yet are listed in `signoff/pending` with their reason.
