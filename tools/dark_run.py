@@ -106,9 +106,9 @@ def common(env, root, folder):
     ])
 
 
-def noise_deck(env, root, folder):
+def noise_deck(shared):
     return f"""* urbeam dark, noise sizing on the biased channel
-{common(env, root, folder)}
+{shared}
 Vdd     vdd     0 {{vdd}}
 Xq      vdd 0 det photon count biased
 Rph     photon  0 1k
@@ -133,9 +133,9 @@ print vn_aout_mv sigma_pad
 """
 
 
-def dark_deck(env, root, folder, sigma):
+def dark_deck(shared, sigma):
     return f"""* urbeam dark, wake and {STOP_S * 1e6:g} us without photons
-{common(env, root, folder)}
+{shared}
 Vdd     vdd     0 pwl(0 0 5n {{vdd}})
 Ven     en      0 pwl(0 0 20n 0 20.1n {{vdd}})
 Rph     photon  0 1k
@@ -154,6 +154,8 @@ let arm    = v(arm)
 set wr_singlescale
 set wr_vecnames
 wrdata events.txt count photon wire en arm
+* The deck has its own .tran, which batch mode would run again.
+quit
 .endc
 .end
 """
@@ -164,12 +166,13 @@ def main():
         env = environment()
         root = Path.cwd()
         folder = Path(env["DIR"])
-        log = run(noise_deck(env, root, folder), folder, "noise")
+        shared = common(env, root, folder)
+        log = run(noise_deck(shared), folder, "noise")
         vn_aout_mv = value(log, "vn_aout_mv")
         sigma = value(log, "sigma_pad")
         if sigma <= 0:
             raise DarkError(f"the noise run sized the pad noise at {sigma}")
-        run(dark_deck(env, root, folder, sigma), folder, "dark")
+        run(dark_deck(shared, sigma), folder, "dark")
         figures = train_events.score_dark(train_events.read_events(folder / "events.txt"), float(env["VDD"]))
     except (DarkError, train_events.EventsError, OSError) as error:
         print(f"dark_run: {error}", file=sys.stderr)
