@@ -682,6 +682,13 @@ fix.
   and tt then counts every photon once. ff_cold still counts five of
   twelve twice, and the dead time is now 17.2 ns at tt and 22.6 ns at
   ss_cold, over the plan's 15 ns.
+- Operating-point check of ``jitter``. Its first form read a flag from the
+  plot of the operating point after the noise run had replaced that plot,
+  so the figure was withheld at every corner in a whole run. The flag is
+  now kept as a variable, and the figure is withheld at ss_cold only.
+- Rail pairs in ``startup``. After a reset, a parameter set by alterparam
+  to vdd could not be evaluated, and ngspice stopped. The upper rail is
+  now read from the first run and written as a number.
 
 4.3 Run time
 ------------
