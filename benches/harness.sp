@@ -28,7 +28,7 @@ Xw_iref iref    vss cparasitic c=50f
 * ------------------------------------------------------------------
 * sequencer behind kit buffers
 * ------------------------------------------------------------------
-.subckt sequencer vdd vss en en_bias preset hold arm
+.subckt sequencer vdd vss en en_bias replica preset hold arm
 Vclk    clk_src vss pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk    clk_src clk 1k
 Vrst    rst_src vss pwl(0 0 8n 0 8.1n {vdd})
@@ -37,12 +37,13 @@ Ren     en      en_s 1k
 
 Ain     [clk rst_n en_s] [d_clk d_rst_n d_en] seq_in
 .model  seq_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
-Aseq    [d_clk d_rst_n d_en] [d_en_bias d_preset d_hold d_arm] seq
+Aseq    [d_clk d_rst_n d_en] [d_en_bias d_replica d_preset d_hold d_arm] seq
 .model  seq d_cosim simulation="ivlng" sim_args=["$ROOT/rtl/urbeam_seq.vvp"]
-Aout    [d_en_bias d_preset d_hold d_arm] [a_en_bias a_preset a_hold a_arm] seq_out
+Aout    [d_en_bias d_replica d_preset d_hold d_arm] [a_en_bias a_replica a_preset a_hold a_arm] seq_out
 .model  seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 
 Xb_bias en_bias a_en_bias vdd vss sg13g2_buf_1
+Xb_rep  replica a_replica vdd vss sg13g2_buf_1
 Xb_pre  preset  a_preset  vdd vss sg13g2_buf_1
 Xb_hold hold    a_hold    vdd vss sg13g2_buf_1
 Xb_arm  arm     a_arm     vdd vss sg13g2_buf_1
@@ -53,13 +54,13 @@ Xb_arm  arm     a_arm     vdd vss sg13g2_buf_1
 * ------------------------------------------------------------------
 * Its netlist is generated into build/seq by make seq-cells. Vclk reads
 * the bench clock's own current.
-.subckt sequencer_cells vdd vss en en_bias preset hold arm
+.subckt sequencer_cells vdd vss en en_bias replica preset hold arm
 Vclk    clk_src vss pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk    clk_src clk 1k
 Vrst    rst_src vss pwl(0 0 8n 0 8.1n {vdd})
 Rrst    rst_src rst_n 1k
 Ren     en      en_s 1k
-Xcells  clk rst_n en_s en_bias preset hold arm vdd vss urbeam_seq_cells
+Xcells  clk rst_n en_s en_bias replica preset hold arm vdd vss urbeam_seq_cells
 .ends sequencer_cells
 
 * ------------------------------------------------------------------
@@ -67,12 +68,12 @@ Xcells  clk rst_n en_s en_bias preset hold arm vdd vss urbeam_seq_cells
 * ------------------------------------------------------------------
 .subckt harness vdd vss en photon det count arm
 Xref    vss iref benchref
-Xseq    vdd vss en en_bias preset hold arm sequencer
+Xseq    vdd vss en en_bias replica preset hold arm sequencer
 
 Xt_lo   code_lo vdd vss sg13g2_tielo
 Xt_hi   code_hi vdd vss sg13g2_tiehi
 Xdut    vdd vss det iref code_lo code_hi code_hi code_hi code_hi code_lo code_lo code_hi
-+       en_bias preset hold arm count urbeam
++       en_bias replica preset hold arm count urbeam
 
 Xb_cnt  count_out count vdd vss sg13g2_buf_1
 Xw_cnt  count vss cparasitic c=20f
@@ -91,7 +92,7 @@ Xref    vss iref benchref
 Xt_lo   code_lo vdd vss sg13g2_tielo
 Xt_hi   code_hi vdd vss sg13g2_tiehi
 Xdut    vdd vss det iref code_lo code_hi code_hi code_hi code_hi code_lo code_lo code_hi
-+       code_hi code_lo code_lo code_lo count urbeam
++       code_hi code_lo code_lo code_lo code_lo count urbeam
 
 Xb_cnt  count_out count vdd vss sg13g2_buf_1
 Xw_cnt  count vss cparasitic c=20f

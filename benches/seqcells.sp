@@ -19,7 +19,7 @@ Rrst     rst_src  rst_n    1k
 Ven      en_src   0        pwl(0 0 60n 0 60.1n {vdd} 760n {vdd} 760.1n 0)
 Ren      en_src   en       1k
 
-Xseq     clk rst_n en en_bias preset hold arm vdd 0 urbeam_seq_cells
+Xseq     clk rst_n en en_bias replica preset hold arm vdd 0 urbeam_seq_cells
 
 * ------------------------------------------------------------------
 * next stages

@@ -19,11 +19,11 @@ Rph     photon 0 1k
 
 * channel
 Xref    0 iref benchref
-Xseq    vdd 0 en en_bias preset hold arm sequencer_cells
+Xseq    vdd 0 en en_bias replica preset hold arm sequencer_cells
 Xt_lo   code_lo vdd 0 sg13g2_tielo
 Xt_hi   code_hi vdd 0 sg13g2_tiehi
 Xdut    vdd 0 det iref code_lo code_hi code_hi code_hi code_hi code_lo code_lo code_hi
-+       en_bias preset hold arm count urbeam
++       en_bias replica preset hold arm count urbeam
 Xb_cnt  count_out count vdd 0 sg13g2_buf_1
 Xdet    det photon 0 snspd
 

@@ -13,7 +13,7 @@
 .include shunt.sp
 
 .subckt urbeam vdd vss det iref dac5 dac4 dac3 dac2 dac1 dac0 qw1 qw0
-+              en_bias preset hold arm count
++              en_bias replica preset hold arm count
 
 * bias and references
 Xbias   vdd vss iref en_bias nb pb                              bias
@@ -36,5 +36,6 @@ Xw_cmp   vref_cmp vss cparasitic c=5f
 Xw_fire  fire     vss cparasitic c=2f
 Xw_rst   rst      vss cparasitic c=3f
 Xw_q     quench   vss cparasitic c=5f
+Xw_rep   replica  vss cparasitic c=5f
 
 .ends urbeam

@@ -4,7 +4,7 @@
 
 SEQ_RESULTS := build/flow/results/ihp-sg13g2/urbeam_seq/base
 SEQ_CELLS   := build/seq/urbeam_seq_cells.sp
-SEQ_PORTS   := clk rst_n en en_bias preset hold arm
+SEQ_PORTS   := clk rst_n en en_bias replica preset hold arm
 
 # The flow's 6_final.v leaves out every physical-only cell. The deck reads
 # the netlist written after filler placement, which differs from it in

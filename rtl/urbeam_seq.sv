@@ -5,13 +5,15 @@
 `timescale 1ns / 1ps
 
 module urbeam_seq #(
-    parameter int PRESET_CYCLES = 15,
-    parameter int SETTLE_CYCLES = 15
+    parameter int REPLICA_CYCLES = 5,
+    parameter int PRESET_CYCLES  = 12,
+    parameter int SETTLE_CYCLES  = 8
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic en,
     output logic en_bias,
+    output logic replica,
     output logic preset,
     output logic hold,
     output logic arm
@@ -79,14 +81,20 @@ module urbeam_seq #(
 
     // registered outputs
     // arm rises on entering RUN and hold falls one cycle later, so the
-    // shunt is never open while the count path is dead.
-    logic en_bias_q, preset_q, arm_q, hold_q;
+    // shunt is never open while the count path is dead. replica covers the
+    // first REPLICA_CYCLES of the preset.
+    logic en_bias_q, replica_q, preset_q, arm_q, hold_q;
+    logic entering_preset, in_replica;
+
+    assign entering_preset = (state == SLEEP) && (state_next == PRESET);
+    assign in_replica      = (state == PRESET) && (count < COUNT_BITS'(REPLICA_CYCLES - 1));
 
     always_ff @(posedge gclk or negedge idle_n) begin
         if (!idle_n) begin
             state     <= SLEEP;
             count     <= '0;
             en_bias_q <= 1'b0;
+            replica_q <= 1'b0;
             preset_q  <= 1'b0;
             arm_q     <= 1'b0;
             hold_q    <= 1'b1;
@@ -94,6 +102,7 @@ module urbeam_seq #(
             state     <= state_next;
             count     <= count_next;
             en_bias_q <= (state_next != SLEEP);
+            replica_q <= entering_preset || in_replica;
             preset_q  <= (state_next == PRESET);
             arm_q     <= (state_next == RUN);
             hold_q    <= ~arm_q;
@@ -101,6 +110,7 @@ module urbeam_seq #(
     end
 
     assign en_bias = en_bias_q;
+    assign replica = replica_q;
     assign preset  = preset_q;
     assign arm     = arm_q;
     assign hold    = hold_q;

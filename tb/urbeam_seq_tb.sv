@@ -6,26 +6,29 @@
 
 module urbeam_seq_tb;
 
-    localparam int    PRESET_CYCLES = 15;
-    localparam int    SETTLE_CYCLES = 15;
+    localparam int    REPLICA_CYCLES = 5;
+    localparam int    PRESET_CYCLES  = 12;
+    localparam int    SETTLE_CYCLES  = 8;
     localparam real   PERIOD        = 20.0;
     localparam int    PHASES        = 20;
 
     logic clk = 1'b0;
     logic rst_n, en;
-    logic en_bias, preset, hold, arm;
+    logic en_bias, replica, preset, hold, arm;
 
     int failures = 0;
     int unknown_outputs = 0;
 
     urbeam_seq #(
-        .PRESET_CYCLES(PRESET_CYCLES),
+        .REPLICA_CYCLES(REPLICA_CYCLES),
+        .PRESET_CYCLES (PRESET_CYCLES),
         .SETTLE_CYCLES(SETTLE_CYCLES)
     ) dut (
         .clk    (clk),
         .rst_n  (rst_n),
         .en     (en),
         .en_bias(en_bias),
+        .replica(replica),
         .preset (preset),
         .hold   (hold),
         .arm    (arm)
@@ -39,11 +42,13 @@ module urbeam_seq_tb;
         $display("FAIL at %0t ns: %s", $time, what);
     endtask
 
-    task automatic expect_outputs(input logic want_bias, want_preset, want_hold, want_arm,
-                                  input string when);
-        if ({en_bias, preset, hold, arm} !== {want_bias, want_preset, want_hold, want_arm})
-            fail($sformatf("%s: en_bias preset hold arm = %b%b%b%b, want %b%b%b%b", when,
-                           en_bias, preset, hold, arm, want_bias, want_preset, want_hold, want_arm));
+    task automatic expect_outputs(input logic want_bias, want_replica, want_preset, want_hold,
+                                  want_arm, input string when);
+        if ({en_bias, replica, preset, hold, arm} !==
+            {want_bias, want_replica, want_preset, want_hold, want_arm})
+            fail($sformatf("%s: en_bias replica preset hold arm = %b%b%b%b%b, want %b%b%b%b%b", when,
+                           en_bias, replica, preset, hold, arm,
+                           want_bias, want_replica, want_preset, want_hold, want_arm));
     endtask
 
     // Sampled on every edge of the bench clock once reset has been applied.
@@ -53,14 +58,15 @@ module urbeam_seq_tb;
 
     always @(clk) begin
         if (started) begin
-            if ((^{en_bias, preset, hold, arm}) === 1'bx) begin
+            if ((^{en_bias, replica, preset, hold, arm}) === 1'bx) begin
                 unknown_outputs++;
-                $display("UNKNOWN at %0t ns: en_bias preset hold arm = %b%b%b%b", $time,
-                         en_bias, preset, hold, arm);
+                $display("UNKNOWN at %0t ns: en_bias replica preset hold arm = %b%b%b%b%b", $time,
+                         en_bias, replica, preset, hold, arm);
             end
             if (!hold && !arm) fail("shunt open while the count path is dead");
             if (preset && arm) fail("preset and arm together");
             if (preset && !hold) fail("preset without hold");
+            if (replica && !preset) fail("replica outside the preset");
             if (arm && !en_bias) fail("armed without bias");
         end
     end
@@ -70,10 +76,11 @@ module urbeam_seq_tb;
     // them against the plan. The synchroniser may take two or three edges,
     // depending on where en lands in the cycle.
     task automatic wake_and_check(input real phase_ns);
-        int edges, bias_edge, preset_fall, arm_rise, hold_fall;
+        int edges, bias_edge, replica_fall, preset_fall, arm_rise, hold_fall;
 
-        bias_edge   = -1;
-        preset_fall = -1;
+        bias_edge    = -1;
+        replica_fall = -1;
+        preset_fall  = -1;
         arm_rise    = -1;
         hold_fall   = -1;
 
@@ -84,8 +91,9 @@ module urbeam_seq_tb;
             #1;
             if (bias_edge < 0 && en_bias) begin
                 bias_edge = edges;
-                if (!preset || !hold || arm) fail("wrong outputs when bias comes on");
+                if (!replica || !preset || !hold || arm) fail("wrong outputs when bias comes on");
             end
+            if (bias_edge > 0 && replica_fall < 0 && !replica) replica_fall = edges;
             if (bias_edge > 0 && preset_fall < 0 && !preset) preset_fall = edges;
             if (arm_rise < 0 && arm) arm_rise = edges;
             if (hold_fall < 0 && !hold) hold_fall = edges;
@@ -93,13 +101,15 @@ module urbeam_seq_tb;
 
         if (bias_edge < 2 || bias_edge > 3)
             fail($sformatf("en_bias after %0d edges, want 2 or 3", bias_edge));
+        if (replica_fall - bias_edge != REPLICA_CYCLES)
+            fail($sformatf("replica lasted %0d cycles, want %0d", replica_fall - bias_edge, REPLICA_CYCLES));
         if (preset_fall - bias_edge != PRESET_CYCLES)
             fail($sformatf("preset lasted %0d cycles, want %0d", preset_fall - bias_edge, PRESET_CYCLES));
         if (arm_rise - preset_fall != SETTLE_CYCLES)
             fail($sformatf("free settling lasted %0d cycles, want %0d", arm_rise - preset_fall, SETTLE_CYCLES));
         if (hold_fall - arm_rise != 1)
             fail($sformatf("hold fell %0d cycles after arm, want 1", hold_fall - arm_rise));
-        expect_outputs(1'b1, 1'b0, 1'b0, 1'b1, "running");
+        expect_outputs(1'b1, 1'b0, 1'b0, 1'b0, 1'b1, "running");
     endtask
 
     // one sleep from a running or waking channel
@@ -107,10 +117,10 @@ module urbeam_seq_tb;
         #(phase_ns);
         en = 1'b0;
         #0.5;
-        expect_outputs(1'b0, 1'b0, 1'b1, 1'b0, "just after en fell");
+        expect_outputs(1'b0, 1'b0, 1'b0, 1'b1, 1'b0, "just after en fell");
         repeat (3) @(posedge clk);
         #1;
-        expect_outputs(1'b0, 1'b0, 1'b1, 1'b0, "asleep");
+        expect_outputs(1'b0, 1'b0, 1'b0, 1'b1, 1'b0, "asleep");
     endtask
 
     initial begin
@@ -121,12 +131,12 @@ module urbeam_seq_tb;
         rst_n = 1'b0;
         #1;
         started = 1'b1;
-        expect_outputs(1'b0, 1'b0, 1'b1, 1'b0, "in reset");
+        expect_outputs(1'b0, 1'b0, 1'b0, 1'b1, 1'b0, "in reset");
         repeat (3) @(posedge clk);
         #3 rst_n = 1'b1;
         repeat (3) @(posedge clk);
         #1;
-        expect_outputs(1'b0, 1'b0, 1'b1, 1'b0, "idle after reset");
+        expect_outputs(1'b0, 1'b0, 1'b0, 1'b1, 1'b0, "idle after reset");
 
         // wake from gated idle at every phase of the clock
         for (phase = 0; phase < PHASES; phase++) begin
@@ -147,7 +157,7 @@ module urbeam_seq_tb;
         wake_and_check(4.0);
         #2 rst_n = 1'b0;
         #0.5;
-        expect_outputs(1'b0, 1'b0, 1'b1, 1'b0, "reset while running");
+        expect_outputs(1'b0, 1'b0, 1'b0, 1'b1, 1'b0, "reset while running");
         #10 rst_n = 1'b1;
         en = 1'b0;
         repeat (2) @(posedge clk);
