@@ -11,6 +11,7 @@ loop bench: load-bias loop margins and gain at 30 MHz
 .include $ROOT/circuits/comparator.sp
 .include $ROOT/circuits/shunt.sp
 .include $ROOT/benches/snspd.sp
+.include $ROOT/benches/harness.sp
 
 * ------------------------------------------------------------------
 * supplies and static inputs
@@ -18,7 +19,8 @@ loop bench: load-bias loop margins and gain at 30 MHz
 Vdd      vdd      0        {vdd}
 Vhigh    high     0        {vdd}
 Ren      high     en_bias  1k
-Rpre     preset   0        1k
+Vpre     preset   0        0
+Rrep     replica  0        1k
 Rquench  quench   0        1k
 Rqw1     qw1      0        1k
 Rqw0     high     qw0      1k
@@ -29,11 +31,8 @@ Rd2      high     d2       1k
 Rd1      high     d1       1k
 Rd0      d0       0        1k
 
-* bench reference, PMOS mirror from its own supply
-Vbench   bench    0        {vdd}
-Iset     ref_g    0        1u
-Xref_d   ref_g    ref_g    bench bench sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-Xref_m   iref     ref_g    bench bench sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* bench reference
+Xref     0 iref benchref
 
 * ------------------------------------------------------------------
 * front end, armed and idle
@@ -42,8 +41,8 @@ Xbias    vdd 0 iref en_bias nb pb                            bias
 Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                   refs
 Xdac     vdd 0 nb pb en_bias d5 d4 d3 d2 d1 d0 det           dac
 Xsh      vdd 0 det quench qw1 qw0                            shunt
-Xamp     vdd 0 det nb pb vl_amp vref_fb preset aout en_bias  amp
-Xfb      vdd 0 nb pb aout vref_fb preset vl_fb               fbamp
+Xamp     vdd 0 det nb pb vl_amp vref_fb replica preset aout en_bias amp
+Xfb      vdd 0 pb aout vref_fb preset vl_fb                        fbamp
 Xcmp     vdd 0 pb aout vref_cmp fire                         comparator
 Xdet     det photon 0                                        snspd
 Rphoton  photon   0        1k
@@ -59,17 +58,27 @@ Vinject  inject   0        dc 0 ac 1
 Ihot     0        det      dc 0 ac 0
 
 * idle operating point
-* The wire model also has a latched solution at code 30. Source stepping
-* brings the DAC current up from zero, so the operating point is the
-* superconducting one.
-.options noopiter gminsteps=0
+* The wire model also has a latched solution at code 30, and at ss_cold
+* stepping alone does not converge. The nodeset starts Newton at
+* the settled levels of the superconducting channel, det at 0 V.
+.nodeset v(det)=0 v(aout)={0.434*vdd} v(vl_fb)=0.44 v(vl_amp)=0.44
+
 
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
+op
+let op_gate_mv = 1000*abs(v(xamp.gate) - v(xamp.gbias))
+echo "op_gate_mv = $&op_gate_mv"
+echo "op_det_mv = $&v(det)"
+let rail = v(vdd)
+set rail = "$&rail"
 
-* open loop
+* open loop, slow gear then fast gear
+* Both gears print their margins under the same names, so both are held
+* to the limits.
+echo "gear = slow"
 ac dec 40 1k 10g
 let loopgain = -v(vl_fb)/v(vl_amp)
 let loopdb   = db(loopgain)
@@ -84,6 +93,26 @@ let crossover_mhz    = crossover_hz/1e6
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "gain_margin_db = $&gain_margin_db"
 echo "crossover_mhz = $&crossover_mhz"
+
+alter vpre dc = $rail
+echo "gear = fast"
+ac dec 40 1k 10g
+let loopgain = -v(vl_fb)/v(vl_amp)
+let loopdb   = db(loopgain)
+let loopph   = 180/pi*cph(loopgain)
+meas ac crossover_hz when loopdb=0 fall=1
+meas ac phase_cross  find loopph at=crossover_hz
+meas ac f180_hz      when loopph=-180 fall=1
+meas ac gain_at180   find loopdb at=f180_hz
+let phase_margin_deg = 180 + phase_cross
+let gain_margin_db   = -gain_at180
+let crossover_mhz    = crossover_hz/1e6
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "gain_margin_db = $&gain_margin_db"
+echo "crossover_mhz = $&crossover_mhz"
+let fast_crossover_mhz = crossover_mhz
+echo "fast_crossover_mhz = $&fast_crossover_mhz"
+alter vpre dc = 0
 
 * closed loop, hotspot current into det
 alter lbreak = 1e-12

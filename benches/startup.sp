@@ -11,23 +11,21 @@ startup bench: load-bias loop from the four rail pairs
 .include $ROOT/circuits/comparator.sp
 .include $ROOT/circuits/shunt.sp
 .include $ROOT/benches/snspd.sp
+.include $ROOT/benches/harness.sp
 
 * ------------------------------------------------------------------
 * one front end with its own reference and detector
 * ------------------------------------------------------------------
-.subckt frontend vdd en_bias preset hold aout vload
-Vbench   bench    0        {vdd}
-Iset     ref_g    0        1u
-Xref_d   ref_g    ref_g    bench bench sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-Xref_m   iref     ref_g    bench bench sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-Xbias    vdd 0 iref en_bias nb pb                           bias
-Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                  refs
-Xdac     vdd 0 nb pb en_bias vdd0 vdd vdd vdd vdd vdd0 det  dac
-Xsh      vdd 0 det hold vss0 vdd                            shunt
-Xamp     vdd 0 det nb pb vload vref_fb preset aout en_bias  amp
-Xfb      vdd 0 nb pb aout vref_fb preset vload              fbamp
-Xcmp     vdd 0 pb aout vref_cmp fire                        comparator
-Xdet     det photon 0                                       snspd
+.subckt frontend vdd en_bias replica preset hold aout vload
+Xref     0 iref benchref
+Xbias    vdd 0 iref en_bias nb pb                                 bias
+Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                        refs
+Xdac     vdd 0 nb pb en_bias vdd0 vdd vdd vdd vdd vdd0 det        dac
+Xsh      vdd 0 det hold vss0 vdd                                  shunt
+Xamp     vdd 0 det nb pb vload vref_fb replica preset aout en_bias amp
+Xfb      vdd 0 pb aout vref_fb preset vload                       fbamp
+Xcmp     vdd 0 pb aout vref_cmp fire                              comparator
+Xdet     det photon 0                                             snspd
 Rphoton  photon   0        1k
 Rvdd0    vdd0     0        1k
 Rvss0    vss0     0        1k
@@ -37,17 +35,25 @@ Xw_fire  fire     0        cparasitic c=2f
 * ------------------------------------------------------------------
 * supplies and sequence
 * ------------------------------------------------------------------
-* en_bias and preset rise together at 10 ns and preset falls 300 ns
-* later (15 cycles), as the sequencer drives them. hold stays high for
-* the whole run.
+* en_bias, replica and preset rise together at 10 ns. replica falls
+* after 11 cycles and preset after 16, as the sequencer drives them. hold
+* stays high for the whole run, and arm would rise after 20 cycles.
+.param cycle   = 20n
+.param ton     = 10n
+.param treplica = {ton + 11*cycle}
+.param tpreset  = {ton + 16*cycle}
+.param tarm     = {ton + 20*cycle}
 Vdd      vdd      0        {vdd}
-Ven      en_src   0        pwl(0 0 10n 0 10.1n {vdd})
-Vpre     pre_src  0        pwl(0 0 10n 0 10.1n {vdd} 310n {vdd} 310.1n 0)
+Ven      en_src   0        pwl(0 0 {ton} 0 {ton + 0.1n} {vdd})
+Vrep     rep_src  0        pwl(0 0 {ton} 0 {ton + 0.1n} {vdd} {treplica} {vdd} {treplica + 0.1n} 0)
+Vpre     pre_src  0        pwl(0 0 {ton} 0 {ton + 0.1n} {vdd} {tpreset} {vdd} {tpreset + 0.1n} 0)
 Vhold    hold_src 0        {vdd}
 Xbuf_en  en_bias  en_src   vdd 0 sg13g2_buf_1
+Xbuf_rep replica  rep_src  vdd 0 sg13g2_buf_1
 Xbuf_pre preset   pre_src  vdd 0 sg13g2_buf_1
 Xbuf_hld hold     hold_src vdd 0 sg13g2_buf_1
 Xw_en    en_bias  0        cparasitic c=20f
+Xw_rep   replica  0        cparasitic c=20f
 Xw_pre   preset   0        cparasitic c=20f
 Xw_hold  hold     0        cparasitic c=20f
 Bhalf    half     0        V = {vdd}/2
@@ -62,7 +68,7 @@ Bhalf    half     0        V = {vdd}/2
 * when alterparam names it.
 .param astart = 0
 .param lstart = 0
-Xfe      vdd en_bias preset hold aout vload frontend
+Xfe      vdd en_bias replica preset hold aout vload frontend
 .ic v(aout)={astart} v(vload)={lstart}
 
 .options method=gear reltol=1e-4

@@ -2,7 +2,7 @@
 * amp.sp  cascoded common-source main amplifier
 * ------------------------------------------------------------------
 
-.subckt amp vdd vss det nb pb vload vref_fb preset aout en_bias
+.subckt amp vdd vss det nb pb vload vref_fb replica preset aout en_bias
 
 * ------------------------------------------------------------------
 * input coupling
@@ -13,10 +13,10 @@ Xrb      gate     gfilt    vss rppd w=1u l=55.2u b=0                         $ 1
 
 * gate bias filter
 * The bias chain up to gbias is noisier than the input device, so the
-* gate returns to a 50 kHz low-pass of gbias. The switch shorts Rf while
+* gate returns to a 1.6 MHz low-pass of gbias. The switch shorts Rf while
 * preset is high, so that Cc and Cf charge within the preset time.
-Xrf      gfilt    gbias    vss rppd w=0.35u l=4000u b=0                      $ 3 MOhm, corner 50 kHz with Cf
-Xcf      gfilt    vss      cap_cmim w=26u l=26u                              $ 1 pF
+Xrf      gfilt    gbias    vss rppd w=0.5u l=385u b=0                        $ 200 kOhm, corner 1.6 MHz with Cf
+Xcf      gfilt    vss      cap_cmim w=18u l=18u                              $ 0.5 pF
 Xbyp_g   gfilt    preset   gbias vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ small, little charge on gfilt
 Xbyp_d   gfilt    preset_n gfilt vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ dummy, takes back the switch charge
 
@@ -26,17 +26,18 @@ Xbyp_d   gfilt    preset_n gfilt vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.
 Xgb_p    gbias    pb       vdd vdd sg13_lv_pmos w=3u   l=2u   as=0.87p  ad=0.87p  ps=6.58u pd=6.58u    $ 3 uA
 Xgb_n    gbias    gbias    vss vss sg13_lv_nmos w=4u   l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u     $ quarter of the input
 
-* preset booster
-* A second branch at the density of Xgb_n adds 9 uA to gbias while preset
-* is high, so that Cc and Cf charge within the preset time at an unchanged
-* level. Xbst_p is switched at its gate. Switched at its drain, it moved its
+* wake booster
+* A second branch at the density of Xgb_n adds 18 uA to gbias while replica
+* is high, so that Cc and Cf charge early in the preset. It stops before
+* the bypass opens, so gbias and gfilt settle together on Xgb_n alone.
+* Xbst_p is switched at its gate. Switched at its drain, it moved its
 * gate charge onto pb, which kicked aout by 170 mV at release.
-Xbg_n    pboost   preset   pb  vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ gate switch
-Xbg_p    pboost   preset_n pb  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ gate switch
-Xbg_off  pboost   preset   vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds the booster off
-Xbst_p   gbias    pboost   vdd vdd sg13_lv_pmos w=9u   l=2u ng=3 as=0.87p ad=0.87p ps=6.58u pd=6.58u   $ three times Xgb_p
-Xbst_ns  gbias    preset   boost_n vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ switch, 1 mV drop
-Xbst_n   boost_n  gbias    vss     vss sg13_lv_nmos w=12u l=0.26u ng=3 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ three times Xgb_n
+Xbg_n    pboost   replica   pb  vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ gate switch
+Xbg_p    pboost   replica_n pb  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ gate switch
+Xbg_off  pboost   replica   vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds the booster off
+Xbst_p   gbias    pboost   vdd vdd sg13_lv_pmos w=9u   l=1u ng=3 as=0.87p ad=0.87p ps=6.58u pd=6.58u   $ six times Xgb_p, short for a small gate on pb
+Xbst_ns  gbias    replica  boost_n vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ switch, 1 mV drop
+Xbst_n   boost_n  gbias    vss     vss sg13_lv_nmos w=24u l=0.26u ng=6 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ six times Xgb_n
 
 * cascode bias
 * vcas sits one strong-inversion VGS above ground, so the Vds left to
@@ -53,14 +54,32 @@ Xw_cb    vcas     vss      cparasitic c=2f
 Xin      x        gate     vss vss sg13_lv_nmos w=16u  l=0.26u ng=4 as=1.16p ad=1.16p ps=10.3u pd=10.3u  $ gm 270 uS at 12 uA
 Xcas     aout     vcas     x   vss sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ keeps Cgd of the input off aout
 Xload_f  aout     pb       vdd vdd sg13_lv_pmos w=3.6u l=1u   as=1.04p  ad=1.04p  ps=7.78u pd=7.78u    $ fixed 7 uA
-Xload_v  aout     vload    vdd vdd sg13_lv_pmos w=1u   l=2u   as=0.29p  ad=0.29p  ps=2.58u pd=2.58u    $ 5 uA trim, strong inversion
+Xload_v  aout     vload    vdd vdd sg13_lv_pmos w=2u   l=2u   as=0.58p  ad=0.58p  ps=4.58u pd=4.58u    $ 5 uA trim, wide so vload stays above 0.3 V at ss_hot
 Xw_aout  aout     vss      cparasitic c=5f
+
+* ------------------------------------------------------------------
+* vload replica
+* ------------------------------------------------------------------
+* While replica is high a copy of the gain stage at twice its size, with
+* its Xload_v copy diode-connected, holds vload at the balance of the
+* stage within about 25 ns of gbias, instead of leaving the fbamp to slew
+* it from a rail. The copy tracks the share of Xload_v over corners,
+* which a fixed current cannot. Both sides are switched at the rails,
+* since a switch at vload's level barely conducts at ss_cold.
+Xr_in    rep_x    gbias    rep_g   vss sg13_lv_nmos w=32u l=0.26u ng=8 as=1.16p ad=1.16p ps=10.3u pd=10.3u  $ two Xin
+Xr_sn    rep_g    replica  vss     vss sg13_lv_nmos w=80u l=0.13u ng=16 as=1.45p ad=1.45p ps=12.9u pd=12.9u $ 0.3 mV at 22 uA
+Xr_cas   vload    vcas     rep_x   vss sg13_lv_nmos w=8u  l=0.13u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ two Xcas
+Xr_lf    vload    pb       rep_s   vdd sg13_lv_pmos w=7.2u l=1u       as=2.09p ad=2.09p ps=15u pd=15u        $ two Xload_f
+Xr_lv    vload    vload    rep_s   vdd sg13_lv_pmos w=4u  l=2u        as=1.16p ad=1.16p ps=8.58u pd=8.58u    $ two Xload_v, diode
+Xr_sp    rep_s    replica_n vdd    vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=1.45p ad=1.45p ps=12.9u pd=12.9u $ 0.8 mV at 22 uA
 
 * ------------------------------------------------------------------
 * preset and sleep controls
 * ------------------------------------------------------------------
 Xpre_ip  preset_n preset   vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum
 Xpre_in  preset_n preset   vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum
+Xrep_ip  replica_n replica vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum
+Xrep_in  replica_n replica vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum
 
 * Cf would hold Xin on for microseconds after en_bias falls, so it is
 * emptied in sleep.

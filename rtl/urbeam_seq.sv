@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 module urbeam_seq #(
-    parameter int REPLICA_CYCLES = 5,
-    parameter int PRESET_CYCLES  = 12,
-    parameter int SETTLE_CYCLES  = 8
+    parameter int REPLICA_CYCLES = 11,
+    parameter int PRESET_CYCLES  = 16,
+    parameter int SETTLE_CYCLES  = 19
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -6,9 +6,9 @@
 
 module urbeam_seq_tb;
 
-    localparam int    REPLICA_CYCLES = 5;
-    localparam int    PRESET_CYCLES  = 12;
-    localparam int    SETTLE_CYCLES  = 8;
+    localparam int    REPLICA_CYCLES = 11;
+    localparam int    PRESET_CYCLES  = 16;
+    localparam int    SETTLE_CYCLES  = 19;
     localparam real   PERIOD        = 20.0;
     localparam int    PHASES        = 20;
 
