@@ -27,7 +27,7 @@ Xgb_p    gbias    pb       vdd vdd sg13_lv_pmos w=3u   l=2u   as=0.87p  ad=0.87p
 Xgb_n    gbias    gbias    vss vss sg13_lv_nmos w=4u   l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u     $ quarter of the input
 
 * wake booster
-* A second branch at the density of Xgb_n adds 18 uA to gbias while replica
+* A second branch at the density of Xgb_n adds 9 uA to gbias while replica
 * is high, so that Cc and Cf charge early in the preset. It stops before
 * the bypass opens, so gbias and gfilt settle together on Xgb_n alone.
 * Xbst_p is switched at its gate. Switched at its drain, it moved its
@@ -35,9 +35,9 @@ Xgb_n    gbias    gbias    vss vss sg13_lv_nmos w=4u   l=0.26u as=1.16p ad=1.16p
 Xbg_n    pboost   replica   pb  vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ gate switch
 Xbg_p    pboost   replica_n pb  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ gate switch
 Xbg_off  pboost   replica   vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds the booster off
-Xbst_p   gbias    pboost   vdd vdd sg13_lv_pmos w=9u   l=1u ng=3 as=0.87p ad=0.87p ps=6.58u pd=6.58u   $ six times Xgb_p, short for a small gate on pb
-Xbst_ns  gbias    replica  boost_n vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ switch, 1 mV drop
-Xbst_n   boost_n  gbias    vss     vss sg13_lv_nmos w=24u l=0.26u ng=6 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ six times Xgb_n
+Xbst_p   gbias    pboost   vdd vdd sg13_lv_pmos w=9u   l=2u ng=3 as=0.87p ad=0.87p ps=6.58u pd=6.58u   $ three times Xgb_p, same length
+Xbst_ns  gbias    replica  boost_n vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u      $ switch, 1 mV drop
+Xbst_n   boost_n  gbias    vss     vss sg13_lv_nmos w=12u l=0.26u ng=3 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ three times Xgb_n
 
 * cascode bias
 * vcas sits one strong-inversion VGS above ground, so the Vds left to
@@ -48,12 +48,21 @@ Xccas    vcas     vss      cap_cmim w=8.2u l=8.2u                            $ 0
 Xw_gb    gbias    vss      cparasitic c=2f
 Xw_cb    vcas     vss      cparasitic c=2f
 
+* fixed-load bias
+* Xload_f mirrors a quarter-size copy of the input device, so it carries
+* 0.6 of the input current at every corner and Xload_v the rest. Taken
+* from pb, its share of a 12 uA stage moved from 2 to 9 uA over corners.
+Xlb_n    lb_x     gbias    vss vss sg13_lv_nmos w=4u   l=0.26u as=1.16p  ad=1.16p  ps=8.58u pd=8.58u    $ quarter of Xin, density of Xgb_n
+Xlb_c    pload    vcas     lb_x vss sg13_lv_nmos w=1u  l=0.13u as=0.29p  ad=0.29p  ps=2.58u pd=2.58u    $ quarter of Xcas, same Vds as Xin
+Xlb_p    pload    pload    vdd vdd sg13_lv_pmos w=1.5u l=1u   as=0.44p  ad=0.44p  ps=3.58u pd=3.58u    $ 3 uA, Xload_f at 2.4 times
+Xw_lb    pload    vss      cparasitic c=2f
+
 * ------------------------------------------------------------------
 * gain stage
 * ------------------------------------------------------------------
 Xin      x        gate     vss vss sg13_lv_nmos w=16u  l=0.26u ng=4 as=1.16p ad=1.16p ps=10.3u pd=10.3u  $ gm 270 uS at 12 uA
 Xcas     aout     vcas     x   vss sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ keeps Cgd of the input off aout
-Xload_f  aout     pb       vdd vdd sg13_lv_pmos w=3.6u l=1u   as=1.04p  ad=1.04p  ps=7.78u pd=7.78u    $ fixed 7 uA
+Xload_f  aout     pload    vdd vdd sg13_lv_pmos w=3.6u l=1u   as=1.04p  ad=1.04p  ps=7.78u pd=7.78u    $ fixed, 0.6 of Xin
 Xload_v  aout     vload    vdd vdd sg13_lv_pmos w=2u   l=2u   as=0.58p  ad=0.58p  ps=4.58u pd=4.58u    $ 5 uA trim, wide so vload stays above 0.3 V at ss_hot
 Xw_aout  aout     vss      cparasitic c=5f
 
@@ -66,12 +75,12 @@ Xw_aout  aout     vss      cparasitic c=5f
 * it from a rail. The copy tracks the share of Xload_v over corners,
 * which a fixed current cannot. Both sides are switched at the rails,
 * since a switch at vload's level barely conducts at ss_cold.
-Xr_in    rep_x    gbias    rep_g   vss sg13_lv_nmos w=32u l=0.26u ng=8 as=1.16p ad=1.16p ps=10.3u pd=10.3u  $ two Xin
-Xr_sn    rep_g    replica  vss     vss sg13_lv_nmos w=80u l=0.13u ng=16 as=1.45p ad=1.45p ps=12.9u pd=12.9u $ 0.3 mV at 22 uA
-Xr_cas   vload    vcas     rep_x   vss sg13_lv_nmos w=8u  l=0.13u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ two Xcas
-Xr_lf    vload    pb       rep_s   vdd sg13_lv_pmos w=7.2u l=1u       as=2.09p ad=2.09p ps=15u pd=15u        $ two Xload_f
-Xr_lv    vload    vload    rep_s   vdd sg13_lv_pmos w=4u  l=2u        as=1.16p ad=1.16p ps=8.58u pd=8.58u    $ two Xload_v, diode
-Xr_sp    rep_s    replica_n vdd    vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=1.45p ad=1.45p ps=12.9u pd=12.9u $ 0.8 mV at 22 uA
+Xr_in    rep_x    gbias    rep_g   vss sg13_lv_nmos w=16u l=0.26u ng=4 as=1.16p ad=1.16p ps=10.3u pd=10.3u  $ copy of Xin
+Xr_sn    rep_g    replica  vss     vss sg13_lv_nmos w=40u l=0.13u ng=8 as=1.45p ad=1.45p ps=12.9u pd=12.9u  $ 0.3 mV at 12 uA
+Xr_cas   vload    vcas     rep_x   vss sg13_lv_nmos w=4u  l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u       $ copy of Xcas
+Xr_lf    vload    pload    rep_s   vdd sg13_lv_pmos w=3.6u l=1u       as=1.04p ad=1.04p ps=7.78u pd=7.78u    $ copy of Xload_f
+Xr_lv    vload    vload    rep_s   vdd sg13_lv_pmos w=2u  l=2u        as=0.58p ad=0.58p ps=4.58u pd=4.58u    $ copy of Xload_v, diode
+Xr_sp    rep_s    replica_n vdd    vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=1.45p ad=1.45p ps=12.9u pd=12.9u  $ 0.8 mV at 12 uA
 
 * ------------------------------------------------------------------
 * preset and sleep controls
@@ -86,5 +95,10 @@ Xrep_in  replica_n replica vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.08
 Xen_p    en_n     en_bias  vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum
 Xen_n    en_n     en_bias  vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum
 Xoff_g   gfilt    en_n     vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum
+
+* vload is held at vss in sleep, so the replica starts it from below,
+* where its diode pulls hard. From vdd only the load's share of the input
+* current pulls it down, which took 250 ns.
+Xoff_vl  vload    en_n     vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long, little leakage when awake
 
 .ends amp

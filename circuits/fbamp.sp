@@ -12,15 +12,6 @@
 Xtail_a  src_a    pb       vdd     vdd  sg13_lv_pmos w=1u  l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u     $ 0.25 uA
 Xtail_r  src_r    pb       vdd     vdd  sg13_lv_pmos w=1u  l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u     $ 0.25 uA
 
-* fast-gear tails
-* A pb unit more on each side while preset is high, so vload slews five
-* times faster. They are cut at the drain, since switching their gates
-* would move charge onto pb.
-Xboost_a bst_a    pb       vdd     vdd  sg13_lv_pmos w=1u  l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u     $ pb unit, 1 uA
-Xboost_r bst_r    pb       vdd     vdd  sg13_lv_pmos w=1u  l=2u as=0.29p ad=0.29p ps=2.58u pd=2.58u     $ pb unit, 1 uA
-Xbcut_a  src_a    preset_n bst_a   vdd  sg13_lv_pmos w=1u  l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ drain switch
-Xbcut_r  src_r    preset_n bst_r   vdd  sg13_lv_pmos w=1u  l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ drain switch
-
 * ------------------------------------------------------------------
 * degenerated pair and mirror
 * ------------------------------------------------------------------
@@ -28,10 +19,10 @@ Xbcut_r  src_r    preset_n bst_r   vdd  sg13_lv_pmos w=1u  l=0.13u as=0.29p ad=0
 * of their own. The degeneration between the split tails carries no
 * current at balance, so shorting its middle part for the fast gear moves
 * the balance point only by the tail mismatch across that part.
-Xdeg_a   src_a    mid_a    vss     rppd w=0.35u l=233u b=0                                              $ 175k
-Xdeg_m   mid_a    mid_r    vss     rppd w=0.35u l=533u b=0                                              $ 400k, shorted in the fast gear
-Xdeg_r   mid_r    src_r    vss     rppd w=0.35u l=233u b=0                                              $ 175k
-Xin_a    mirror   aout     src_a   vdd  sg13_lv_pmos w=8u  l=0.5u as=2.32p ad=2.32p ps=16.6u pd=16.6u   $ weak inversion
+Xdeg_a   src_a    mid_a    vss     rppd w=0.35u l=100u b=0                                              $ 75k
+Xdeg_m   mid_a    mid_r    vss     rppd w=0.35u l=800u b=0                                              $ 600k, shorted in the fast gear
+Xdeg_r   mid_r    src_r    vss     rppd w=0.35u l=100u b=0                                              $ 75k
+Xin_a    mirror   aout     src_a   vdd  sg13_lv_pmos w=8u  l=0.5u as=2.32p ad=2.32p ps=16.6u pd=16.6u   $ weak inversion, small gate on aout
 Xin_r    vload    vref_fb  src_r   vdd  sg13_lv_pmos w=8u  l=0.5u as=2.32p ad=2.32p ps=16.6u pd=16.6u   $ weak inversion
 Xmir_d   mirror   mirror   vss     vss  sg13_lv_nmos w=1u  l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u     $ long for matching, pole near 20 MHz
 Xmir_o   vload    mirror   vss     vss  sg13_lv_nmos w=1u  l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u     $ long for matching, pole near 20 MHz

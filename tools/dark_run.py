@@ -26,10 +26,14 @@ import train_events  # noqa: E402
 SAMPLE_S = 2e-9
 BAND_HZ = 1.0 / (2.0 * SAMPLE_S)
 
-# The dark time starts once the sequencer arms, about 670 ns after en.
+# The dark time starts once the sequencer arms, about 745 ns after en.
 # The transient starts from zero with the supply ramping, since an
 # operating point of the sleeping channel does not converge at ss_cold.
-STOP_S = 2.75e-6
+STOP_S = 2.8e-6
+
+# det of the superconducting wire sits within microvolts of 0 V; a latched
+# wire holds it near 100 mV.
+LATCHED_MV = 5.0
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -113,8 +117,15 @@ Vdd     vdd     0 {{vdd}}
 Xq      vdd 0 det photon count biased
 Rph     photon  0 1k
 Iac     0       det dc 0 ac 1
+* Newton starts at the settled levels of the superconducting channel,
+* since the wire model also has a latched solution and stepping alone
+* does not converge at ss_cold.
+.nodeset v(det)=0 v(xq.xdut.aout)={{0.434*vdd}} v(xq.xdut.vload)=0.44
 .options method=gear
 .control
+op
+let op_det_mv = 1000*v(det)
+print op_det_mv
 noise v(xq.xdut.aout) Iac dec 20 1k {BAND_HZ:g}
 setplot noise2
 let vn_aout = onoise_total
@@ -168,6 +179,9 @@ def main():
         folder = Path(env["DIR"])
         shared = common(env, root, folder)
         log = run(noise_deck(shared), folder, "noise")
+        det_mv = value(log, "op_det_mv")
+        if abs(det_mv) > LATCHED_MV:
+            raise DarkError(f"the noise run found det at {det_mv:.3g} mV, a latched wire, not the armed channel")
         vn_aout_mv = value(log, "vn_aout_mv")
         sigma = value(log, "sigma_pad")
         if sigma <= 0:
