@@ -21,10 +21,14 @@ Iph     0   photon pulse(0 1u {first} 20p 20p 100p {period} {photons})
 
 Xh      vdd 0 en photon det count arm harness
 
-* Events need no tighter tolerance, and it halves the run time.
+* The pad rings near 560 MHz after the shunt opens, so the step is held
+* to 0.25 ns, where halving it leaves count, latency and latching as they
+* are. A 1 ns step let the wire nucleate again on the undersampled ring,
+* and met 'timestep too small' at the bench reference.
+.param tmax = 0.25n
 .options method=gear reltol=1e-3
 .save v(vdd) v(count) v(arm) v(en) v(det) i(vdd) i(v.xh.xref.viref) i(v.xh.xdet.vphoton) i(v.xh.xdet.vwire)
-.tran 1n {tstop} uic
+.tran 1n {tstop} 0 {tmax} uic
 
 * power over the train
 .meas tran idd_avg  avg i(vdd)        from={first - 20n} to={tstop}

@@ -22,10 +22,14 @@ Iph     0   photon pwl(0 0 {tphoton} 0 {tphoton + 20p} 1u {tphoton + 120p} 1u {t
 
 Xh      vdd 0 en photon det count arm harness
 
-* Events need no tighter tolerance, and it halves the run time.
+* The pad rings near 560 MHz after the shunt opens, so the step is held
+* to 0.25 ns, where halving it leaves count, latency and latching as they
+* are. A 1 ns step let the wire nucleate again on the undersampled ring,
+* and met 'timestep too small' at the bench reference.
+.param tmax = 0.25n
 .options method=gear reltol=1e-3
 .save v(count) v(arm) i(v.xh.xdet.vwire)
-.tran 1n 900n uic
+.tran 1n 900n 0 {tmax} uic
 
 .meas tran wire_ua   avg par('1e6*i(v.xh.xdet.vwire)') from=760n to=795n
 .meas tran t_arm     when v(arm)=0.6 rise=1
