@@ -58,11 +58,13 @@ Vinject  inject   0        dc 0 ac 1
 Ihot     0        det      dc 0 ac 0
 
 * idle operating point
-* The wire model also has a latched solution at code 30, and at ss_cold
-* stepping alone does not converge. The nodeset starts Newton at
-* the settled levels of the superconducting channel, det at 0 V.
+* The wire model also has a latched DC solution at code 30. The inductor
+* holds the model's hotspot state at zero in this small-signal deck, so
+* the one DC state is the superconducting one, and the nodeset starts
+* Newton at the settled levels, since stepping alone does not converge
+* at ss_cold.
+Lclamp   xdet.rhs 0        1k
 .nodeset v(det)=0 v(aout)={0.434*vdd} v(vl_fb)=0.44 v(vl_amp)=0.44
-
 
 .options method=gear reltol=1e-4
 
@@ -71,7 +73,8 @@ set num_threads=1
 op
 let op_gate_mv = 1000*abs(v(xamp.gate) - v(xamp.gbias))
 echo "op_gate_mv = $&op_gate_mv"
-echo "op_det_mv = $&v(det)"
+let op_det_mv = 1000*v(det)
+echo "op_det_mv = $&op_det_mv"
 let rail = v(vdd)
 set rail = "$&rail"
 

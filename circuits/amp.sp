@@ -99,6 +99,6 @@ Xoff_g   gfilt    en_n     vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.08
 * vload is held at vss in sleep, so the replica starts it from below,
 * where its diode pulls hard. From vdd only the load's share of the input
 * current pulls it down, which took 250 ns.
-Xoff_vl  vload    en_n     vss vss sg13_lv_nmos w=0.3u l=0.26u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ long, little leakage when awake
+Xoff_vl  vload    en_n     vss vss sg13_lv_nmos w=2u   l=0.26u as=0.58p ad=0.58p ps=4.58u pd=4.58u     $ empties Ccomp in 3 ns, long against leakage
 
 .ends amp

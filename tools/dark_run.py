@@ -117,9 +117,11 @@ Vdd     vdd     0 {{vdd}}
 Xq      vdd 0 det photon count biased
 Rph     photon  0 1k
 Iac     0       det dc 0 ac 1
-* Newton starts at the settled levels of the superconducting channel,
-* since the wire model also has a latched solution and stepping alone
-* does not converge at ss_cold.
+* The wire model also has a latched DC solution, which gmin stepping
+* finds at ss_cold. The inductor holds the model's hotspot state at zero
+* in this small-signal deck only, so the one DC state is the
+* superconducting one.
+Lclamp  xq.xdet.rhs 0 1k
 .nodeset v(det)=0 v(xq.xdut.aout)={{0.434*vdd}} v(xq.xdut.vload)=0.44
 .options method=gear
 .control
