@@ -29,18 +29,25 @@ Xseq     clk rst_n en en_bias replica preset hold arm vdd 0 urbeam_seq_cells
 * current alone.
 Vload    vload    0        {vdd}
 Xl_bias  bias_l   en_bias  vload 0 sg13g2_buf_1
+Xl_rep   rep_l    replica  vload 0 sg13g2_buf_1
 Xl_pre   pre_l    preset   vload 0 sg13g2_buf_1
 Xl_hold  hold_l   hold     vload 0 sg13g2_buf_1
 Xl_arm   arm_l    arm      vload 0 sg13g2_buf_1
 Xw_bias  en_bias  0        cparasitic c=20f
+Xw_rep   replica  0        cparasitic c=20f
 Xw_pre   preset   0        cparasitic c=20f
 Xw_hold  hold     0        cparasitic c=20f
 Xw_arm   arm      0        cparasitic c=20f
 
+* cycle counts the netlist was made with, from its own file
+.csparam replica_want = {seq_replica_cycles}
+.csparam preset_want  = {seq_preset_cycles}
+.csparam settle_want  = {seq_settle_cycles}
+
 * Gmin stepping never settles the flops' latches and only delays the
 * source stepping that does, so it is skipped.
 .options method=gear reltol=1e-4 gminsteps=0
-.save v(vdd) v(clk_src) v(en) v(en_bias) v(preset) v(hold) v(arm) i(vseq) i(vclk)
+.save v(vdd) v(clk_src) v(en) v(en_bias) v(replica) v(preset) v(hold) v(arm) i(vseq) i(vclk)
 .tran 1n 900n
 
 .control
@@ -51,6 +58,8 @@ let cycle = 20n
 * wake order
 meas tran t_en        when v(en)=$&half      rise=1
 meas tran t_bias      when v(en_bias)=$&half rise=1
+meas tran t_replica_up when v(replica)=$&half rise=1
+meas tran t_replica_dn when v(replica)=$&half fall=1
 meas tran t_preset_up when v(preset)=$&half  rise=1
 meas tran t_preset_dn when v(preset)=$&half  fall=1
 meas tran t_arm       when v(arm)=$&half     rise=1
@@ -59,12 +68,14 @@ meas tran t_hold      when v(hold)=$&half    fall=1
 let t_bias_ns         = (t_bias - t_en) * 1e9
 let t_arm_ns          = (t_arm - t_en) * 1e9
 let t_hold_ns         = (t_hold - t_en) * 1e9
+let replica_cycles    = (t_replica_dn - t_replica_up) / cycle
 let preset_cycles     = (t_preset_dn - t_preset_up) / cycle
 let settle_cycles     = (t_arm - t_preset_dn) / cycle
 let hold_after_arm_ns = (t_hold - t_arm) * 1e9
 
 * levels in sleep, 40 ns after en falls
 meas tran en_bias_sleep find v(en_bias) at=800n
+meas tran replica_sleep find v(replica) at=800n
 meas tran preset_sleep  find v(preset)  at=800n
 meas tran hold_sleep    find v(hold)    at=800n
 meas tran arm_sleep     find v(arm)     at=800n
@@ -82,15 +93,19 @@ let seq_clock_sleep_ua = clk_sleep / v(vdd)[0] * 1e6
 
 * verdict
 * The control language reads < and > as redirection, so lt and gt here.
-let order_ok  = abs(preset_cycles - 10) lt 0.1 and abs(settle_cycles - 15) lt 0.1
+let order_ok  = abs(replica_cycles - replica_want) lt 0.1 and abs(preset_cycles - preset_want) lt 0.1
+let order_ok  = order_ok and abs(settle_cycles - settle_want) lt 0.1
 let order_ok  = order_ok and abs(hold_after_arm_ns - 20) lt 1 and abs(t_preset_up - t_bias) lt 1n
+let order_ok  = order_ok and abs(t_replica_up - t_bias) lt 1n
 let levels_ok = en_bias_sleep lt 0.2 * half and preset_sleep lt 0.2 * half
+let levels_ok = levels_ok and replica_sleep lt 0.2 * half
 let levels_ok = levels_ok and arm_sleep lt 0.2 * half and hold_sleep gt 1.8 * half
 let seq_order_ok = order_ok and levels_ok
 
 echo "t_bias_ns = $&t_bias_ns"
 echo "t_arm_ns = $&t_arm_ns"
 echo "t_hold_ns = $&t_hold_ns"
+echo "replica_cycles = $&replica_cycles"
 echo "preset_cycles = $&preset_cycles"
 echo "settle_cycles = $&settle_cycles"
 echo "hold_after_arm_ns = $&hold_after_arm_ns"

@@ -20,6 +20,13 @@ export PLACE_DENSITY = 0.3
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
+# The AND gate drives the few flops directly. A tree of clock buffers and
+# a buffer on every port would add nothing to the timing of a 50 MHz
+# block this small but would add leakage in sleep. Naming only clk to CTS,
+# which has the one AND gate as its sink, leaves the gated net as it is.
+export DONT_BUFFER_PORTS = 1
+export CTS_ARGS          = -clk_nets clk
+
 # Fill without decaps, which leak 4 uA at ff_hot against a 1 uA sleep
 # limit for the whole macro.
 export USE_FILL   = 1

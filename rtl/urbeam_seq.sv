@@ -19,14 +19,20 @@ module urbeam_seq #(
     output logic arm
 );
 
-    localparam int COUNT_BITS = $clog2((PRESET_CYCLES > SETTLE_CYCLES) ? PRESET_CYCLES : SETTLE_CYCLES);
+    // phase ends
+    // The outputs themselves hold the phase. The counter runs from the
+    // first cycle of the preset and is never cleared, so each phase ends
+    // when it reaches that phase's last cycle modulo its length. It only
+    // has to be as long as the longest phase.
+    localparam int PRESET_PHASE = PRESET_CYCLES - REPLICA_CYCLES;
+    localparam int LONGEST      = (REPLICA_CYCLES > PRESET_PHASE)
+                                ? ((REPLICA_CYCLES > SETTLE_CYCLES) ? REPLICA_CYCLES : SETTLE_CYCLES)
+                                : ((PRESET_PHASE > SETTLE_CYCLES) ? PRESET_PHASE : SETTLE_CYCLES);
+    localparam int COUNT_BITS   = (LONGEST > 2) ? $clog2(LONGEST) : 1;
 
-    typedef enum logic [1:0] {
-        SLEEP  = 2'd0,
-        PRESET = 2'd1,
-        SETTLE = 2'd2,
-        RUN    = 2'd3
-    } state_t;
+    if (REPLICA_CYCLES < 1 || PRESET_PHASE < 1 || SETTLE_CYCLES < 1) begin : g_check
+        $error("urbeam_seq needs 0 < REPLICA_CYCLES < PRESET_CYCLES and SETTLE_CYCLES > 0");
+    end
 
     // clock gate
     // The clock is stopped at the input while en is low, so an idle channel
@@ -50,69 +56,46 @@ module urbeam_seq #(
     assign awake = sync[1];
 
     // wake sequence
-    state_t                state, state_next;
-    logic [COUNT_BITS-1:0] count, count_next;
+    logic                  en_bias_q, replica_q, preset_q, arm_q, released_q;
+    logic [COUNT_BITS-1:0] count, last;
+    logic                  start, done;
 
     always_comb begin
-        state_next = state;
-        count_next = count + 1'b1;
-        case (state)
-            SLEEP: begin
-                count_next = '0;
-                if (awake) state_next = PRESET;
-            end
-            PRESET: begin
-                if (count == COUNT_BITS'(PRESET_CYCLES - 1)) begin
-                    state_next = SETTLE;
-                    count_next = '0;
-                end
-            end
-            SETTLE: begin
-                if (count == COUNT_BITS'(SETTLE_CYCLES - 1)) begin
-                    state_next = RUN;
-                    count_next = '0;
-                end
-            end
-            default: begin
-                count_next = '0;
-            end
-        endcase
+        if (replica_q)     last = COUNT_BITS'(REPLICA_CYCLES - 1);
+        else if (preset_q) last = COUNT_BITS'(PRESET_CYCLES - 1);
+        else               last = COUNT_BITS'(PRESET_CYCLES + SETTLE_CYCLES - 1);
     end
 
-    // registered outputs
-    // arm rises on entering RUN and hold falls one cycle later, so the
-    // shunt is never open while the count path is dead. replica covers the
-    // first REPLICA_CYCLES of the preset.
-    logic en_bias_q, replica_q, preset_q, arm_q, hold_q;
-    logic entering_preset, in_replica;
+    assign start = awake & ~en_bias_q;
+    assign done  = (count == last);
 
-    assign entering_preset = (state == SLEEP) && (state_next == PRESET);
-    assign in_replica      = (state == PRESET) && (count < COUNT_BITS'(REPLICA_CYCLES - 1));
-
+    // Every flop is reset by idle_n, and at en's rise every D input except
+    // sync[0]'s already equals its reset value, so only the synchroniser
+    // sees the release race.
     always_ff @(posedge gclk or negedge idle_n) begin
         if (!idle_n) begin
-            state     <= SLEEP;
-            count     <= '0;
-            en_bias_q <= 1'b0;
-            replica_q <= 1'b0;
-            preset_q  <= 1'b0;
-            arm_q     <= 1'b0;
-            hold_q    <= 1'b1;
+            count      <= '0;
+            en_bias_q  <= 1'b0;
+            replica_q  <= 1'b0;
+            preset_q   <= 1'b0;
+            arm_q      <= 1'b0;
+            released_q <= 1'b0;
         end else begin
-            state     <= state_next;
-            count     <= count_next;
-            en_bias_q <= (state_next != SLEEP);
-            replica_q <= entering_preset || in_replica;
-            preset_q  <= (state_next == PRESET);
-            arm_q     <= (state_next == RUN);
-            hold_q    <= ~arm_q;
+            count      <= count + COUNT_BITS'(en_bias_q);
+            en_bias_q  <= awake;
+            replica_q  <= start | (replica_q & ~done);
+            preset_q   <= start | (preset_q & ~(done & ~replica_q));
+            arm_q      <= arm_q | (en_bias_q & ~preset_q & done);
+            released_q <= arm_q;
         end
     end
 
+    // arm rises on leaving the settling phase and hold falls one cycle
+    // later, so the shunt is never open while the count path is dead
     assign en_bias = en_bias_q;
     assign replica = replica_q;
     assign preset  = preset_q;
     assign arm     = arm_q;
-    assign hold    = hold_q;
+    assign hold    = ~released_q;
 
 endmodule

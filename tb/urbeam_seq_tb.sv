@@ -6,24 +6,19 @@
 
 module urbeam_seq_tb;
 
-    localparam int    REPLICA_CYCLES = 5;
-    localparam int    PRESET_CYCLES  = 12;
-    localparam int    SETTLE_CYCLES  = 8;
-    localparam real   PERIOD        = 20.0;
-    localparam int    PHASES        = 20;
+    localparam real PERIOD = 20.0;
+    localparam int  PHASES = 20;
 
     logic clk = 1'b0;
     logic rst_n, en;
     logic en_bias, replica, preset, hold, arm;
 
+    int replica_cycles, preset_cycles, settle_cycles;
     int failures = 0;
     int unknown_outputs = 0;
 
-    urbeam_seq #(
-        .REPLICA_CYCLES(REPLICA_CYCLES),
-        .PRESET_CYCLES (PRESET_CYCLES),
-        .SETTLE_CYCLES(SETTLE_CYCLES)
-    ) dut (
+    // The sequencer runs with its defaults, the numbers the flow builds.
+    urbeam_seq dut (
         .clk    (clk),
         .rst_n  (rst_n),
         .en     (en),
@@ -86,7 +81,7 @@ module urbeam_seq_tb;
 
         #(phase_ns);
         en = 1'b1;
-        for (edges = 1; edges <= PRESET_CYCLES + SETTLE_CYCLES + 8; edges++) begin
+        for (edges = 1; edges <= preset_cycles + settle_cycles + 8; edges++) begin
             @(posedge clk);
             #1;
             if (bias_edge < 0 && en_bias) begin
@@ -101,12 +96,12 @@ module urbeam_seq_tb;
 
         if (bias_edge < 2 || bias_edge > 3)
             fail($sformatf("en_bias after %0d edges, want 2 or 3", bias_edge));
-        if (replica_fall - bias_edge != REPLICA_CYCLES)
-            fail($sformatf("replica lasted %0d cycles, want %0d", replica_fall - bias_edge, REPLICA_CYCLES));
-        if (preset_fall - bias_edge != PRESET_CYCLES)
-            fail($sformatf("preset lasted %0d cycles, want %0d", preset_fall - bias_edge, PRESET_CYCLES));
-        if (arm_rise - preset_fall != SETTLE_CYCLES)
-            fail($sformatf("free settling lasted %0d cycles, want %0d", arm_rise - preset_fall, SETTLE_CYCLES));
+        if (replica_fall - bias_edge != replica_cycles)
+            fail($sformatf("replica lasted %0d cycles, want %0d", replica_fall - bias_edge, replica_cycles));
+        if (preset_fall - bias_edge != preset_cycles)
+            fail($sformatf("preset lasted %0d cycles, want %0d", preset_fall - bias_edge, preset_cycles));
+        if (arm_rise - preset_fall != settle_cycles)
+            fail($sformatf("free settling lasted %0d cycles, want %0d", arm_rise - preset_fall, settle_cycles));
         if (hold_fall - arm_rise != 1)
             fail($sformatf("hold fell %0d cycles after arm, want 1", hold_fall - arm_rise));
         expect_outputs(1'b1, 1'b0, 1'b0, 1'b0, 1'b1, "running");
@@ -125,6 +120,10 @@ module urbeam_seq_tb;
 
     initial begin
         int phase;
+
+        replica_cycles = dut.REPLICA_CYCLES;
+        preset_cycles  = dut.PRESET_CYCLES;
+        settle_cycles  = dut.SETTLE_CYCLES;
 
         // reset test
         en    = 1'b0;
@@ -146,7 +145,7 @@ module urbeam_seq_tb;
         end
 
         // en falling in the middle of a wake
-        for (phase = 2; phase < PRESET_CYCLES + SETTLE_CYCLES + 2; phase += 7) begin
+        for (phase = 2; phase < preset_cycles + settle_cycles + 2; phase += 7) begin
             #(3.3);
             en = 1'b1;
             repeat (phase) @(posedge clk);

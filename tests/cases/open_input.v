@@ -1,9 +1,0 @@
-// ------------------------------------------------------------------
-// open_input.v  cell input left unconnected
-// ------------------------------------------------------------------
-
-module open_input (a, y);
-  input a;
-  output y;
-  sg13g2_nand2_1 gate (.A(a), .Y(y));
-endmodule

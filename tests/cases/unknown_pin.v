@@ -1,9 +1,0 @@
-// ------------------------------------------------------------------
-// unknown_pin.v  pin the kit cell lacks
-// ------------------------------------------------------------------
-
-module unknown_pin (a, y);
-  input a;
-  output y;
-  sg13g2_inv_1 gate (.A(a), .Z(y));
-endmodule
