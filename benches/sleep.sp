@@ -19,7 +19,8 @@ Rph     photon 0 1k
 
 * channel
 Xref    0 iref benchref
-Xseq    vdd 0 en en_bias replica preset hold arm sequencer_cells
+Vseq    vdd vdd_seq 0
+Xseq    vdd_seq 0 en en_bias replica preset hold arm sequencer_cells
 Xt_lo   code_lo vdd 0 sg13g2_tielo
 Xt_hi   code_hi vdd 0 sg13g2_tiehi
 Xdut    vdd 0 det iref code_lo code_hi code_hi code_hi code_hi code_lo code_lo code_hi
@@ -29,7 +30,7 @@ Xdet    det photon 0 snspd
 
 * Events need no tighter tolerance, and it halves the run time.
 .options method=gear reltol=1e-3
-.save i(vdd) i(v.xref.viref) i(v.xseq.vclk) v(xseq.clk_src) v(arm)
+.save i(vdd) i(vseq) i(v.xref.viref) i(v.xseq.vclk) v(xseq.clk_src) v(arm)
 .tran 1n 1.2u uic
 
 * idle currents after the biases have bled away
@@ -38,6 +39,10 @@ Xdet    det photon 0 snspd
 .meas tran iref_ua  avg par('1e6*i(v.xref.viref)')    from=1.0u to=1.2u
 .meas tran clock_ua avg par('-1e6*i(v.xseq.vclk)*v(xseq.clk_src)/{vdd}') from=1.0u to=1.2u
 .meas tran idle_ua  param='vdd_ua + iref_ua + clock_ua'
+
+* split of vdd between the sequencer's cells and the analog blocks
+.meas tran seq_ua    avg par('1e6*i(vseq)')           from=1.0u to=1.2u
+.meas tran analog_ua param='vdd_ua - seq_ua'
 .meas tran awake_ua avg par('-1e6*i(vdd)')            from=700n to=750n
 .meas tran t_arm    when v(arm)=0.6 rise=1
 .end

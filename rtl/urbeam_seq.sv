@@ -21,9 +21,9 @@ module urbeam_seq #(
 
     // phase ends
     // The outputs themselves hold the phase. The counter runs from the
-    // first cycle of the preset and is never cleared, so each phase ends
-    // when it reaches that phase's last cycle modulo its length. It only
-    // has to be as long as the longest phase.
+    // first cycle of the preset to arm and is never cleared, so each phase
+    // ends when it reaches that phase's last cycle modulo its length. It
+    // only has to be as long as the longest phase.
     localparam int PRESET_PHASE = PRESET_CYCLES - REPLICA_CYCLES;
     localparam int LONGEST      = (REPLICA_CYCLES > PRESET_PHASE)
                                 ? ((REPLICA_CYCLES > SETTLE_CYCLES) ? REPLICA_CYCLES : SETTLE_CYCLES)
@@ -81,7 +81,7 @@ module urbeam_seq #(
             arm_q      <= 1'b0;
             released_q <= 1'b0;
         end else begin
-            count      <= count + COUNT_BITS'(en_bias_q);
+            count      <= count + COUNT_BITS'(en_bias_q & ~arm_q);
             en_bias_q  <= awake;
             replica_q  <= start | (replica_q & ~done);
             preset_q   <= start | (preset_q & ~(done & ~replica_q));
