@@ -8,9 +8,9 @@ set period 20.0
 
 create_clock -name bench_clk -period $period [get_ports clk]
 
-# Bench clock jitter shortens a cycle but moves launch and capture of a
-# hold check together, so the hold uncertainty holds only a small skew
-# allowance. The clock tree's own skew is timed after placement.
+# Jitter of the bench clock shortens a cycle, but a hold check launches
+# and captures on one edge, so hold keeps only a small skew allowance.
+# The skew of the gated clock net itself is timed from its wires.
 set_clock_uncertainty -setup 0.2  [get_clocks bench_clk]
 set_clock_uncertainty -hold  0.05 [get_clocks bench_clk]
 
