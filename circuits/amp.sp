@@ -17,8 +17,13 @@ Xrb      gate     gfilt    vss rppd w=1u l=55.2u b=0                         $ 1
 * preset is high, so that Cc and Cf charge within the preset time.
 Xrf      gfilt    gbias    vss rppd w=0.5u l=385u b=0                        $ 200 kOhm, corner 1.6 MHz with Cf
 Xcf      gfilt    vss      cap_cmim w=18u l=18u                              $ 0.5 pF
-Xbyp_g   gfilt    preset   gbias vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ small, little charge on gfilt
-Xbyp_d   gfilt    preset_n gfilt vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ dummy, takes back the switch charge
+Xbyp_g   gfilt    preset   gbias vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u   $ 5 kOhm at ss_cold, gate settles in 10 ns
+Xbyp_d   gfilt    preset_n gfilt vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ dummy, takes back the switch charge
+
+* Rb is shorted too while replica is high, so the gate follows gbias
+* without lag. Its switch charge leaves the gate through Rb within 15 ns
+* of release, long before preset falls.
+Xbyp_rb  gate     replica  gfilt vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ small, little charge on the gate
 
 * ------------------------------------------------------------------
 * gate and cascode bias
@@ -99,6 +104,6 @@ Xoff_g   gfilt    en_n     vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.08
 * vload is held at vss in sleep, so the replica starts it from below,
 * where its diode pulls hard. From vdd only the load's share of the input
 * current pulls it down, which took 250 ns.
-Xoff_vl  vload    en_n     vss vss sg13_lv_nmos w=2u   l=0.26u as=0.58p ad=0.58p ps=4.58u pd=4.58u     $ empties Ccomp in 3 ns, long against leakage
+Xoff_vl  vload    en_n     vss vss sg13_lv_nmos w=4u   l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u     $ empties Ccomp within 10 ns at ss, long against leakage
 
 .ends amp
