@@ -104,6 +104,6 @@ Xoff_g   gfilt    en_n     vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.08
 * vload is held at vss in sleep, so the replica starts it from below,
 * where its diode pulls hard. From vdd only the load's share of the input
 * current pulls it down, which took 250 ns.
-Xoff_vl  vload    en_n     vss vss sg13_lv_nmos w=4u   l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u     $ empties Ccomp within 10 ns at ss, long against leakage
+Xoff_vl  vload    en_n     vss vss sg13_lv_nmos w=10u  l=0.26u ng=2 as=1.45p ad=1.45p ps=12.9u pd=12.9u $ empties Ccomp within 10 ns at ss, long against leakage
 
 .ends amp
