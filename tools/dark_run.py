@@ -5,7 +5,8 @@
 
 Transistors make no noise in an ngspice transient. The bench therefore
 first runs .noise on the biased channel, and sizes a seeded white current
-at the pad so that the noise at aout has the rms that .noise gives. The
+at the amplifier's gate so that the noise at aout has the rms that .noise
+gives. The
 transient then wakes the channel through the sequencer and counts in the
 dark. Both decks run in $SIGNOFF_DIR on $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 """
@@ -22,8 +23,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import train_events  # noqa: E402
 
 # Seeded noise samples every SAMPLE_S, so the injected current is white up
-# to 1 / (2 SAMPLE_S), and .noise is integrated over the same band.
-SAMPLE_S = 2e-9
+# to 1 / (2 SAMPLE_S), and .noise is integrated over the same band. 125 MHz
+# is fifteen times the amplifier's bandwidth.
+SAMPLE_S = 4e-9
 BAND_HZ = 1.0 / (2.0 * SAMPLE_S)
 
 # The dark time starts once the sequencer arms, about 745 ns after en.
@@ -116,7 +118,7 @@ def noise_deck(shared):
 Vdd     vdd     0 {{vdd}}
 Xq      vdd 0 det photon count biased
 Rph     photon  0 1k
-Iac     0       det dc 0 ac 1
+Iac     0       xq.xdut.xamp.gate dc 0 ac 1
 * The wire model also has a latched DC solution, which gmin stepping
 * finds at ss_cold. The inductor holds the model's hotspot state at zero
 * in this small-signal deck only, so the one DC state is the
@@ -138,9 +140,9 @@ let last = length(fr) - 1
 let width = fr[1,last] - fr[0,last - 1]
 let middle = 0.5*(h2[1,last] + h2[0,last - 1])
 let gain_band = mean(width*middle)*last
-let sigma_pad = sqrt(noise2.vn_aout^2/gain_band/(2*{SAMPLE_S:g}))
+let sigma_gate = sqrt(noise2.vn_aout^2/gain_band/(2*{SAMPLE_S:g}))
 let vn_aout_mv = 1e3*noise2.vn_aout
-print vn_aout_mv sigma_pad
+print vn_aout_mv sigma_gate
 .endc
 .end
 """
@@ -153,7 +155,10 @@ Vdd     vdd     0 pwl(0 0 5n {{vdd}})
 Ven     en      0 pwl(0 0 20n 0 20.1n {{vdd}})
 Rph     photon  0 1k
 Xh      vdd 0 en photon det count arm harness
-Inoise  0       det trrandom(2 {SAMPLE_S:g} 0 {sigma:.6e} 0)
+* The noise enters at the gate, not the pad, since a random step at the
+* pad rings the bond wire and pad at 560 MHz and held the step to a few
+* picoseconds for the whole run.
+Inoise  0       xh.xdut.xamp.gate trrandom(2 {SAMPLE_S:g} 0 {sigma:.6e} 0)
 .options method=gear reltol=1e-3
 .save v(count) v(arm) v(en) v(photon) i(v.xh.xdet.vwire)
 .tran 1n {STOP_S:g} uic
@@ -185,9 +190,9 @@ def main():
         if abs(det_mv) > LATCHED_MV:
             raise DarkError(f"the noise run found det at {det_mv:.3g} mV, a latched wire, not the armed channel")
         vn_aout_mv = value(log, "vn_aout_mv")
-        sigma = value(log, "sigma_pad")
+        sigma = value(log, "sigma_gate")
         if sigma <= 0:
-            raise DarkError(f"the noise run sized the pad noise at {sigma}")
+            raise DarkError(f"the noise run sized the gate noise at {sigma}")
         run(dark_deck(shared, sigma), folder, "dark")
         figures = train_events.score_dark(train_events.read_events(folder / "events.txt"), float(env["VDD"]))
     except (DarkError, train_events.EventsError, OSError) as error:
