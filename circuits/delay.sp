@@ -4,9 +4,10 @@
 
 .subckt delay vdd vss nb pb in out
 
-* Starve current of each ramp in uA. T_d falls as it rises. At 2.8 the
-* count lasts 4.1 ns at tt and the dead time stays under 15 ns at ss_cold.
-.param starve=2.8
+* Starve current of each ramp in uA. T_d falls as it rises. At 2.2 the
+* count lasts about 5 ns at tt. At 2.4 and above the pad's ring after
+* release outlasted the blanking at ff_cold and a photon counted twice.
+.param starve=2.2
 
 * ------------------------------------------------------------------
 * starve bias
