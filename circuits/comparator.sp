@@ -5,12 +5,12 @@
 .subckt comparator vdd vss pb aout vref_cmp fire
 
 * ------------------------------------------------------------------
-* tail, 4 uA
+* tail, 8 uA
 * ------------------------------------------------------------------
-Xtail1       source   pb       vdd      vdd    sg13_lv_pmos w=1u    l=2u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ pb unit
-Xtail2       source   pb       vdd      vdd    sg13_lv_pmos w=1u    l=2u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ pb unit
-Xtail3       source   pb       vdd      vdd    sg13_lv_pmos w=1u    l=2u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ pb unit
-Xtail4       source   pb       vdd      vdd    sg13_lv_pmos w=1u    l=2u    as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ pb unit
+Xtail1       source   pb       vdd      vdd    sg13_lv_pmos w=2u    l=2u    as=0.58p ad=0.58p ps=4.58u pd=4.58u            $ two pb units, against the stage wiring
+Xtail2       source   pb       vdd      vdd    sg13_lv_pmos w=2u    l=2u    as=0.58p ad=0.58p ps=4.58u pd=4.58u            $ two pb units, against the stage wiring
+Xtail3       source   pb       vdd      vdd    sg13_lv_pmos w=2u    l=2u    as=0.58p ad=0.58p ps=4.58u pd=4.58u            $ two pb units, against the stage wiring
+Xtail4       source   pb       vdd      vdd    sg13_lv_pmos w=2u    l=2u    as=0.58p ad=0.58p ps=4.58u pd=4.58u            $ two pb units, against the stage wiring
 
 * ------------------------------------------------------------------
 * input pair and load, 1:4
