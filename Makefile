@@ -12,7 +12,8 @@ export TMPDIR ?= /tmp
 
 include flow/cells.mk
 
-.PHONY: all rtl flow typ wake seq-bench test unit signoff detector levels wake-steps clean
+.PHONY: all rtl flow typ wake seq-bench test unit signoff detector levels wake-steps clean \
+        layout layout-pictures
 
 all: rtl
 
@@ -31,6 +32,24 @@ seq-bench: build/seq/urbeam_seq_tb.vvp
 	@vvp -n $< | tee build/seq/urbeam_seq_tb.log | grep -E '^(FAIL|UNKNOWN|failures|unknown_outputs)'
 	@grep -q '^failures = ' build/seq/urbeam_seq_tb.log
 	@grep -q '^unknown_outputs = ' build/seq/urbeam_seq_tb.log
+
+# ---------------------------------------------------------------- layout
+# Magic draws each block from its script into build/layout; the PNGs in
+# doc/ are made from those GDS files by layout/picture.py.
+DRAWN    := comparator
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+PICTURES := $(DRAWN:%=doc/layout_%.png)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/draw.sh
+	bash layout/draw.sh $<
+
+layout-pictures: $(PICTURES)
+
+doc/layout_%.png: build/layout/%.gds layout/picture.py
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@
 
 # ---------------------------------------------------------------- benches
 typ: rtl seq-cells
@@ -62,10 +81,10 @@ wake-steps: rtl
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl seq-cells
+signoff: rtl seq-cells layout
 	signoff run $(CONFIG)
 
-test: unit signoff
+test: layout unit signoff
 
 clean:
 	rm -rf build rtl/*.vvp
