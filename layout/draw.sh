@@ -5,8 +5,18 @@
 set -euo pipefail
 
 script=$(realpath "$1")
+here=$(dirname "$script")
+block=$(basename "$script" .tcl)
+python=${KLAYOUT_PYTHON:-${PYTHON_EXE:-python3}}
+export KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
+
 mkdir -p build/layout
 cd build/layout
-magic -dnull -noconsole -rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" "$script" < /dev/null > "$(basename "$script" .tcl).log" 2>&1
-grep -q "^Error\|^Tcl error\|error while" "$(basename "$script" .tcl).log" && { cat "$(basename "$script" .tcl).log" >&2; exit 1; }
-test -s "$(basename "$script" .tcl).gds"
+rm -f "$block.gds"
+magic -dnull -noconsole -rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" \
+    "$script" < /dev/null > "$block.log" 2>&1
+if grep -q "^Error\|Tcl error\|error while\|^invalid command" "$block.log" || [ ! -s "$block.gds" ]; then
+    cat "$block.log" >&2
+    exit 1
+fi
+"$python" "$here/extblock.py" "$block.gds"

@@ -8,6 +8,7 @@ namespace eval rows {
     variable pitch    0.50
     variable gap      0.30
     variable channel  1.20
+    variable here     [file dirname [file normalize [info script]]]
     variable centre   {0 0}
     array set centres {}
 }
@@ -45,7 +46,10 @@ proc rows::gate_distance {w l} {
 #   {mos NAME TYPE W L DRAIN GATE SOURCE}   one generator device
 #   {tap NET}                                well or substrate tap
 #   {space UM}                               empty room
-# Drain and source pins route down, gates up. A PMOS row gets one well.
+#   {cap NAME W L TOP BOTTOM}                kit MIM, pins above its top edge
+#   {res NAME W L SEGMENTS A B}              rppd in straight segments in series
+# Drain and source pins route down, gates and passives up. A PMOS row
+# gets one well.
 proc rows::row {name kind items} {
     variable rows
     lappend rows [dict create name $name kind $kind items $items]
@@ -56,6 +60,11 @@ proc rows::halfwidth {item} {
         mos   { return [expr {[lindex $item 4] / 2.0 + 0.34}] }
         tap   { return 0.18 }
         space { return [expr {[lindex $item 1] / 2.0}] }
+        cap   { return [expr {[lindex $item 2] / 2.0 + 0.6}] }
+        res   {
+            lassign $item - name w l segments
+            return [expr {($segments * ($w + 0.6) - 0.6) / 2.0 + 0.4}]
+        }
     }
 }
 
@@ -71,6 +80,18 @@ proc rows::pins {item x} {
                          [list $gate   $x $gatey up]]
         }
         tap { return [list [list [lindex $item 1] $x 0.0 down]] }
+        cap {
+            lassign $item - name w l top bottom
+            return [list [list $bottom [expr {$x - $w / 2.0 + 0.3}] 0.3 up metal4] \
+                         [list $top    [expr {$x + $w / 2.0 - 0.45}] 1.5 up metal4]]
+        }
+        res {
+            lassign $item - name w l segments a b
+            set pitch [expr {$w + 0.6}]
+            set first [expr {$x - ($segments - 1) * $pitch / 2.0}]
+            return [list [list $a $first 0.0 up] \
+                         [list $b [expr {$first + ($segments - 1) * $pitch}] 0.0 up]]
+        }
     }
     return {}
 }
@@ -83,6 +104,11 @@ proc rows::extent {item} {
             return [list [expr {$w / 2.0 + [gate_distance $w $l] + 0.25}] [expr {max($w / 2.0, 0.35) + 0.35}]]
         }
         tap { return {0.75 0.75} }
+        cap { return [list 2.3 [expr {[lindex $item 3] + 0.9}]] }
+        res {
+            lassign $item - name w l segments
+            return [list 0.45 [expr {double($l) / $segments + 0.9}]]
+        }
     }
     return {0 0}
 }
@@ -137,9 +163,10 @@ proc rows::build {cell ports} {
             set x [snap [expr {$x + $shift}]]
             lappend placed_items [list $x $item]
             foreach pin [pins $item $x] {
-                lassign $pin net px dy direction
+                lassign $pin net px dy direction layer
+                if {$layer eq ""} { set layer metal2 }
                 if {$direction eq "down"} { set slot "[expr {$r + 1}] 0" } else { set slot "$r 1" }
-                lappend stubs [list $net $slot $px $r $dy $direction]
+                lappend stubs [list $net $slot $px $r $dy $direction $layer]
             }
         }
         lset placed $r [dict replace $row items $placed_items]
@@ -200,6 +227,14 @@ proc rows::build {cell ports} {
                     set xmax [expr {max($xmax, $x + 0.18)}]
                     set hmax [expr {max($hmax, 0.4)}]
                 }
+                cap {
+                    lassign $item - name w l
+                    draw_cap $name $x $ry $w $l
+                }
+                res {
+                    lassign $item - name w l segments
+                    draw_res $name $x $ry $w $l $segments
+                }
             }
         }
         if {$kind eq "pmos"} {
@@ -210,21 +245,27 @@ proc rows::build {cell ports} {
 
     # stubs
     set spans [dict create]
+    set used {}
     foreach stub $stubs {
-        lassign $stub net slot x r dy direction
+        lassign $stub net slot x r dy direction layer
         set ty [dict get $track_y $slot $net]
         set py [expr {[lindex $row_y $r] + $dy}]
         if {$direction eq "down"} {
-            rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] $py
+            rect $layer [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] $py
         } else {
-            rect metal2 [expr {$x - 0.1}] $py [expr {$x + 0.1}] [expr {$ty + 0.15}]
+            rect $layer [expr {$x - 0.1}] [expr {$py - 0.15}] [expr {$x + 0.1}] [expr {$ty + 0.15}]
         }
-        via via2 $x $ty
+        if {$layer eq "metal4"} {
+            via via3 $x $ty
+            lappend used $x
+        } else {
+            via via2 $x $ty
+        }
         dict lappend spans $net $slot $x
     }
 
     # trunks, one per net on two buses or more, spread 0.6 um apart
-    set used {}
+    # and clear of the Metal4 stubs
     set trunk_x [dict create]
     dict for {net entries} $spans {
         set slots {}
@@ -274,15 +315,28 @@ proc rows::build {cell ports} {
         }
     }
 
-    # ports
+    # ports; one that nothing inside uses gets a short piece of Metal3
     set index 1
+    set spare 0.0
     foreach net $ports {
-        if {![dict exists $labels $net]} { error "port $net has no bus" }
+        if {![dict exists $labels $net]} {
+            rect metal3 $spare 0.3 [expr {$spare + 1.0}] 0.5
+            dict set labels $net [list [expr {$spare + 0.5}] 0.4]
+            set spare [expr {$spare + 1.5}]
+        }
         lassign [dict get $labels $net] x y
         box [snap $x]um [snap [expr {$y - 0.1}]]um [snap $x]um [snap [expr {$y + 0.1}]]um
         label $net c metal3
         port $net make $index
         incr index
+    }
+
+    # inner nets keep their schematic names in the extracted netlist
+    dict for {net place} $labels {
+        if {$net in $ports} continue
+        lassign $place x y
+        box [snap $x]um [snap [expr {$y - 0.1}]]um [snap $x]um [snap [expr {$y + 0.1}]]um
+        label $net c metal3
     }
 }
 
@@ -357,4 +411,66 @@ proc rows::draw_tap {kind x y} {
     rect metal1     [expr {$x - 0.13}] [expr {$y - 0.36}] [expr {$x + 0.13}] [expr {$y + 0.36}]
     via via1 $x $y
     rect metal2     [expr {$x - 0.1}]  [expr {$y - 0.2}] [expr {$x + 0.1}]  [expr {$y + 0.2}]
+}
+
+# The MIM comes from the kit's PCell (read by load_passives). Its top
+# plate reaches down through TopMetal1, TopVia1 and a Metal5 island.
+proc rows::draw_cap {name x y w l} {
+    set cell [string map {. p} "cmim_w${w}_l${l}"]
+    set left [expr {$x - $w / 2.0}]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [snap $left]um [snap [expr {$y - $l}]]um
+    identify $name
+
+    via via4 [expr {$left + 0.3}] [expr {$y + 0.3}]
+
+    set tab [expr {$x + $w / 2.0 - 1.5}]
+    set island [expr {$y + 1.5}]
+    rect metal6 [expr {$tab - 0.82}] [expr {$y - 1.3}] [expr {$tab + 0.82}] [expr {$island + 0.82}]
+    rect metal5 [expr {$tab - 0.5}] [expr {$y + 1.0}] [expr {$tab + 1.35}] [expr {$y + 2.0}]
+    rect via5 [expr {$tab - 0.31}] [expr {$island - 0.31}] [expr {$tab + 0.31}] [expr {$island + 0.31}]
+    via via4 [expr {$tab + 1.05}] $island
+}
+
+# Straight rppd segments from the kit's Magic generator, joined end to
+# end in Metal2. An even count puts both ends at the top.
+proc rows::draw_res {name x y w l segments} {
+    variable topcell
+    variable centres
+    if {$segments % 2} { error "$name needs an even number of segments" }
+    set length [expr {double($l) / $segments}]
+    set cell [string map {. p} "rppd_w${w}_l[format %g $length]"]
+    if {![info exists centres($cell)]} {
+        load $cell
+        box 0 0 0 0
+        sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] \
+            [dict create w $w l $length nx 1 guard 0 bar 0 snake 0 doports 0]]
+        set centres($cell) {0 0}
+        load $topcell
+    }
+    set pitch [expr {$w + 0.6}]
+    set first [expr {$x - ($segments - 1) * $pitch / 2.0}]
+    set centre [expr {$y - $length / 2.0 - 0.24}]
+    set bottom [expr {$y - $length - 0.48}]
+    for {set k 0} {$k < $segments} {incr k} {
+        set sx [expr {$first + $k * $pitch}]
+        box 0 0 0 0
+        getcell $cell child 0 0 parent [snap $sx]um [snap $centre]um
+        identify ${name}_$k
+        if {$k < $segments - 1} {
+            set end [expr {($k % 2) ? $y : $bottom}]
+            rect metal2 [expr {$sx - 0.15}] [expr {$end - 0.14}] \
+                        [expr {$sx + $pitch + 0.15}] [expr {$end + 0.14}]
+        }
+    }
+}
+
+# Passive cells from the kit's KLayout PCells, read as they are.
+proc rows::load_passives {specs} {
+    set file [file normalize passives.gds]
+    variable here
+    set script [file join $here passives.py]
+    exec klayout -zz -rd out=$file -rd cells=[join $specs " "] -r $script
+    gds readonly true
+    gds read $file
 }

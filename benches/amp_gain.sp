@@ -1,0 +1,69 @@
+amp gain bench: closed-loop gain from gate to aout with the load loop closed
+* ------------------------------------------------------------------
+* amp_gain.sp  gain of the main amplifier at 30 MHz, loop closed
+* ------------------------------------------------------------------
+
+.include $ROOT/circuits/bias.sp
+.include $ROOT/circuits/dac.sp
+.include $ROOT/circuits/refs.sp
+.include $ROOT/circuits/amp.sp
+.include $ROOT/circuits/fbamp.sp
+.include $ROOT/circuits/comparator.sp
+.include $ROOT/circuits/shunt.sp
+.include $ROOT/benches/snspd.sp
+
+* ------------------------------------------------------------------
+* supplies and static inputs
+* ------------------------------------------------------------------
+Vdd      vdd      0        {vdd}
+Vhigh    high     0        {vdd}
+Ren      high     en_bias  1k
+Rpre     preset   0        1k
+Rquench  quench   0        1k
+Rqw1     qw1      0        1k
+Rqw0     high     qw0      1k
+Rd5      d5       0        1k
+Rd4      high     d4       1k
+Rd3      high     d3       1k
+Rd2      high     d2       1k
+Rd1      high     d1       1k
+Rd0      d0       0        1k
+
+* bench reference, PMOS mirror from its own supply
+Vbench   bench    0        {vdd}
+Iset     ref_g    0        1u
+Xref_d   ref_g    ref_g    bench bench sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+Xref_m   iref     ref_g    bench bench sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* ------------------------------------------------------------------
+* front end, armed and idle, load loop closed
+* ------------------------------------------------------------------
+Xbias    vdd 0 iref en_bias nb pb                            bias
+Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                   refs
+Xdac     vdd 0 nb pb en_bias d5 d4 d3 d2 d1 d0 det           dac
+Xsh      vdd 0 det quench qw1 qw0                            shunt
+Xamp     vdd 0 det nb pb vload vref_fb preset aout en_bias   amp
+Xfb      vdd 0 nb pb aout vref_fb preset vload               fbamp
+Xcmp     vdd 0 pb aout vref_cmp fire                         comparator
+Xdet     det photon 0                                        snspd
+Rphoton  photon   0        1k
+Xw_fire  fire     0        cparasitic c=2f
+
+* hotspot current
+Ihot     0        det      dc 0 ac 1u
+
+* The wire model also has a latched solution at code 30. Source stepping
+* brings the DAC current up from zero, so the operating point is the
+* superconducting one.
+.options noopiter gminsteps=0
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+ac dec 40 1meg 1g
+let gain = db(v(aout)/v(xamp.gate))
+meas ac gain30_db find gain at=30e6
+echo "gain30_db = $&gain30_db"
+.endc
+
+.end
