@@ -81,8 +81,11 @@ wake-steps: rtl
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration is judged, the analog ones of the drawn blocks too.
 signoff: rtl seq-cells layout
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 test: layout unit signoff
 
