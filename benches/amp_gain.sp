@@ -11,6 +11,7 @@ amp gain bench: closed-loop gain from gate to aout with the load loop closed
 .include $ROOT/circuits/comparator.sp
 .include $ROOT/circuits/shunt.sp
 .include $ROOT/benches/snspd.sp
+.include $ROOT/benches/harness.sp
 
 * ------------------------------------------------------------------
 * supplies and static inputs
@@ -18,7 +19,8 @@ amp gain bench: closed-loop gain from gate to aout with the load loop closed
 Vdd      vdd      0        {vdd}
 Vhigh    high     0        {vdd}
 Ren      high     en_bias  1k
-Rpre     preset   0        1k
+Vpre     preset   0        0
+Rrep     replica  0        1k
 Rquench  quench   0        1k
 Rqw1     qw1      0        1k
 Rqw0     high     qw0      1k
@@ -29,11 +31,8 @@ Rd2      high     d2       1k
 Rd1      high     d1       1k
 Rd0      d0       0        1k
 
-* bench reference, PMOS mirror from its own supply
-Vbench   bench    0        {vdd}
-Iset     ref_g    0        1u
-Xref_d   ref_g    ref_g    bench bench sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-Xref_m   iref     ref_g    bench bench sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* bench reference
+Xref     0 iref benchref
 
 * ------------------------------------------------------------------
 * front end, armed and idle, load loop closed
@@ -42,8 +41,8 @@ Xbias    vdd 0 iref en_bias nb pb                            bias
 Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                   refs
 Xdac     vdd 0 nb pb en_bias d5 d4 d3 d2 d1 d0 det           dac
 Xsh      vdd 0 det quench qw1 qw0                            shunt
-Xamp     vdd 0 det nb pb vload vref_fb preset aout en_bias   amp
-Xfb      vdd 0 nb pb aout vref_fb preset vload               fbamp
+Xamp     vdd 0 det nb pb vload vref_fb replica preset aout en_bias amp
+Xfb      vdd 0 pb aout vref_fb preset vload                        fbamp
 Xcmp     vdd 0 pb aout vref_cmp fire                         comparator
 Xdet     det photon 0                                        snspd
 Rphoton  photon   0        1k
@@ -52,10 +51,13 @@ Xw_fire  fire     0        cparasitic c=2f
 * hotspot current
 Ihot     0        det      dc 0 ac 1u
 
-* The wire model also has a latched solution at code 30. Source stepping
-* brings the DAC current up from zero, so the operating point is the
-* superconducting one.
-.options noopiter gminsteps=0
+* idle operating point
+* The wire model also has a latched solution at code 30, and at ss_cold
+* stepping alone does not converge. The nodeset starts Newton at
+* the settled levels of the superconducting channel, det at 0 V.
+.nodeset v(det)=0 v(aout)={0.434*vdd} v(vload)=0.44
+
+
 .options method=gear reltol=1e-4
 
 .control

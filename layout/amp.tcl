@@ -1,19 +1,20 @@
 # ------------------------------------------------------------------
-# amp.tcl  layout of the cascoded main amplifier
+# amp.tcl  layout of the cascoded main amplifier and its replica
 # ------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] rows.tcl]
 
 # ---------------------------------------------------------------- sizes
-# W and L in um of one drawn unit; multi-finger devices of the
-# schematic are drawn as that many units.
-set input     {4.0 0.26}
+# W and L in um of one drawn unit. A schematic device of several
+# fingers or of a multiple width is drawn as that many units.
+set mirror    {4.0 0.26}
+set cascode   {4.0 0.13}
+set rep_sw    {5.0 0.13}
+set load_f    {3.6 1.0}
+set booster_p {3.0 1.0}
+set load_v    {2.0 2.0}
 set gate_p    {3.0 2.0}
 set cascode_p {2.0 2.0}
-set load_f    {3.6 1.0}
-set load_v    {1.0 2.0}
-set cascode   {4.0 0.13}
-set booster   {4.0 0.13}
 set diode_c   {0.3 8.0}
 set bypass    {1.0 0.13}
 set switch    {0.5 0.13}
@@ -22,83 +23,132 @@ set small_n   {0.3 0.13}
 
 # MIM sides, and rppd W, L and straight segments
 set coupling  {25.8 25.8}
-set filter_c  {26.0 26.0}
+set filter_c  {18.0 18.0}
 set cas_cap   {8.2 8.2}
 set gate_res  {1.0 55.2 2}
-set filter_r  {0.35 4000 80}
+set filter_r  {0.5 385 14}
 
 proc unit {name type size drain gate source} {
     return [list mos $name $type {*}$size $drain $gate $source]
 }
 
+proc copies {name count type size drain gate source} {
+    set list {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend list [unit $name$k $type $size $drain $gate $source]
+    }
+    return $list
+}
+
 rows::load_passives [list cmim:[join $coupling :] cmim:[join $filter_c :] cmim:[join $cas_cap :]]
 load amp
 
-# ---------------------------------------------------------------- rows
-# PMOS on pb: gate bias and its booster between dummies, then the loads.
-rows::row pmos pmos [list \
+# ---------------------------------------------------------------- PMOS
+# Fixed and trimmed loads each between their two replica copies.
+rows::row loads_f pmos [list \
     {tap vdd} \
-    [unit dummy_p1 sg13_lv_pmos $gate_p vdd vdd vdd] \
-    [unit gb_p     sg13_lv_pmos $gate_p gbias pb vdd] \
-    [unit bst_p1   sg13_lv_pmos $gate_p gbias pboost vdd] \
-    [unit bst_p2   sg13_lv_pmos $gate_p gbias pboost vdd] \
-    [unit bst_p3   sg13_lv_pmos $gate_p gbias pboost vdd] \
-    [unit dummy_p2 sg13_lv_pmos $gate_p vdd vdd vdd] \
-    [unit cb_p     sg13_lv_pmos $cascode_p vcas pb vdd] \
-    [unit load_f   sg13_lv_pmos $load_f aout pb vdd] \
-    [unit load_v   sg13_lv_pmos $load_v aout vload vdd] \
+    [unit dummy_pf1 sg13_lv_pmos $load_f vdd vdd vdd] \
+    [unit r_lf1     sg13_lv_pmos $load_f vload pb rep_s] \
+    [unit load_f    sg13_lv_pmos $load_f aout pb vdd] \
+    [unit r_lf2     sg13_lv_pmos $load_f vload pb rep_s] \
+    [unit dummy_pf2 sg13_lv_pmos $load_f vdd vdd vdd] \
     {space 0.4} \
-    [unit bg_p     sg13_lv_pmos $small_p pboost preset_n pb] \
-    [unit bg_off   sg13_lv_pmos $small_p pboost preset vdd] \
-    [unit pre_ip   sg13_lv_pmos $small_p preset_n preset vdd] \
-    [unit en_p     sg13_lv_pmos $small_p en_n en_bias vdd] \
+    {*}[copies bst_p 3 sg13_lv_pmos $booster_p gbias pboost vdd] \
+    [unit dummy_pb  sg13_lv_pmos $booster_p vdd vdd vdd] \
     {tap vdd}]
 
-# Input device in four units about the gbias diode, 4:1 in common
-# centroid, then the booster diode.
+rows::row loads_v pmos [list \
+    {tap vdd} \
+    [unit dummy_pv1 sg13_lv_pmos $load_v vdd vdd vdd] \
+    [unit r_lv1     sg13_lv_pmos $load_v vload vload rep_s] \
+    [unit load_v    sg13_lv_pmos $load_v aout vload vdd] \
+    [unit r_lv2     sg13_lv_pmos $load_v vload vload rep_s] \
+    [unit dummy_pv2 sg13_lv_pmos $load_v vdd vdd vdd] \
+    {space 0.4} \
+    [unit gb_p      sg13_lv_pmos $gate_p gbias pb vdd] \
+    [unit cb_p      sg13_lv_pmos $cascode_p vcas pb vdd] \
+    [unit dummy_pg  sg13_lv_pmos $cascode_p vdd vdd vdd] \
+    {tap vdd}]
+
+rows::row switches_p pmos [list \
+    {tap vdd} \
+    [unit dummy_ps1 sg13_lv_pmos $rep_sw vdd vdd vdd] \
+    {*}[copies r_sp 16 sg13_lv_pmos $rep_sw rep_s replica_n vdd] \
+    [unit dummy_ps2 sg13_lv_pmos $rep_sw vdd vdd vdd] \
+    {space 0.4} \
+    [unit bg_p      sg13_lv_pmos $small_p pboost replica_n pb] \
+    [unit bg_off    sg13_lv_pmos $small_p pboost replica vdd] \
+    [unit pre_ip    sg13_lv_pmos $small_p preset_n preset vdd] \
+    [unit rep_ip    sg13_lv_pmos $small_p replica_n replica vdd] \
+    [unit en_p      sg13_lv_pmos $small_p en_n en_bias vdd] \
+    {tap vdd}]
+
+# ---------------------------------------------------------------- NMOS
+# gbias diode at the centre; input, booster and replica input units in
+# mirror image about it, so every group shares its centroid.
+set side {in r_in bst_n r_in in r_in bst_n r_in bst_n}
+set nets [dict create in {x gate vss} r_in {rep_x gbias rep_g} bst_n {boost_n gbias vss}]
+set count [dict create in 0 r_in 0 bst_n 0]
+set left {}
+set right {}
+foreach group $side {
+    dict incr count $group
+    lappend right [unit $group[dict get $count $group] sg13_lv_nmos $mirror {*}[dict get $nets $group]]
+    dict incr count $group
+    set left [linsert $left 0 [unit $group[dict get $count $group] sg13_lv_nmos $mirror {*}[dict get $nets $group]]]
+}
 rows::row mirror nmos [list \
     {tap vss} \
-    [unit dummy_n1 sg13_lv_nmos $input vss vss vss] \
-    [unit in1      sg13_lv_nmos $input x gate vss] \
-    [unit in2      sg13_lv_nmos $input x gate vss] \
-    [unit gb_n     sg13_lv_nmos $input gbias gbias vss] \
-    [unit in3      sg13_lv_nmos $input x gate vss] \
-    [unit in4      sg13_lv_nmos $input x gate vss] \
-    [unit dummy_n2 sg13_lv_nmos $input vss vss vss] \
-    [unit bst_n1   sg13_lv_nmos $input boost_n gbias vss] \
-    [unit bst_n2   sg13_lv_nmos $input boost_n gbias vss] \
-    [unit bst_n3   sg13_lv_nmos $input boost_n gbias vss] \
-    [unit dummy_n3 sg13_lv_nmos $input vss vss vss] \
+    [unit dummy_n1 sg13_lv_nmos $mirror vss vss vss] \
+    {*}$left \
+    [unit gb_n     sg13_lv_nmos $mirror gbias gbias vss] \
+    {*}$right \
+    [unit dummy_n2 sg13_lv_nmos $mirror vss vss vss] \
     {tap vss}]
 
-# Cascode, switches and the cascode bias diode.
-rows::row switches nmos [list \
+rows::row cascodes nmos [list \
     {tap vss} \
+    [unit dummy_c1 sg13_lv_nmos $cascode vss vss vss] \
+    [unit r_cas1   sg13_lv_nmos $cascode vload vcas rep_x] \
     [unit cas      sg13_lv_nmos $cascode aout vcas x] \
-    [unit bst_ns   sg13_lv_nmos $booster gbias preset boost_n] \
+    [unit r_cas2   sg13_lv_nmos $cascode vload vcas rep_x] \
+    [unit dummy_c2 sg13_lv_nmos $cascode vss vss vss] \
+    {*}[copies bst_ns 2 sg13_lv_nmos $cascode gbias replica boost_n] \
+    [unit dummy_c3 sg13_lv_nmos $cascode vss vss vss] \
+    {space 0.4} \
     [unit byp_g    sg13_lv_nmos $bypass gfilt preset gbias] \
     [unit byp_d    sg13_lv_nmos $switch gfilt preset_n gfilt] \
-    [unit bg_n     sg13_lv_nmos $switch pboost preset pb] \
+    [unit bg_n     sg13_lv_nmos $switch pboost replica pb] \
+    {tap vss}]
+
+rows::row switches_n nmos [list \
+    {tap vss} \
+    [unit dummy_s1 sg13_lv_nmos $rep_sw vss vss vss] \
+    {*}[copies r_sn 16 sg13_lv_nmos $rep_sw rep_g replica vss] \
+    [unit dummy_s2 sg13_lv_nmos $rep_sw vss vss vss] \
+    {space 0.4} \
     [unit pre_in   sg13_lv_nmos $small_n preset_n preset vss] \
+    [unit rep_in   sg13_lv_nmos $small_n replica_n replica vss] \
     [unit en_n     sg13_lv_nmos $small_n en_n en_bias vss] \
     [unit off_g    sg13_lv_nmos $small_n gfilt en_n vss] \
     [unit cb_n     sg13_lv_nmos $diode_c vcas vcas vss] \
     {tap vss}]
 
-# Capacitors, top plate first as in the schematic.
+# ---------------------------------------------------------------- passives
+# Top plate first, as in the schematic.
 rows::row caps passive [list \
-    [list cap cc   {*}$coupling gate det] \
+    [list cap cc {*}$coupling gate det] \
     {space 1.0} \
-    [list cap cf   {*}$filter_c gfilt vss] \
-    {space 1.0} \
-    [list cap ccas {*}$cas_cap vcas vss]]
+    [list cap cf {*}$filter_c gfilt vss]]
 
-rows::row resistors passive [list \
+rows::row filter passive [list \
+    [list cap ccas {*}$cas_cap vcas vss] \
+    {space 1.0} \
     [list res rb {*}$gate_res gate gfilt] \
-    {space 2.0} \
+    {space 1.0} \
     [list res rf {*}$filter_r gfilt gbias]]
 
-rows::build amp {vdd vss det nb pb vload vref_fb preset aout en_bias}
+rows::build amp {vdd vss det nb pb vload vref_fb replica preset aout en_bias}
 
 # ---------------------------------------------------------------- output
 gds write amp.gds
