@@ -36,7 +36,7 @@ seq-bench: build/seq/urbeam_seq_tb.vvp
 # ---------------------------------------------------------------- layout
 # Magic draws each block from its script into build/layout; the PNGs in
 # doc/ are made from those GDS files by layout/picture.py.
-DRAWN    := comparator amp
+DRAWN    := comparator amp fbamp
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 PICTURES := $(DRAWN:%=doc/layout_%.png)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
