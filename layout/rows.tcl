@@ -68,7 +68,7 @@ proc rows::halfwidth {item} {
     }
 }
 
-# Pins of one item at x: {net x dy direction}
+# Pins of one item at x: {net x dy direction ?layer?}, Metal2 by default
 proc rows::pins {item x} {
     switch [lindex $item 0] {
         mos {
@@ -183,7 +183,6 @@ proc rows::build {cell ports} {
     set track_y [dict create]
     set row_y {}
     for {set c 0} {$c <= $nrows} {incr c} {
-        set start $y
         foreach half {0 1} {
             set y [expr {$y - ($half ? 0.6 : 0.45)}]
             if {[dict exists $tracks "$c $half"]} {
