@@ -52,7 +52,6 @@ Xccas    vcas     vss      cap_cmim w=8.2u l=8.2u                            $ 0
 Xlb_n    lb_x     gbias    vss vss sg13_lv_nmos w=4u   l=0.26u as=1.16p  ad=1.16p  ps=8.58u pd=8.58u    $ quarter of Xin, density of Xgb_n
 Xlb_c    pload    vcas     lb_x vss sg13_lv_nmos w=1u  l=0.13u as=0.29p  ad=0.29p  ps=2.58u pd=2.58u    $ quarter of Xcas, same Vds as Xin
 Xlb_p    pload    pload    vdd vdd sg13_lv_pmos w=1.5u l=1u   as=0.44p  ad=0.44p  ps=3.58u pd=3.58u    $ 3 uA, Xload_f at 2.4 times
-Xw_lb    pload    vss      cparasitic c=2f
 
 * ------------------------------------------------------------------
 * gain stage

@@ -11,7 +11,7 @@ set mirror    {4.0 0.26}
 set cascode   {4.0 0.13}
 set rep_sw    {5.0 0.13}
 set load_f    {3.6 1.0}
-set booster_p {3.0 1.0}
+set load_b    {1.5 1.0}
 set load_v    {2.0 2.0}
 set gate_p    {3.0 2.0}
 set cascode_p {2.0 2.0}
@@ -20,6 +20,7 @@ set bypass    {1.0 0.13}
 set switch    {0.5 0.13}
 set small_p   {0.5 0.13}
 set small_n   {0.3 0.13}
+set sleep_n   {0.3 0.26}
 
 # MIM sides, and rppd W, L and straight segments
 set coupling  {25.8 25.8}
@@ -44,36 +45,35 @@ rows::load_passives [list cmim:[join $coupling :] cmim:[join $filter_c :] cmim:[
 load amp
 
 # ---------------------------------------------------------------- PMOS
-# Fixed and trimmed loads each between their two replica copies.
+# Fixed load and its replica copy about their bias diode, then the
+# trimmed load beside its copy.
 rows::row loads_f pmos [list \
     {tap vdd} \
     [unit dummy_pf1 sg13_lv_pmos $load_f vdd vdd vdd] \
-    [unit r_lf1     sg13_lv_pmos $load_f vload pb rep_s] \
-    [unit load_f    sg13_lv_pmos $load_f aout pb vdd] \
-    [unit r_lf2     sg13_lv_pmos $load_f vload pb rep_s] \
+    [unit load_f    sg13_lv_pmos $load_f aout pload vdd] \
+    [unit lb_p      sg13_lv_pmos $load_b pload pload vdd] \
+    [unit r_lf      sg13_lv_pmos $load_f vload pload rep_s] \
     [unit dummy_pf2 sg13_lv_pmos $load_f vdd vdd vdd] \
-    {space 0.4} \
-    {*}[copies bst_p 3 sg13_lv_pmos $booster_p gbias pboost vdd] \
-    [unit dummy_pb  sg13_lv_pmos $booster_p vdd vdd vdd] \
     {tap vdd}]
 
 rows::row loads_v pmos [list \
     {tap vdd} \
     [unit dummy_pv1 sg13_lv_pmos $load_v vdd vdd vdd] \
-    [unit r_lv1     sg13_lv_pmos $load_v vload vload rep_s] \
     [unit load_v    sg13_lv_pmos $load_v aout vload vdd] \
-    [unit r_lv2     sg13_lv_pmos $load_v vload vload rep_s] \
-    [unit dummy_pv2 sg13_lv_pmos $load_v vdd vdd vdd] \
-    {space 0.4} \
-    [unit gb_p      sg13_lv_pmos $gate_p gbias pb vdd] \
+    [unit r_lv      sg13_lv_pmos $load_v vload vload rep_s] \
     [unit cb_p      sg13_lv_pmos $cascode_p vcas pb vdd] \
-    [unit dummy_pg  sg13_lv_pmos $cascode_p vdd vdd vdd] \
+    [unit dummy_pv2 sg13_lv_pmos $load_v vdd vdd vdd] \
+    {tap vdd} \
+    [unit dummy_pg1 sg13_lv_pmos $gate_p vdd vdd vdd] \
+    [unit gb_p      sg13_lv_pmos $gate_p gbias pb vdd] \
+    {*}[copies bst_p 3 sg13_lv_pmos $gate_p gbias pboost vdd] \
+    [unit dummy_pg2 sg13_lv_pmos $gate_p vdd vdd vdd] \
     {tap vdd}]
 
 rows::row switches_p pmos [list \
     {tap vdd} \
     [unit dummy_ps1 sg13_lv_pmos $rep_sw vdd vdd vdd] \
-    {*}[copies r_sp 16 sg13_lv_pmos $rep_sw rep_s replica_n vdd] \
+    {*}[copies r_sp 8 sg13_lv_pmos $rep_sw rep_s replica_n vdd] \
     [unit dummy_ps2 sg13_lv_pmos $rep_sw vdd vdd vdd] \
     {space 0.4} \
     [unit bg_p      sg13_lv_pmos $small_p pboost replica_n pb] \
@@ -84,24 +84,27 @@ rows::row switches_p pmos [list \
     {tap vdd}]
 
 # ---------------------------------------------------------------- NMOS
-# gbias diode at the centre; input, booster and replica input units in
-# mirror image about it, so every group shares its centroid.
-set side {in r_in bst_n r_in in r_in bst_n r_in bst_n}
+# gbias diode at the centre. Input and replica input units lie in mirror
+# image about it; the load-bias copy and the booster sit beside it.
 set nets [dict create in {x gate vss} r_in {rep_x gbias rep_g} bst_n {boost_n gbias vss}]
 set count [dict create in 0 r_in 0 bst_n 0]
 set left {}
 set right {}
-foreach group $side {
+foreach group {in r_in bst_n r_in in} {
     dict incr count $group
     lappend right [unit $group[dict get $count $group] sg13_lv_nmos $mirror {*}[dict get $nets $group]]
+    if {$group eq "bst_n"} continue
     dict incr count $group
     set left [linsert $left 0 [unit $group[dict get $count $group] sg13_lv_nmos $mirror {*}[dict get $nets $group]]]
 }
+set left [linsert $left 2 [unit bst_n2 sg13_lv_nmos $mirror boost_n gbias vss]]
 rows::row mirror nmos [list \
     {tap vss} \
     [unit dummy_n1 sg13_lv_nmos $mirror vss vss vss] \
     {*}$left \
+    [unit lb_n     sg13_lv_nmos $mirror lb_x gbias vss] \
     [unit gb_n     sg13_lv_nmos $mirror gbias gbias vss] \
+    [unit bst_n3   sg13_lv_nmos $mirror boost_n gbias vss] \
     {*}$right \
     [unit dummy_n2 sg13_lv_nmos $mirror vss vss vss] \
     {tap vss}]
@@ -109,13 +112,13 @@ rows::row mirror nmos [list \
 rows::row cascodes nmos [list \
     {tap vss} \
     [unit dummy_c1 sg13_lv_nmos $cascode vss vss vss] \
-    [unit r_cas1   sg13_lv_nmos $cascode vload vcas rep_x] \
     [unit cas      sg13_lv_nmos $cascode aout vcas x] \
-    [unit r_cas2   sg13_lv_nmos $cascode vload vcas rep_x] \
+    [unit r_cas    sg13_lv_nmos $cascode vload vcas rep_x] \
     [unit dummy_c2 sg13_lv_nmos $cascode vss vss vss] \
-    {*}[copies bst_ns 2 sg13_lv_nmos $cascode gbias replica boost_n] \
+    [unit bst_ns   sg13_lv_nmos $cascode gbias replica boost_n] \
     [unit dummy_c3 sg13_lv_nmos $cascode vss vss vss] \
     {space 0.4} \
+    [unit lb_c     sg13_lv_nmos $bypass pload vcas lb_x] \
     [unit byp_g    sg13_lv_nmos $bypass gfilt preset gbias] \
     [unit byp_d    sg13_lv_nmos $switch gfilt preset_n gfilt] \
     [unit bg_n     sg13_lv_nmos $switch pboost replica pb] \
@@ -124,13 +127,14 @@ rows::row cascodes nmos [list \
 rows::row switches_n nmos [list \
     {tap vss} \
     [unit dummy_s1 sg13_lv_nmos $rep_sw vss vss vss] \
-    {*}[copies r_sn 16 sg13_lv_nmos $rep_sw rep_g replica vss] \
+    {*}[copies r_sn 8 sg13_lv_nmos $rep_sw rep_g replica vss] \
     [unit dummy_s2 sg13_lv_nmos $rep_sw vss vss vss] \
     {space 0.4} \
     [unit pre_in   sg13_lv_nmos $small_n preset_n preset vss] \
     [unit rep_in   sg13_lv_nmos $small_n replica_n replica vss] \
     [unit en_n     sg13_lv_nmos $small_n en_n en_bias vss] \
     [unit off_g    sg13_lv_nmos $small_n gfilt en_n vss] \
+    [unit off_vl   sg13_lv_nmos $sleep_n vload en_n vss] \
     [unit cb_n     sg13_lv_nmos $diode_c vcas vcas vss] \
     {tap vss}]
 

@@ -8,8 +8,6 @@ source [file join [file dirname [file normalize [info script]]] rows.tcl]
 # W and L in um of one drawn unit. The pair and the mirror are drawn as
 # two units a side, in ABBA order.
 set tail      {1.0 8.0}
-set boost     {1.0 2.0}
-set cut       {1.0 0.13}
 set pair      {4.0 0.5}
 set mirror    {0.5 4.0}
 set small_p   {0.5 0.13}
@@ -17,8 +15,8 @@ set small_n   {0.3 0.13}
 
 # MIM sides, and rppd W, L and straight segments
 set comp      {38.0 38.0}
-set deg_side  {0.35 233 10}
-set deg_mid   {0.35 533 26}
+set deg_side  {0.35 100 4}
+set deg_mid   {0.35 800 32}
 set zero      {0.5 10 2}
 
 proc unit {name type size drain gate source} {
@@ -37,11 +35,6 @@ rows::row tails pmos [list \
     {tap vdd} \
     [unit tail_r   sg13_lv_pmos $tail src_r pb vdd] \
     [unit dummy_t2 sg13_lv_pmos $tail vdd vdd vdd] \
-    {tap vdd} \
-    [unit dummy_b1 sg13_lv_pmos $boost vdd vdd vdd] \
-    [unit boost_a  sg13_lv_pmos $boost bst_a pb vdd] \
-    [unit boost_r  sg13_lv_pmos $boost bst_r pb vdd] \
-    [unit dummy_b2 sg13_lv_pmos $boost vdd vdd vdd] \
     {tap vdd}]
 
 rows::row pair pmos [list \
@@ -53,8 +46,6 @@ rows::row pair pmos [list \
     [unit in_a2    sg13_lv_pmos $pair mirror aout src_a] \
     [unit dummy_p2 sg13_lv_pmos $pair vdd vdd vdd] \
     {space 0.4} \
-    [unit bcut_a   sg13_lv_pmos $cut src_a preset_n bst_a] \
-    [unit bcut_r   sg13_lv_pmos $cut src_r preset_n bst_r] \
     [unit gear     sg13_lv_pmos $small_p mid_a preset_n mid_r] \
     [unit pre_ip   sg13_lv_pmos $small_p preset_n preset vdd] \
     {tap vdd}]
