@@ -43,7 +43,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/draw.sh
+build/layout/%.gds: layout/%.tcl layout/rows.tcl layout/draw.sh layout/passives.py layout/extblock.py
 	bash layout/draw.sh $<
 
 layout-pictures: $(PICTURES)
