@@ -41,7 +41,7 @@ proc copies {name count type size drain gate source} {
     return $list
 }
 
-rows::load_passives [list cmim:[join $coupling :] cmim:[join $filter_c :] cmim:[join $cas_cap :]]
+rows::load_passives amp [list cmim:[join $coupling :] cmim:[join $filter_c :] cmim:[join $cas_cap :]]
 load amp
 
 # ---------------------------------------------------------------- PMOS

@@ -23,7 +23,7 @@ proc unit {name type size drain gate source} {
     return [list mos $name $type {*}$size $drain $gate $source]
 }
 
-rows::load_passives [list cmim:[join $comp :]]
+rows::load_passives fbamp [list cmim:[join $comp :]]
 load fbamp
 
 # ---------------------------------------------------------------- PMOS

@@ -465,8 +465,8 @@ proc rows::draw_res {name x y w l segments} {
 }
 
 # Passive cells from the kit's KLayout PCells, read as they are.
-proc rows::load_passives {specs} {
-    set file [file normalize passives.gds]
+proc rows::load_passives {block specs} {
+    set file [file normalize ${block}_passives.gds]
     variable here
     set script [file join $here passives.py]
     exec klayout -zz -rd out=$file -rd cells=[join $specs " "] -r $script
