@@ -52,9 +52,12 @@ Xw_fire  fire     0        cparasitic c=2f
 Ihot     0        det      dc 0 ac 1u
 
 * idle operating point
-* The wire model also has a latched solution at code 30, and at ss_cold
-* stepping alone does not converge. The nodeset starts Newton at
-* the settled levels of the superconducting channel, det at 0 V.
+* The wire model also has a latched DC solution at code 30. The inductor
+* holds the model's hotspot state at zero in this small-signal deck, so
+* the one DC state is the superconducting one, and the nodeset starts
+* Newton at the settled levels, since stepping alone does not converge
+* at ss_cold.
+Lclamp   xdet.rhs 0        1k
 .nodeset v(det)=0 v(aout)={0.434*vdd} v(vload)=0.44
 
 

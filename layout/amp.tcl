@@ -9,6 +9,7 @@ source [file join [file dirname [file normalize [info script]]] rows.tcl]
 # fingers or of a multiple width is drawn as that many units.
 set mirror    {4.0 0.26}
 set cascode   {4.0 0.13}
+set cascode_b {1.0 0.13}
 set rep_sw    {5.0 0.13}
 set load_f    {3.6 1.0}
 set load_b    {1.5 1.0}
@@ -16,11 +17,13 @@ set load_v    {2.0 2.0}
 set gate_p    {3.0 2.0}
 set cascode_p {2.0 2.0}
 set diode_c   {0.3 8.0}
-set bypass    {1.0 0.13}
+set bypass    {2.0 0.13}
+set bypass_d  {1.0 0.13}
+set bypass_rb {1.0 0.13}
 set switch    {0.5 0.13}
 set small_p   {0.5 0.13}
 set small_n   {0.3 0.13}
-set sleep_n   {0.3 0.26}
+set sleep_n   {4.0 0.26}
 
 # MIM sides, and rppd W, L and straight segments
 set coupling  {25.8 25.8}
@@ -118,9 +121,10 @@ rows::row cascodes nmos [list \
     [unit bst_ns   sg13_lv_nmos $cascode gbias replica boost_n] \
     [unit dummy_c3 sg13_lv_nmos $cascode vss vss vss] \
     {space 0.4} \
-    [unit lb_c     sg13_lv_nmos $bypass pload vcas lb_x] \
+    [unit lb_c     sg13_lv_nmos $cascode_b pload vcas lb_x] \
     [unit byp_g    sg13_lv_nmos $bypass gfilt preset gbias] \
-    [unit byp_d    sg13_lv_nmos $switch gfilt preset_n gfilt] \
+    [unit byp_d    sg13_lv_nmos $bypass_d gfilt preset_n gfilt] \
+    [unit byp_rb   sg13_lv_nmos $bypass_rb gate replica gfilt] \
     [unit bg_n     sg13_lv_nmos $switch pboost replica pb] \
     {tap vss}]
 
