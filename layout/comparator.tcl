@@ -5,7 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] rows.tcl]
 
 # ---------------------------------------------------------------- sizes
-set tail   {1.0 2.0}
+set tail   {2.0 2.0}
 set pair   {0.6 0.2}
 set load   {0.5 0.5}
 

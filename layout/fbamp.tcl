@@ -15,8 +15,8 @@ set small_n   {0.3 0.13}
 
 # MIM sides, and rppd W, L and straight segments
 set comp      {38.0 38.0}
-set deg_side  {0.35 100 4}
-set deg_mid   {0.35 800 32}
+set deg_side  {0.5 144 4}
+set deg_mid   {0.5 1154 32}
 set zero      {0.5 10 2}
 
 proc unit {name type size drain gate source} {
