@@ -8,7 +8,7 @@
 .include $ROOT/benches/harness.sp
 
 .param period  = 80n
-.param first   = 800n
+.param first   = 880n
 .param photons = 12
 .param tstop   = {first + photons*period}
 

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------
 *
 * Run with --at tphoton=... to step the first photon from en's rise to
-* past arm. The wire must recover from it, and the photon at 800 ns must
+* past arm. The wire must recover from it, and the photon at 880 ns must
 * be counted.
 
 .include $ROOT/circuits/urbeam.sp
@@ -18,7 +18,7 @@
 Vdd     vdd 0 pwl(0 0 5n {vdd})
 Ven     en  0 pwl(0 0 20n 0 20.1n {vdd})
 Iph     0   photon pwl(0 0 {tphoton} 0 {tphoton + 20p} 1u {tphoton + 120p} 1u {tphoton + 140p} 0
-+                      800n 0 800.02n 1u 800.12n 1u 800.14n 0)
++                      880n 0 880.02n 1u 880.12n 1u 880.14n 0)
 
 Xh      vdd 0 en photon det count arm harness
 
@@ -29,10 +29,10 @@ Xh      vdd 0 en photon det count arm harness
 .param tmax = 0.25n
 .options method=gear reltol=1e-3
 .save v(count) v(arm) i(v.xh.xdet.vwire)
-.tran 1n 900n 0 {tmax} uic
+.tran 1n 980n 0 {tmax} uic
 
-.meas tran wire_ua   avg par('1e6*i(v.xh.xdet.vwire)') from=760n to=795n
+.meas tran wire_ua   avg par('1e6*i(v.xh.xdet.vwire)') from=840n to=875n
 .meas tran t_arm     when v(arm)=0.6 rise=1
-.meas tran t_count   when v(count)=0.6 rise=1 from=800n
-.meas tran late_ns   param='1e9*(t_count - 800n)'
+.meas tran t_count   when v(count)=0.6 rise=1 from=880n
+.meas tran late_ns   param='1e9*(t_count - 880n)'
 .end

@@ -215,238 +215,182 @@ below.
 ===========
 
 Every figure in this section is from the schematic and names the deck in
-``benches/`` and the corner that made it. Figures marked "stand-ins" were
-made before the DAC and comparator existed, with an ideal 15 uA source and
-15 fF for the DAC and a 3 um by 1 um PMOS pair for the comparator. All other
-figures use the real ``dac.sp`` and ``comparator.sp``.
+``benches/`` and the corner that made it. The front end described here
+replaced the first cut, whose separate preset amplifier, clamp and
+own-well fbamp pair left the loop unsettled at arm at the slow corners.
 
 2.1 Design
 ----------
 
 The main amplifier (``circuits/amp.sp``) is a cascoded NMOS common source.
 The pad step reaches the gate through Cc (1 pF cap_cmim, bottom plate on
-det), and Rb (15 kOhm rppd) returns the gate to gfilt, a 50 kHz low-pass
-(3 MOhm, 1 pF) of gbias. gbias is the drain of a quarter-size replica
-diode fed with 3 uA from pb. The cascode gate vcas comes from a diode fed
-with 2 uA and carries 0.1 pF. The input device carries
-12 uA with a gm of about 270 uS. An NMOS cascode keeps the Miller
-capacitance of the input off det and raises the output resistance to about
-0.5 MOhm, so the gain at 30 MHz is set by gm over the aout capacitance. The
-load is a fixed PMOS on pb carrying 7 uA in parallel with Xload_v on vload,
-which carries the remaining 5 uA in strong inversion.
+det), and Rb (15 kOhm rppd) returns the gate to gfilt, a 1.6 MHz low-pass
+(200 kOhm, 0.5 pF) of gbias. gbias is the drain of a quarter-size replica
+diode fed with 3 uA from pb. The input device carries about 10 uA at tt
+with a gm of about 270 uS, and the cascode keeps its Miller capacitance off
+det.
 
-The feedback amplifier (``circuits/fbamp.sp``) is a five-transistor OTA with
-a PMOS pair. aout drives the diode side, so aout rising raises vload and
-reduces the load current. The pair has split tails of 0.125 uA each joined by
-1.5 MOhm of rppd, which brings its transconductance to about 1 uS without
-costing headroom. The compensation capacitor (0.94 pF) returns to vdd
-through 5 kOhm.
+The load is split. Xload_f mirrors pload, the diode of a quarter-size copy
+of the input device and its cascode, at 2.4 times, so it carries 0.6 of the
+input current at every corner. Xload_v on vload carries the rest, 43 to 45 %
+of the input current from ss_hot to ff_hot. A fixed load taken from pb, as
+in the first cut, left Xload_v between 1.3 and 7 uA over the corners,
+because the NMOS input and the PMOS load track differently.
+
+The feedback amplifier (``circuits/fbamp.sp``) is one five-transistor OTA.
+Its PMOS pair sits in the vdd well, so the pair's sources carry no well
+capacitance of their own. Split tails of 0.25 uA from pb are joined by
+750 kOhm of rppd. The degeneration carries no current at balance, so
+shorting its middle 600 kOhm (the fast gear, while preset is high) raises
+the transconductance about 2.4 times without moving the balance point. The
+compensation capacitor (2.2 pF) returns to vdd through 5 kOhm, never to aout.
 
 The references (``circuits/refs.sp``) divide vdd with an rppd ladder of
 300 kOhm, opened at its foot in sleep.
 
-While preset is high the load loop is closed through a fast path. aout
-is tied through 150 kOhm to vpre, a tap of vdd at the ladder's ratio with
-20 kOhm Thevenin resistance, so the clamp current does not load the
-ladder. A fast amplifier in the fbamp (split tails of about 10 uA each
-from pb, 14 kOhm between them) compares the clamp end of that resistor
-with vpre and drives vload until no current flows in it. A booster branch
-at the density of the gate-bias diode adds 9 uA to gbias, and a switch
-shorts the 3 MOhm filter resistor, so that Cc and the filter capacitor
-charge in time. Every preset branch that mirrors pb is switched at its
-gate, so that no gate charge reaches pb at release. In sleep a switch
-empties gfilt, so Xin carries no current once en_bias falls.
+2.2 Wake
+--------
 
-2.2 Ports
+The sequencer wakes the front end in three steps, all with hold high. The
+table gives the steps in cycles of the 50 MHz bench clock after en_bias.
+
+=======  ================  =================================================
+Cycles   Signals           Action
+=======  ================  =================================================
+0-11     replica, preset   A copy of the gain stage with its Xload_v copy
+                           diode-connected holds vload at the stage's balance.
+                           A booster adds 9 uA to gbias at the density of its
+                           diode, and Rf and Rb are shorted.
+11-16    preset            Fast gear. Rf stays shorted.
+16-35    none              Slow gear settles the rest. arm rises at 35 and
+                           hold falls one cycle later.
+=======  ================  =================================================
+
+In sleep vload is held at vss, so the copy starts it from below, where its
+diode pulls hard. From vdd only the load's share of the input current pulls
+it down, which took 250 ns at tt. The copy is switched at both rails,
+because a switch at vload's level barely conducts at ss_cold.
+
+2.3 Ports
 ---------
 
-The ports follow the block interface, with en_bias appended to amp.
+The ports follow the block interface, with en_bias and replica appended to
+amp.
 
-=========  =========================================================
+=========  ===============================================================
 Block      Ports
-=========  =========================================================
-amp        vdd vss det nb pb vload vref_fb preset aout en_bias (nb unused)
-fbamp      vdd vss nb pb aout vref_fb preset vload
+=========  ===============================================================
+amp        vdd vss det nb pb vload vref_fb replica preset aout en_bias
+fbamp      vdd vss pb aout vref_fb preset vload
 refs       vdd vss pb en_bias vref_fb vref_cmp (pb unused)
-=========  =========================================================
-
-2.3 Levels
-----------
-
-vref_fb is 0.52 V at 1.2 V, 20 mV above the plan. The cascode stack needs
-two saturated devices under aout, which takes 0.46 V at ss_cold and 0.55 V
-at ff_hot by the 100 mV rule. The PMOS fbamp pair needs vref_fb low at
-ss_cold for its tails. A ladder on a mirrored current moves the levels with
-the rppd corner, high at ss and low at ff, which is the wrong way for both
-needs, so the ladder divides vdd instead and its levels follow the supply.
-The threshold distance stays at 150 mV at 1.2 V and scales with vdd. The
-levels below are from ``levels.sp`` with the real DAC and comparator, run
-on the netlist before the closed-loop preset, and were not rerun since.
-
-=========  ========  =========  ========  ========
-Corner     vref_fb   vref_cmp   aout      vload
-=========  ========  =========  ========  ========
-tt         0.521 V   0.371 V    0.525 V   0.401 V
-ss_cold    0.469 V   0.334 V    0.471 V   0.423 V
-ff_hot     0.573 V   0.408 V    0.576 V   0.394 V
-=========  ========  =========  ========  ========
-
-vload stays inside the fbamp output range with 206 mV to spare at ss_cold
-and 99 mV at ff_hot. The saturation margins (Vds - Vdsat - 100 mV) that
-miss are listed here. Diodes are saturated by their connection and are left
-out of the worst case.
-
-=========  ===================  =========  =========
-Corner     Device               Margin     Kind
-=========  ===================  =========  =========
-ss_cold    amp Xin              -36 mV     stack
-ss_cold    fbamp Xtail_a, _r    -17 mV     tail
-ff_hot     amp Xcas             -47 mV     stack
-ff_hot     amp Xgb_n            -57 mV     diode
-ff_hot     fbamp Xmir_d         -26 mV     diode
-ff_hot     fbamp Xref_p         -11 mV     diode
-ff_hot     bias Xdiode          +3 mV      diode
-=========  ===================  =========  =========
-
-The stack has about 40 mV of margin in total at both corners, but the Vds
-split between Xin and Xcas moves by about 120 mV from ss_cold to ff_hot,
-because vcas comes from a strong-inversion diode. Every device is still
-saturated. ``levels.sp`` does not yet list the DAC, comparator and shunt
-devices.
+=========  ===============================================================
 
 2.4 Load loop
 -------------
 
-The loop is broken at vload by a 1 GH inductor, and the closed-loop gain is
-taken from a hotspot current at det to aout over gate, in ``loop.sp``. The
-table gives the figures of the present netlist in normal mode (preset low).
+The loop is broken at vload by a 1 GH inductor in ``loop.sp``, which prints
+the margins of the slow gear (preset low) and then of the fast gear, under
+the same names, so both are held to the limits. The closed-loop gain runs
+from a hotspot current at det to aout over gate. An inductor from the
+detector model's hotspot state to ground pins the superconducting DC state,
+and a .nodeset starts Newton at the settled levels, so every corner finds
+the one armed operating point (ss_cold included). The table gives the
+schematic figures of commit 86111f7.
 
-=========  ======  =======  =========  ========  =========
-Corner     PM      GM       Crossover  Gain      Bandwidth
-                            (MHz)      30 MHz    (-3 dB)
-=========  ======  =======  =========  ========  =========
-tt         108 deg 20.0 dB  3.13       33.3 dB   11.1 MHz
-ss_hot     107 deg 22.3 dB  1.09       31.2 dB   13.2 MHz
-ff_cold    97 deg  18.6 dB  6.74       34.7 dB   9.6 MHz
-ff_hot     104 deg 17.9 dB  3.54       33.7 dB   13.1 MHz
-=========  ======  =======  =========  ========  =========
+=========  ============  ============  ===========  ==========  =========
+Corner     PM slow/fast  GM slow/fast  Crossover    Gain at     Bandwidth
+           (deg)         (dB)          (MHz)        30 MHz (dB) (MHz)
+=========  ============  ============  ===========  ==========  =========
+tt         88.4 / 66.2   28.0 / 24.4   1.97 / 4.81  31.7        8.7
+ss_cold    81.5 / 46.7   28.3 / 24.5   2.32 / 5.86  31.4        4.8
+ss_hot     88.9 / 77.7   30.8 / 27.1   1.18 / 3.30  30.8        7.0
+ff_cold    80.9 / 48.3   25.6 / 21.6   3.61 / 7.38  32.5        7.4
+ff_hot     85.6 / 64.8   27.1 / 24.0   2.03 / 4.44  32.3        10.1
+=========  ============  ============  ===========  ==========  =========
 
-At ss_cold source stepping fails in this deck and ngspice falls back to a
-transient operating point, which leaves the 1 pF filter capacitor and Cc
-short of their charge (gate 0.30 V against 0.40 V on gbias). The ss_cold
-run therefore gives no valid figure. The preset loop was not run in
-``loop.sp``; its transients settle without ringing at tt.
+The fast gear has the least margin at ss_cold and ff_cold, where its
+crossover comes closest to the pole of aout.
 
 2.5 Start-up
 ------------
 
 ``startup.sp`` times the wake from en_bias rising to the last moment at
-which aout or vload leaves a band of 5 mV around its value at 1 us,
-counted no earlier than the fall of preset, and takes the worst of the four
-rail pairs. Preset now lasts 300 ns (15 cycles of 20 ns). dip_mv is the
-largest excursion of aout from its final value after preset falls. The
-table gives the figures, each from the worst rail pair.
+which aout or vload leaves a band of 5 mV around its value at 1 us, counted
+no earlier than the fall of preset, and takes the worst of four rail pairs
+set by .ic before en_bias. The table gives each pair's figure in ns
+(schematic, commit 4f0a7e6 before the 10 um clamp for the ss rows marked,
+and the final circuit elsewhere).
 
-=========  ==========  ========
-Corner     settle      dip
-=========  ==========  ========
-tt         341 ns      10.8 mV
-ss_cold    956 ns      277 mV
-ss_hot     965 ns      139 mV
-ff_cold    532 ns      71 mV
-ff_hot     510 ns      36 mV
-=========  ==========  ========
+=========  ======  ======  ======  ======
+Corner     0, 0    0, vdd  vdd, 0  vdd, vdd
+=========  ======  ======  ======  ======
+tt         486     532     511     533
+ss_cold    551     676     553     730
+ss_hot     519     967     530     968
+ff_cold    377     463     459     462
+ff_hot     455     492     476     494
+=========  ======  ======  ======  ======
 
-The start-up row is met at tt alone. At ss_cold the gate bias settles
-only about 300 ns after en_bias, so the preset loop has not converged at
-release. At ff_cold the fast amplifier settles with 18 mV across the
-clamp resistor (6 mV at ff_hot, 1.6 mV at tt), and the current left in it
-moves aout by about six times that at release. The bypass switch of the
-gate filter also leaves up to 1.3 mV on gfilt at release, which the 3 us
-filter holds, so vload drifts by about 15 mV for microseconds. The
-mismatch runs of the start-up were not made.
+The row (400 ns) is met only from (0, 0) at ff_cold. At release of the
+replica, aout still travels toward its balance with the time constant of
+its own node (about 50 ns, because the balance currents are small), and
+the fast gear integrates that travel as an error, so aout undershoots by
+about 100 mV and the slow gear takes 150 to 300 ns to return. From a vload
+preset at vdd the copy of the stage first lifts vload to its diode level
+before gbias exists at ss_hot, and then pulls it down with the load's share
+of the input current only. The channel is settled within 5 mV about 550 ns
+after en_bias at ss_cold and ss_hot from the state that sleep leaves
+(vload at vss), 150 ns before arm.
 
-2.6 Jitter
-----------
-
-``jitter.sp`` divides the noise of aout against vref_cmp, integrated from
-100 kHz to 1 GHz, by the slope of aout at the threshold in a one-photon
-transient. The table gives the figures of the present netlist.
-
-=========  =========  ===========  ==========
-Corner     sigma      slope        jitter
-=========  =========  ===========  ==========
-tt         6.26 mV    0.231 V/ns   27.1 ps
-ss_hot     5.33 mV    0.159 V/ns   33.6 ps
-ff_cold    6.30 mV    0.281 V/ns   22.4 ps
-ff_hot     6.62 mV    0.236 V/ns   28.0 ps
-=========  =========  ===========  ==========
-
-The ss_cold run falls back to a transient operating point as ``loop.sp``
-does and prints 2.2 ps from 0.50 mV of noise, which is not a valid
-figure. At tt the input device carries 29 % of the noise power, Rb 22 %
-and the loads 21 %; the gate-bias chain is below 1 %.
-
-2.7 Failures met and fixes
+2.6 Failures met and fixes
 --------------------------
 
-The failures met during design, with their causes and fixes, are listed
-below.
+The failures met during the redesign, with their causes and fixes, are
+listed below. Each was found in ``startup.sp`` or ``loop.sp`` at the corner
+named, on the schematic.
 
-* With the real DAC the operating point of ``jitter.sp``, ``loop.sp`` and
-  ``levels.sp`` settled on a latched wire (det at 106 mV, hotspot 23.7
-  kOhm at tt), because the wire model has a second DC solution at code 30.
-  The decks now skip the direct Newton step and gmin stepping, so source
-  stepping brings the DAC current up from zero. One trial netlist still
-  latched at ss_hot this way, so a ``jitter.sp`` run whose share_rl_pct
-  exceeds 1 % (0.08 % at tt) needs its det level checked.
-* The noise in ``jitter.sp`` was taken after the photon transient, from a
-  wire latched because the bench leaves the shunt open. The noise now runs
-  first, and it is taken against vref_cmp so that the threshold noise
-  counts.
-* A low-pass between gbias and Rb takes the gbias impedance out of the gate
-  path. The gate then sees Rb alone, and the gate peak fell from 41 mV to
-  34 mV at tt (stand-ins). Rb at 15 kOhm restores it.
-* Holding aout on vref_fb through 30 kOhm while the gate bias is still
-  rising dragged the ladder node to 0.85 V at tt, since the ladder's
-  Thevenin resistance is about 120 kOhm.
-* Bypassing a pb low-pass for the fixed load during preset hangs its
-  capacitor on pb, which then reached 0.68 V at 150 ns against 0.65 V
-  without it (tt).
-* Preset branches mirrored from pb and switched at their drains moved
-  their gate charge onto pb at release, which rose by 28 mV and pulled
-  aout down by 170 mV. They are now switched at their gates.
-* A cascode-bias booster switched at the diode's drain put the diode's
-  gate charge onto vcas and dropped it by 75 mV at release. The booster
-  was removed, and a smaller diode gate and 0.1 pF settle vcas in time.
-* The common source of the fast pair tied to vref_fb in sleep kicked
-  vref_fb by 40 mV at release. It now floats.
-* With 30 kOhm in the clamp, the fast amplifier's offset over that
-  resistor left a current which aout turned into a 50 mV dip at release
-  (tt). 150 kOhm cuts the gain from offset to dip to about six.
-* A 140 kOhm degeneration held the fast amplifier to 2 uA of output at a
-  0.3 V error, so vload had not left the rail when preset fell.
-* Moving the fixed load onto vload (3 uA fixed, 9 uA trimmed) removed the
-  pb noise path but raised the loop crossover to 9.8 MHz at ff_cold, with
-  40 deg of phase margin. Raising the fbamp degeneration from 1.5 to
-  2.7 MOhm moved the crossover up to 11.2 MHz instead of down. The cause
-  was not found.
-
-2.8 Runs
---------
-
-Each deck runs by hand with a header holding the corner's model lines,
-``.temp`` and ``.param vdd``, followed by the deck with ``$ROOT`` replaced
-by the checkout and the kit's standard-cell netlist included where a deck
-uses kit cells. For the levels at ss_cold the header holds ``mos_ss``,
-``res_wcs``, ``cap_wcs``, ``.temp -40`` and ``.param vdd=1.08``, and at
-ff_hot ``mos_ff``, ``res_bcs``, ``cap_bcs``, ``.temp 85`` and
-``.param vdd=1.32``. The run is ``ngspice -b levels_ss_cold.sp`` in a folder
-whose ``.spiceinit`` loads the OSDI models.
-
-``jitter.sp``, ``startup.sp`` and ``loop.sp`` ran at all five corners with
-the present netlist. ``levels.sp`` was not rerun, and the mismatch runs of
-the start-up and of the fast amplifier were not made.
+* A 1.56 MOhm degeneration at 0.5 um wide put about 0.15 pF of substrate
+  capacitance on the pair's sources, which the 0.25 uA tails charged at
+  1.5 V/us (ss_cold). The degeneration is now 750 kOhm with 0.25 uA tails.
+* Cutting the tails while replica was high let the sources fall to 0.14 V,
+  and they took 280 ns to recharge after release (tt). The tails now run
+  all the time.
+* A transmission gate from aout to vload barely conducts at vload's level on
+  1.08 V at ss_cold (80 mV across it at 0.35 uA), so the diode connection
+  failed there. The replica is now a copy of the stage switched at the
+  rails.
+* A copy sink at a fixed multiple of the gbias diode missed the load's share
+  by 80 mV of vload at ss_cold, because Xload_f on pb and the input device
+  track differently over corners (the share ran from 1.3 to 2.5 times the
+  diode current). Xload_f now mirrors a copy of the input device.
+* A smaller Xload_f pushed vload to 0.2 V at ss_hot, outside the fbamp's
+  output range. Xload_f went back to 3.6 um and Xload_v was widened to
+  2 um instead.
+* An 18 uA booster at L = 1 um sat 1.2 mV off the gbias diode's density,
+  which the copy turned into a vload error. The booster is now three times
+  Xgb at the same length.
+* Boosted fbamp tails in the fast gear moved the pair's VGS by 55 mV at the
+  gear change, which coupled into aout and vref_fb, and they changed the
+  fbamp's offset between gears. The boost was removed.
+* The fbamp's NMOS mirror runs at a VDS of 0.27 V on its diode against
+  vload on its output, which makes a 12 % current error and an offset of
+  17 mV (tt) to 26 mV (ff_cold) at aout. A 1 um long pair did not change
+  it and cost 6 dB at 30 MHz, so the pair stayed at 0.5 um.
+* From vload at vdd the copy pulls down with the load's share alone
+  (5 uA into 2.2 pF), which took 250 ns at tt in the whole channel, where
+  the channel then counted on its own at arm. vload is held at vss in
+  sleep.
+* The gate lagged gbias by 35 ns at ss_cold through Rb and a 1 um bypass,
+  and aout stood 200 mV high at release. The bypass is 2 um and Rb is
+  shorted while replica is high.
+* The loop bench found no operating point at ss_cold, and source stepping
+  from zero fell back to a transient operating point that held vload at 0
+  behind the 1 GH break. The hotspot-state inductor and the .nodeset give
+  one DC state at every corner.
+* The degeneration was drawn at 0.35 um, under the kit's least rppd width
+  of 0.5 um (Rppd.a, Rppd.e in the drawn fbamp). It is now 0.5 um at the
+  same resistance, and the fast gear's margin at ss_cold fell from 56 to
+  47 deg with the larger parasitic.
 
 3 Back end
 ==========
@@ -523,7 +467,7 @@ the wake run of ``benches/bias.sp`` at tt the wire current settles within
 
 The comparator follows section 4.2.5 of the thesis "Cryo-CMOS Readout of
 SNSPDs for Diamond-based Quantum Computers". A PMOS pair in its own well
-takes 4 uA from four pb units. The aout side is four copies of the
+takes 8 uA from four units of twice the pb unit. The aout side is four copies of the
 threshold side, as is its NMOS load, so the output branch carries four
 fifths of the tail. The stage output feeds a low-threshold inverter and a
 second inverter, so fire is high while aout is below vref_cmp.
@@ -569,35 +513,40 @@ only switching current.
 3.4 Quench cycle
 ----------------
 
-The quench cycle at each corner is given below, from ``benches/quench.sp``.
-aout is a PWL ramp at 100 mV/ns through 10 kOhm of rppd into 30 fF, and the
-bias block makes pb. t_fire and t_q are timed from the threshold crossing
-of aout. Width is the count pulse, blank the time from Q falling to the
-delay output falling, and dead the time from the crossing to the end of
-blanking.
+The quench cycle at each corner is given below, from ``benches/quench.sp``
+on the schematic at commit 86111f7 (comparator tail 8 uA, starve current
+2.2 uA). aout is a PWL ramp at 100 mV/ns through 10 kOhm of rppd into
+30 fF, and the bias block makes pb. t_fire and t_q are timed from the
+threshold crossing of aout. Width is the count pulse, which is T_d, blank
+the time from Q falling to the delay output falling, and dead the time from
+the crossing to the end of blanking.
 
 ===========  ======  ======  ======  ======  ======
 Figure (ns)  tt      ss_cold ss_hot  ff_cold ff_hot
 ===========  ======  ======  ======  ======  ======
-t_fire       2.59    2.54    2.83    2.42    2.83
-t_q          2.91    3.03    3.35    2.64    3.07
-width        4.64    6.34    5.31    4.24    4.02
-blank        4.00    6.02    4.70    3.62    3.27
-dead         11.52   15.34   13.30   10.48   10.33
+t_fire       1.72    1.60    1.75    1.67    1.82
+t_q          2.02    2.07    2.23    1.88    2.05
+width        5.38    7.01    5.96    5.08    4.75
+blank        4.69    6.87    5.32    4.39    3.93
+dead         12.05   15.90   13.45   11.33   10.70
 ===========  ======  ======  ======  ======  ======
 
-At every corner a second crossing of aout during the reset or blanking was
-not counted, a photon 100 ns later was counted again, and a crossing with
-arm low made fire rise but no count. At ss_cold and ss_hot the second fire
-rose just before Q fell, so there the run shows the reset winning rather
-than blanking. The dead time at ss_cold is 15.3 ns, over the 15 ns budget,
-because the delay runs 50 % slow there. A starve current of 2.6 uA would
-bring it to about 14.4 ns and T_d at tt to about 3.7 ns; that setting was
-not run.
+At every corner a second crossing during the reset or blanking was not
+counted, a photon 100 ns later was counted again, and a crossing with arm
+low made fire rise but no count. T_d is about 5 ns rather than the plan's
+4 ns. At a starve current of 2.8 uA (T_d 4.1 ns at tt) the whole channel
+counted the first three photons of the train twice at ff_cold, 7.5 ns after
+each, because the pad's ring after the shunt opens held aout below the
+threshold past the blanking (``train`` at ff_cold, 3 repeats; 2.4 uA gave 1
+repeat, 2.2 uA none). The dead time at ss_cold is 15.9 ns, 0.9 ns over the
+plan's 15 ns budget, since the starved delay runs 30 % slow there.
 
-With en_bias low the bias block, comparator, latch and delay together drew
-2.5 nA at tt and 0.11 uA at ff_hot from vdd (a run of ``benches/quench.sp``
-cut to 360 ns). Awake with the latch idle they drew 9.9 uA at tt.
+With the first cut's 4 uA tail the comparator took 6.7 ns to fire once the
+11 fF of drawn wiring on its stage node was in place, and the extracted
+core counted photons twice at tt. With 11 fF added on stage in the bench
+(a run of ``quench.sp`` with that capacitor, not kept) the 4 uA comparator
+missed the first crossing at tt and ss_cold, and the 8 uA one fired in 2.5
+to 2.7 ns from ss_cold to ff_cold.
 
 3.5 Not run
 -----------

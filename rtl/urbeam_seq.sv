@@ -7,7 +7,7 @@
 module urbeam_seq #(
     parameter int REPLICA_CYCLES = 11,
     parameter int PRESET_CYCLES  = 16,
-    parameter int SETTLE_CYCLES  = 19
+    parameter int SETTLE_CYCLES  = 23
 ) (
     input  logic clk,
     input  logic rst_n,

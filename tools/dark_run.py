@@ -28,10 +28,10 @@ import train_events  # noqa: E402
 SAMPLE_S = 4e-9
 BAND_HZ = 1.0 / (2.0 * SAMPLE_S)
 
-# The dark time starts once the sequencer arms, about 745 ns after en.
+# The dark time starts once the sequencer arms, about 825 ns after en.
 # The transient starts from zero with the supply ramping, since an
 # operating point of the sleeping channel does not converge at ss_cold.
-STOP_S = 2.8e-6
+STOP_S = 2.9e-6
 
 # det of the superconducting wire sits within microvolts of 0 V; a latched
 # wire holds it near 100 mV.
