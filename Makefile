@@ -71,7 +71,7 @@ flow:
 
 # One photon stepped from en's rise to past arm, at the two corners of the
 # review. Each step must leave the wire recovered and count a later photon.
-STEPS := 20n,70n,120n,170n,220n,270n,320n,370n,420n,470n,520n,570n,620n
+STEPS := 20n,120n,220n,320n,420n,520n,620n,720n,820n
 wake-steps: rtl
 	for corner in ss_hot ff_cold; do \
 	    signoff sim $(CONFIG) wake_step --corner $$corner --at tphoton=$(STEPS) || exit 1; \
