@@ -19,7 +19,7 @@ jitter bench: count jitter from .noise over the slope at threshold
 * The channel and the noise replica below both use this wrapper, so a
 * new fbamp needs only the instance line changed.
 .subckt loadamp vdd vss nb pb aout vref_fb replica preset vload
-Xfb      vdd vss nb pb aout vref_fb preset vload                  fbamp
+Xfb      vdd vss pb aout vref_fb preset vload                     fbamp
 .ends loadamp
 
 * ------------------------------------------------------------------
@@ -49,7 +49,7 @@ Xbias    vdd 0 iref en_bias nb pb                           bias
 Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                  refs
 Xdac     vdd 0 nb pb en_bias d5 d4 d3 d2 d1 d0 det          dac
 Xsh      vdd 0 det quench qw1 qw0                           shunt
-Xamp     vdd 0 det nb pb vload vref_fb preset aout en_bias  amp
+Xamp     vdd 0 det nb pb vload vref_fb replica preset aout en_bias  amp
 Xfb      vdd 0 nb pb aout vref_fb replica preset vload      loadamp
 Xcmp     vdd 0 pb aout vref_cmp fire                        comparator
 Xdet     det photon 0                                       snspd
@@ -170,6 +170,8 @@ let input    = integ(onoise_n.xamp.xin.nsg13_lv_nmos)
 let cascode  = integ(onoise_n.xamp.xcas.nsg13_lv_nmos) + integ(onoise_n.xamp.xcb_n.nsg13_lv_nmos)
 +            + integ(onoise_n.xamp.xcb_p.nsg13_lv_pmos)
 let load     = integ(onoise_n.xamp.xload_f.nsg13_lv_pmos) + integ(onoise_n.xamp.xload_v.nsg13_lv_pmos)
++            + integ(onoise_n.xamp.xlb_n.nsg13_lv_nmos) + integ(onoise_n.xamp.xlb_c.nsg13_lv_nmos)
++            + integ(onoise_n.xamp.xlb_p.nsg13_lv_pmos)
 let rb       = integ(onoise_n.xamp.xrb.nr1)
 let rl       = integ(onoise_n.xsh.xread.nr1)
 let gatebias = integ(onoise_n.xamp.xgb_n.nsg13_lv_nmos) + integ(onoise_n.xamp.xgb_p.nsg13_lv_pmos)
