@@ -97,7 +97,8 @@ Hsense   fb_noise 0        Vsense   1
 * ------------------------------------------------------------------
 * The comparator alone, with its reference and tail bias copied from
 * the channel, and its input set by Vtrip to the trip point that a DC
-* sweep finds.
+* sweep finds. A .noise whose input source has no AC value stops with
+* no convergence, hence ac 1.
 Ehold_c  hold_c   0        vref_cmp 0   1
 Rhold_c  hold_c   r_vcmp   1meg     noisy=0
 Chold_c  r_vcmp   0        1
@@ -155,8 +156,10 @@ echo "cmp_offset_mv = $&cmp_offset_mv"
 alter Vtrip dc = $&cmp_trip
 
 * The band runs from 100 kHz, where the load loop already holds aout,
-* to 1 GHz, well above the amplifier and the comparator's first stage.
-noise v(xcmpr.stage) Vtrip dec 20 100k 1g 1
+* to 1 GHz, well above the amplifier. The output is the first inverter's,
+* so that the stage and the inverter it drives both count. Above the
+* stage's pole the gain falls, so the input-referred figure errs high.
+noise v(xcmpr.stage_n) Vtrip dec 20 100k 1g 1
 set cmp_v2 = "$&inoise_total"
 alter Vtrip dc = 0.35
 
