@@ -5,7 +5,7 @@
 .subckt bias vdd vss iref en_bias nb pb
 
 * units
-* An NMOS unit on nb is sg13_lv_nmos w=0.7u l=2.8u over 150k of rppd,
+* An NMOS unit on nb is sg13_lv_nmos w=0.6u l=2.4u over 150k of rppd,
 * with a w=1u l=0.5u cascode on vcn, and a PMOS unit on pb is
 * sg13_lv_pmos w=1u l=2u. Each carries 1.0 uA. Mirror only with the whole
 * unit, resistor and cascode included. The resistor drops 0.15 V and cuts
@@ -13,9 +13,9 @@
 * carry up to 30% less than a long diode at the same gate voltage.
 *
 * The diode's own mismatch reaches every copy, so it sets the spread of
-* the detector bias, and the unit is 2 um2 for it. The 1 uA reference
-* charges every gate on nb by itself, so nb feeds only the PMOS reference,
-* the DAC and the cascode bias. Blocks mirror from pb.
+* the detector bias, and the unit is 1.4 um2 for it. The 1 uA reference
+* charges every gate on nb by itself, so nb feeds only the PMOS reference
+* and the DAC. Blocks mirror from pb.
 
 * enable inverter
 Xen_p   en_n en_bias vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ minimum, static
@@ -27,7 +27,7 @@ Xen_n   en_n en_bias vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=
 * because nb sits near mid-rail at ss_cold, where an NMOS alone is barely on.
 Xsw_n   nb    en_bias iref vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ wide, small drop
 Xsw_p   nb    en_n    iref vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ wide, small drop
-Xdiode  ndia  nb      sdia vss  sg13_lv_nmos w=0.7u l=2.8u as=0.203p ad=0.203p ps=1.98u pd=1.98u   $ unit
+Xdiode  ndia  nb      sdia vss  sg13_lv_nmos w=0.6u l=2.4u as=0.174p ad=0.174p ps=1.78u pd=1.78u   $ unit
 Xcas_d  nb    vcn     ndia vss  sg13_lv_nmos w=1u   l=0.5u  as=0.29p ad=0.29p ps=2.58u pd=2.58u     $ unit cascode
 Xrdia   sdia  vss     vss  rppd w=0.5u l=288u b=0                                                 $ 150k, unit degeneration
 Xoff_n  nb    en_n    vss  vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ clamps nb in sleep
@@ -36,31 +36,30 @@ Xoff_n  nb    en_n    vss  vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p p
 * The units' drains sit at vcn less one cascode VGS, about 0.25 V above
 * their resistors, as low as a copy under a PMOS diode can hold on 1.08 V.
 * With the diode's drain at its own VGS, copies at ss lost up to 2.5 %.
-* vcn is one unit current through 400k plus a cascode VGS. It is fed
-* from nb through its own unit and PMOS pair, so that it comes up with
-* nb rather than after pb, whose legs it cascodes.
-Xg_n    pg    nb      sgen vss  sg13_lv_nmos w=0.7u l=2.8u as=0.203p ad=0.203p ps=1.98u pd=1.98u   $ unit
-Xrgen   sgen  vss     vss  rppd w=0.5u l=288u b=0                                                 $ 150k, unit degeneration
-Xg_pd   pg    pg      vdd  vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ small gate, quick start
-Xg_pm   vcn   pg      vdd  vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ small gate, quick start
+* vcn is one pb unit through 400k plus a cascode VGS. It waits at vdd in
+* sleep, so that every cascode conducts as soon as en_bias rises and pb
+* can form, and it falls to its level within about 30 ns. Started from
+* 0 V it held the diode's cascode off for 40 ns, nb rose 40 mV above its
+* level and pb settled 150 ns late.
+Xg_p    vcn   pb      vdd  vdd sg13_lv_pmos w=1u l=2u   as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ pb unit
 Xvc     vcn   vcn     mvc  vss sg13_lv_nmos w=1u   l=0.5u  as=0.29p ad=0.29p ps=2.58u pd=2.58u     $ replica of the cascodes
-Xrvc    mvc   vss     vss  rppd w=0.5u l=768u b=0                                                 $ 400k, unit resistor plus 0.25 V
-Xoff_g  pg    en_bias vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ clamps pg in sleep
-Xoff_c  vcn   en_n    vss  vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ clamps vcn in sleep
+Xrvc    mvc   rvc     vss  rppd w=0.5u l=768u b=0                                                 $ 400k, unit resistor plus 0.25 V
+Xon_c   rvc   en_bias vss  vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u    $ opens the branch in sleep
+Xoff_c  vcn   en_bias vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ holds vcn high in sleep
 
 * PMOS reference, 4 uA
 * Four units feed the PMOS diode so that pb settles in tens of
 * nanoseconds against the gate load of every block.
-Xleg1   nleg1 nb    sleg1 vss sg13_lv_nmos w=0.7u l=2.8u as=0.203p ad=0.203p ps=1.98u pd=1.98u   $ unit
+Xleg1   nleg1 nb    sleg1 vss sg13_lv_nmos w=0.6u l=2.4u as=0.174p ad=0.174p ps=1.78u pd=1.78u   $ unit
 Xlc1    pb    vcn     nleg1 vss sg13_lv_nmos w=1u   l=0.5u  as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ unit cascode
 Xrleg1  sleg1 vss     vss  rppd w=0.5u l=288u b=0                                                 $ 150k, unit degeneration
-Xleg2   nleg2 nb    sleg2 vss sg13_lv_nmos w=0.7u l=2.8u as=0.203p ad=0.203p ps=1.98u pd=1.98u   $ unit
+Xleg2   nleg2 nb    sleg2 vss sg13_lv_nmos w=0.6u l=2.4u as=0.174p ad=0.174p ps=1.78u pd=1.78u   $ unit
 Xlc2    pb    vcn     nleg2 vss sg13_lv_nmos w=1u   l=0.5u  as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ unit cascode
 Xrleg2  sleg2 vss     vss  rppd w=0.5u l=288u b=0                                                 $ 150k, unit degeneration
-Xleg3   nleg3 nb    sleg3 vss sg13_lv_nmos w=0.7u l=2.8u as=0.203p ad=0.203p ps=1.98u pd=1.98u   $ unit
+Xleg3   nleg3 nb    sleg3 vss sg13_lv_nmos w=0.6u l=2.4u as=0.174p ad=0.174p ps=1.78u pd=1.78u   $ unit
 Xlc3    pb    vcn     nleg3 vss sg13_lv_nmos w=1u   l=0.5u  as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ unit cascode
 Xrleg3  sleg3 vss     vss  rppd w=0.5u l=288u b=0                                                 $ 150k, unit degeneration
-Xleg4   nleg4 nb    sleg4 vss sg13_lv_nmos w=0.7u l=2.8u as=0.203p ad=0.203p ps=1.98u pd=1.98u   $ unit
+Xleg4   nleg4 nb    sleg4 vss sg13_lv_nmos w=0.6u l=2.4u as=0.174p ad=0.174p ps=1.78u pd=1.78u   $ unit
 Xlc4    pb    vcn     nleg4 vss sg13_lv_nmos w=1u   l=0.5u  as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ unit cascode
 Xrleg4  sleg4 vss     vss  rppd w=0.5u l=288u b=0                                                 $ 150k, unit degeneration
 Xpd1    pb    pb      vdd  vdd sg13_lv_pmos w=1u l=2u   as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ unit

@@ -7,13 +7,13 @@
 * ------------------------------------------------------------------
 * local reference, 4 uA
 * ------------------------------------------------------------------
-Xsink1       tail     nb       ssink1   vss    sg13_lv_nmos w=0.7u  l=2.8u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ nb unit, separate for averaging
+Xsink1       tail     nb       ssink1   vss    sg13_lv_nmos w=0.6u  l=2.4u  as=0.174p ad=0.174p ps=1.78u pd=1.78u            $ nb unit, separate for averaging
 Xrsink1      ssink1   vss      vss    rppd w=0.5u l=288u b=0                                                            $ 150k, nb unit degeneration
-Xsink2       tail     nb       ssink2   vss    sg13_lv_nmos w=0.7u  l=2.8u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ nb unit, separate for averaging
+Xsink2       tail     nb       ssink2   vss    sg13_lv_nmos w=0.6u  l=2.4u  as=0.174p ad=0.174p ps=1.78u pd=1.78u            $ nb unit, separate for averaging
 Xrsink2      ssink2   vss      vss    rppd w=0.5u l=288u b=0                                                            $ 150k, nb unit degeneration
-Xsink3       tail     nb       ssink3   vss    sg13_lv_nmos w=0.7u  l=2.8u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ nb unit, separate for averaging
+Xsink3       tail     nb       ssink3   vss    sg13_lv_nmos w=0.6u  l=2.4u  as=0.174p ad=0.174p ps=1.78u pd=1.78u            $ nb unit, separate for averaging
 Xrsink3      ssink3   vss      vss    rppd w=0.5u l=288u b=0                                                            $ 150k, nb unit degeneration
-Xsink4       tail     nb       ssink4   vss    sg13_lv_nmos w=0.7u  l=2.8u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ nb unit, separate for averaging
+Xsink4       tail     nb       ssink4   vss    sg13_lv_nmos w=0.6u  l=2.4u  as=0.174p ad=0.174p ps=1.78u pd=1.78u            $ nb unit, separate for averaging
 Xrsink4      ssink4   vss      vss    rppd w=0.5u l=288u b=0                                                            $ 150k, nb unit degeneration
 
 * sink cascode
