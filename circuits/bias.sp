@@ -14,8 +14,8 @@
 *
 * The diode's own mismatch reaches every copy, so it sets the spread of
 * the detector bias, and the unit is 1.4 um2 for it. The 1 uA reference
-* charges every gate on nb by itself, so nb feeds only the PMOS reference
-* and the DAC. Blocks mirror from pb.
+* charges every gate on nb by itself, so nb feeds only the PMOS reference,
+* the DAC and the cascode bias. Blocks mirror from pb.
 
 * enable inverter
 Xen_p   en_n en_bias vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ minimum, static
@@ -36,12 +36,16 @@ Xoff_n  nb    en_n    vss  vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p p
 * The units' drains sit at vcn less one cascode VGS, about 0.25 V above
 * their resistors, as low as a copy under a PMOS diode can hold on 1.08 V.
 * With the diode's drain at its own VGS, copies at ss lost up to 2.5 %.
-* vcn is one pb unit through 400k plus a cascode VGS. It waits at vdd in
-* sleep, so that every cascode conducts as soon as en_bias rises and pb
-* can form, and it falls to its level within about 30 ns. Started from
-* 0 V it held the diode's cascode off for 40 ns, nb rose 40 mV above its
-* level and pb settled 150 ns late.
-Xg_p    vcn   pb      vdd  vdd sg13_lv_pmos w=1u l=2u   as=0.29p ad=0.29p ps=2.58u pd=2.58u       $ pb unit
+* vcn is one unit current through 400k plus a cascode VGS. It waits at
+* vdd in sleep, so that every cascode conducts as soon as en_bias rises,
+* and its current comes from nb through a unit and a PMOS pair of its
+* own. Fed from pb, which every block loads, it sagged for 150 ns at
+* wake and starved the diode, and nb rose 0.2 V above its level.
+Xg_n    pg    nb      sgen vss  sg13_lv_nmos w=0.6u l=2.4u as=0.174p ad=0.174p ps=1.78u pd=1.78u   $ unit
+Xrgen   sgen  vss     vss  rppd w=0.5u l=288u b=0                                                 $ 150k, unit degeneration
+Xg_pd   pg    pg      vdd  vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ small gate, quick start
+Xg_pm   vcn   pg      vdd  vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ small gate, quick start
+Xoff_g  pg    en_bias vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ clamps pg in sleep
 Xvc     vcn   vcn     mvc  vss sg13_lv_nmos w=1u   l=0.5u  as=0.29p ad=0.29p ps=2.58u pd=2.58u     $ replica of the cascodes
 Xrvc    mvc   rvc     vss  rppd w=0.5u l=768u b=0                                                 $ 400k, unit resistor plus 0.25 V
 Xon_c   rvc   en_bias vss  vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u    $ opens the branch in sleep
