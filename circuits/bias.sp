@@ -46,9 +46,9 @@ Xrgen   sgen  vss     vss  rppd w=0.5u l=288u b=0                               
 Xg_pd   pg    pg      vdd  vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ small gate, quick start
 Xg_pm   vcn   pg      vdd  vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ small gate, quick start
 Xoff_g  pg    en_bias vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ clamps pg in sleep
-Xvc     vcn   vcn     mvc  vss sg13_lv_nmos w=1u   l=0.5u  as=0.29p ad=0.29p ps=2.58u pd=2.58u     $ replica of the cascodes
-Xrvc    mvc   rvc     vss  rppd w=0.5u l=768u b=0                                                 $ 400k, unit resistor plus 0.25 V
-Xon_c   rvc   en_bias vss  vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u    $ opens the branch in sleep
+Xon_c   dvc   en_n    vcn  vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u    $ opens the branch in sleep, 3 mV drop
+Xvc     dvc   dvc     mvc  vss sg13_lv_nmos w=1u   l=0.5u  as=0.29p ad=0.29p ps=2.58u pd=2.58u     $ replica of the cascodes
+Xrvc    mvc   vss     vss  rppd w=0.5u l=768u b=0                                                 $ 400k, unit resistor plus 0.25 V
 Xoff_c  vcn   en_bias vdd  vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ holds vcn high in sleep
 
 * PMOS reference, 4 uA
