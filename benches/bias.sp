@@ -12,7 +12,10 @@ bias bench: detector bias at code 30 into the shorted wire
 * ------------------------------------------------------------------
 * supplies and reference
 * ------------------------------------------------------------------
-Vdd      vdd      0  {vdd}
+* The supply ramps up from zero and the run starts there, since an
+* operating point of the sleeping bias block does not always converge at
+* ss_cold with mismatch.
+Vdd      vdd      0  pwl(0 0 5n {vdd})
 Xref     0 iref benchref
 
 * ------------------------------------------------------------------
@@ -25,9 +28,10 @@ Xlo      low      vdd 0 sg13g2_tielo
 * wake
 * ------------------------------------------------------------------
 * With 10 kOhm alone the wire also has a latched DC state, which an
-* operating point may pick. The bench starts asleep and wakes the bias,
-* so the wire takes its current while superconducting.
-Ven      enable   0   PWL(0 0 20n 0 21n {vdd})
+* operating point may pick. The bench starts asleep and wakes the bias
+* once the bench reference has settled, so the wire takes its current
+* while superconducting.
+Ven      enable   0   PWL(0 0 50n 0 51n {vdd})
 Xenbuf   en_bias  enable  vdd 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------
@@ -45,7 +49,7 @@ Rphoton  photon 0 1k
 
 .options method=gear reltol=1e-4
 .save i(v.xdet.vwire)
-.tran 1n 1u
+.tran 1n 1u uic
 .control
 run
 meas tran wire avg i(v.xdet.vwire) from=0.8u to=1u
