@@ -4,10 +4,10 @@
 
 .subckt delay vdd vss nb pb in out
 
-* Starve current of each ramp in uA. T_d scales as its inverse. At 1.6
-* the count lasts 7.5 ns at tt, long enough for the amplifier to recover
-* above threshold before the blanking ends.
-.param starve=1.6
+* Starve current of each ramp in uA. T_d falls as it rises. At 2.2 the
+* count lasts about 5 ns at tt. At 2.4 and above the pad's ring after
+* release outlasted the blanking at ff_cold and a photon counted twice.
+.param starve=2.2
 
 * ------------------------------------------------------------------
 * starve bias
