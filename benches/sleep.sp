@@ -28,10 +28,9 @@ Xdut    vdd 0 det iref code_lo code_hi code_hi code_hi code_hi code_lo code_lo c
 Xb_cnt  count_out count vdd 0 sg13g2_buf_1
 Xdet    det photon 0 snspd
 
-* With reltol = 1e-3 the run at ss_hot stops with a time step too small
-* while the armed channel counts on its own, so the tolerance is tighter
-* than in the event benches.
-.options method=gear reltol=1e-4
+* en falls before arm, so no count fires and the event benches'
+* tolerance serves.
+.options method=gear reltol=1e-3
 .save i(vdd) i(vseq) i(v.xref.viref) i(v.xseq.vclk) v(xseq.clk_src) v(arm)
 .tran 1n 1.2u uic
 
