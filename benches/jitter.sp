@@ -83,11 +83,11 @@ Rhold_f  hold_f   r_vfb    1meg     noisy=0
 Rhold_p  hold_p   r_pb     1meg     noisy=0
 Rhold_n  hold_n   r_nb     1meg     noisy=0
 Rhold_v  hold_v   r_vl     1meg     noisy=0
-Chold_a  r_aout   0        1
-Chold_f  r_vfb    0        1
-Chold_p  r_pb     0        1
-Chold_n  r_nb     0        1
-Chold_v  r_vl     0        1
+Chold_a  r_aout   0        1u
+Chold_f  r_vfb    0        1u
+Chold_p  r_pb     0        1u
+Chold_n  r_nb     0        1u
+Chold_v  r_vl     0        1u
 Vsense   r_vl     r_vload  0
 Xfbr     vdd 0 r_nb r_pb r_aout r_vfb replica preset r_vload    loadamp
 Hsense   fb_noise 0        Vsense   1
@@ -101,7 +101,7 @@ Hsense   fb_noise 0        Vsense   1
 * no convergence, hence ac 1.
 Ehold_c  hold_c   0        vref_cmp 0   1
 Rhold_c  hold_c   r_vcmp   1meg     noisy=0
-Chold_c  r_vcmp   0        1
+Chold_c  r_vcmp   0        1u
 Vtrip    c_in     0        dc 0.35 ac 1
 Xcmpr    vdd 0 r_pb c_in r_vcmp c_fire                     comparator
 Xw_cfire c_fire   0        cparasitic c=2f

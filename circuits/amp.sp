@@ -12,9 +12,9 @@ Xrb      gate     gfilt    vss rppd w=1u l=55.2u b=0                         $ 1
 
 * gate bias filter
 * The bias chain up to gbias is noisier than the input device, so the
-* gate returns to a 1.6 MHz low-pass of gbias. The switch shorts Rf while
+* gate returns to a 100 kHz low-pass of gbias. The switch shorts Rf while
 * preset is high, so that Cc and Cf charge within the preset time.
-Xrf      gfilt    gbias    vss rppd w=0.5u l=385u b=0                        $ 200 kOhm, corner 1.6 MHz with Cf
+Xrf      gfilt    gbias    vss rppd w=0.5u l=1923u b=0                       $ 1 MOhm, corner 100 kHz with Cf and Cc
 Xcf      gfilt    vss      cap_cmim w=18u l=18u                              $ 0.5 pF
 Xbyp_g   gfilt    preset   gbias vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u   $ 5 kOhm at ss_cold, gate settles in 10 ns
 Xbyp_d   gfilt    preset_n gfilt vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ dummy, takes back the switch charge
@@ -64,7 +64,7 @@ Xlb_p    pload    pload    vdd vdd sg13_lv_pmos w=1.5u l=1u   as=0.44p  ad=0.44p
 Xin      x        gate     vss vss sg13_lv_nmos w=16u  l=0.26u ng=4 as=1.16p ad=1.16p ps=10.3u pd=10.3u  $ gm 270 uS at 12 uA
 Xcas     aout     vcas     x   vss sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ keeps Cgd of the input off aout
 Xload_f  aout     pload    vdd vdd sg13_lv_pmos w=3.6u l=1u   as=1.04p  ad=1.04p  ps=7.78u pd=7.78u    $ fixed, 0.6 of Xin
-Xload_v  aout     vload    vdd vdd sg13_lv_pmos w=2u   l=2u   as=0.58p  ad=0.58p  ps=4.58u pd=4.58u    $ 5 uA trim, wide so vload stays above 0.3 V at ss_hot
+Xload_v  aout     vload    vdd vdd sg13_lv_pmos w=2u   l=3u   as=0.58p  ad=0.58p  ps=4.58u pd=4.58u    $ trim, centres vload in the fbamp's range from ss_hot to ff_hot
 
 * ------------------------------------------------------------------
 * vload replica
@@ -79,7 +79,7 @@ Xr_in    rep_x    gbias    rep_g   vss sg13_lv_nmos w=16u l=0.26u ng=4 as=1.16p 
 Xr_sn    rep_g    replica  vss     vss sg13_lv_nmos w=40u l=0.13u ng=8 as=1.45p ad=1.45p ps=12.9u pd=12.9u  $ 0.3 mV at 12 uA
 Xr_cas   vload    vcas     rep_x   vss sg13_lv_nmos w=4u  l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u       $ copy of Xcas
 Xr_lf    vload    pload    rep_s   vdd sg13_lv_pmos w=3.6u l=1u       as=1.04p ad=1.04p ps=7.78u pd=7.78u    $ copy of Xload_f
-Xr_lv    vload    vload    rep_s   vdd sg13_lv_pmos w=2u  l=2u        as=0.58p ad=0.58p ps=4.58u pd=4.58u    $ copy of Xload_v, diode
+Xr_lv    vload    vload    rep_s   vdd sg13_lv_pmos w=2u  l=3u        as=0.58p ad=0.58p ps=4.58u pd=4.58u    $ copy of Xload_v, diode
 Xr_sp    rep_s    replica_n vdd    vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=1.45p ad=1.45p ps=12.9u pd=12.9u  $ 0.8 mV at 12 uA
 
 * ------------------------------------------------------------------

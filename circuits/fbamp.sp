@@ -19,9 +19,9 @@ Xtail_r  src_r    pb       vdd     vdd  sg13_lv_pmos w=1u  l=8u as=0.29p ad=0.29
 * of their own. The degeneration between the split tails carries no
 * current at balance, so shorting its middle part for the fast gear moves
 * the balance point only by the tail mismatch across that part.
-Xdeg_a   src_a    mid_a    vss     rppd w=0.5u  l=144u b=0                                              $ 75k
-Xdeg_m   mid_a    mid_r    vss     rppd w=0.5u  l=1154u b=0                                             $ 600k, shorted in the fast gear
-Xdeg_r   mid_r    src_r    vss     rppd w=0.5u  l=144u b=0                                              $ 75k
+Xdeg_a   src_a    mid_a    vss     rppd w=0.5u  l=288u b=0                                              $ 150k
+Xdeg_m   mid_a    mid_r    vss     rppd w=0.5u  l=866u b=0                                              $ 450k, shorted in the fast gear
+Xdeg_r   mid_r    src_r    vss     rppd w=0.5u  l=288u b=0                                              $ 150k
 Xin_a    mirror   aout     src_a   vdd  sg13_lv_pmos w=8u  l=0.5u as=2.32p ad=2.32p ps=16.6u pd=16.6u   $ weak inversion, small gate on aout
 Xin_r    vload    vref_fb  src_r   vdd  sg13_lv_pmos w=8u  l=0.5u as=2.32p ad=2.32p ps=16.6u pd=16.6u   $ weak inversion
 Xmir_d   mirror   mirror   vss     vss  sg13_lv_nmos w=1u  l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u     $ long for matching, pole near 20 MHz
@@ -43,6 +43,6 @@ Xgear    mid_a    preset_n mid_r   vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad
 * make the load a diode above the crossover and drop the stage gain to
 * about gm_n/gm_p at the photon edge.
 Xcomp    vload    zero     cap_cmim w=38u l=38u                                                         $ 2.2 pF, crossover near 2 MHz
-Xzero    zero     vdd      vss     rppd w=0.5u l=10u b=0                                                $ 5 kOhm, small zero
+Xzero    zero     vdd      vss     rppd w=0.5u l=20u b=0                                                $ 10 kOhm, lead near the fast crossover
 
 .ends fbamp

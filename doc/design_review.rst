@@ -130,3 +130,97 @@ table below keeps every finding with its fix and the run that covers it.
        peak wire current with the transistor shunt. Shown: -0.72 fC at
        ff_cold, -0.08 fC at tt and +0.51 fC at ss_hot, with 3.1 to 3.3 uA
        of headroom left to the switching current.
+   * - RV1
+     - fatal
+     - At ss_cold from power-down gbias comes up 200 ns late and an own-well
+       fbamp pair on 0.125 uA tails leaves aout at 0.15 V until 1.2 us, so
+       the channel counts on its own.
+     - One degenerated fbamp in the vdd well, a copy of the gain stage that
+       holds vload at its balance while replica is high, a booster and a
+       bypassed gate network, and vload held at vss in sleep.
+     - ``startup`` from four rail pairs and ``train`` at every corner.
+       Shown: 0 events in ``train`` at all five corners (schematic, 86111f7);
+       ``startup`` 366 to 974 ns, so the start-up row stays open.
+   * - RV2
+     - serious
+     - A separate preset amplifier hands its own offset over at release and
+       moves aout by 36 to 277 mV.
+     - No second amplifier. The fast gear shorts the middle of the
+       degeneration, which carries no current at balance.
+     - ``startup`` prints the dip after release. Shown: the gear change
+       itself moves aout by under 10 mV at tt, but the replica's release
+       leaves dips of 45 to 200 mV, which the slow gear removes.
+   * - RV3
+     - serious
+     - The jitter figure took a typed-in 0.3 mV for the comparator.
+     - The comparator's own input-referred noise at its trip point.
+     - ``jitter`` prints each share. Shown: the comparator carries 7 to
+       16 % of the noise; the row is open at tt, ss_hot and ff_hot.
+   * - RV4
+     - serious
+     - The sequencer's 14 flops, 14 hold-fix cells and 10 buffers leak
+       0.9 uA at ff_hot in sleep.
+     - Hold uncertainty for hold checks only, no clock tree for one AND
+       gate, unbuffered ports and ten flops.
+     - ``sleep`` with the flow's cells. Shown: 32 cells, 0.31 uA of them at
+       ff_hot, 0.16 to 0.75 uA in all at the five corners.
+   * - RV5
+     - minor
+     - A 769-line Verilog parser turned the routed netlist into SPICE.
+     - OpenROAD's write_cdl with the kit's CDL.
+     - ``sleep`` reads the cells deck that ``flow/cells.tcl`` writes; the
+       parser and its tests are gone.
+   * - RV6
+     - serious
+     - ff_cold counted 5 photons of 12 twice, and T_d grew to 7.5 ns.
+     - Converged runs and T_d chosen again.
+     - ``quench`` and ``train``. Shown: no repeat at any corner with T_d of
+       4.8 to 7.0 ns; at 4.1 ns the pad's ring after release repeats three
+       photons at ff_cold. The dead time is 15.9 ns at ss_cold, over the
+       plan's 15 ns.
+   * - RV7
+     - serious
+     - The bias mean falls 0.5 uA at ss corners.
+     - Cascoded nb units at the diode's Vds and a cascoded DAC diode.
+     - ``bias`` with 20 samples. Shown: 14.21 to 15.83 uA at three sigma
+       over the five corners.
+   * - RV8
+     - serious
+     - ``loop`` and ``jitter`` find no operating point at ss_cold.
+     - An inductor pins the detector model's hotspot state at DC, with a
+       .nodeset at the settled levels.
+     - ``loop`` and ``jitter`` print the wire's DC level. Shown: det within
+       1e-13 mV of 0 V and margins at all five corners.
+   * - RV9
+     - fatal
+     - A fast gear alone cannot slew vload from a rail before arm.
+     - The copy of the gain stage sets vload first.
+     - ``startup``. Shown: vload within 1 to 25 mV of its balance at the end
+       of replica without mismatch; under mismatch at ss up to 70 mV.
+   * - RV10
+     - serious
+     - A 10 MHz fast gear sits past aout's pole.
+     - Fast gear 2.4 times the slow one.
+     - ``loop`` in both gears. Shown: 3.3 to 7.4 MHz with 46.7 to 77.7 deg.
+   * - RV11
+     - serious
+     - Noise read at the comparator's output at the armed point reads low.
+     - aout's noise plus the comparator's at its trip point.
+     - ``jitter``, as in RV3.
+   * - RV12
+     - serious
+     - The kit's clock-gating cell leaks 0.7 uA from a gated clock.
+     - The AND gate stays; en resets every flop.
+     - ``seq`` wakes at 20 clock phases. Shown: 0 failures.
+   * - RV13
+     - serious
+     - Boosted fbamp tails lose their headroom at ss_cold.
+     - Tails are not boosted; the gear shorts degeneration.
+     - ``make levels`` at ss_cold and ff_hot in both gears.
+   * - RV14
+     - serious
+     - Whole-channel decks at a 1 ns step undersample the pad's ring and
+       count the wire's false re-nucleation.
+     - A 0.25 ns maximum step.
+     - ``train`` at ff_cold with 0.25 ns and 0.125 ns: 12 counts, 0 events
+       and a mean latency of 5.20 and 5.19 ns (commit 72b0b99).

@@ -15,9 +15,9 @@ set small_n   {0.3 0.13}
 
 # MIM sides, and rppd W, L and straight segments
 set comp      {38.0 38.0}
-set deg_side  {0.5 144 4}
-set deg_mid   {0.5 1154 32}
-set zero      {0.5 10 2}
+set deg_side  {0.5 288 8}
+set deg_mid   {0.5 866 24}
+set zero      {0.5 20 2}
 
 proc unit {name type size drain gate source} {
     return [list mos $name $type {*}$size $drain $gate $source]
