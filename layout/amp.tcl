@@ -23,7 +23,7 @@ set bypass_rb {1.0 0.13}
 set switch    {0.5 0.13}
 set small_p   {0.5 0.13}
 set small_n   {0.3 0.13}
-set sleep_n   {4.0 0.26}
+set sleep_n   {5.0 0.26}
 
 # MIM sides, and rppd W, L and straight segments
 set coupling  {25.8 25.8}
@@ -138,7 +138,7 @@ rows::row switches_n nmos [list \
     [unit rep_in   sg13_lv_nmos $small_n replica_n replica vss] \
     [unit en_n     sg13_lv_nmos $small_n en_n en_bias vss] \
     [unit off_g    sg13_lv_nmos $small_n gfilt en_n vss] \
-    [unit off_vl   sg13_lv_nmos $sleep_n vload en_n vss] \
+    {*}[copies off_vl 2 sg13_lv_nmos $sleep_n vload en_n vss] \
     [unit cb_n     sg13_lv_nmos $diode_c vcas vcas vss] \
     {tap vss}]
 
