@@ -8,6 +8,7 @@
 * input coupling
 * ------------------------------------------------------------------
 Xcc      gate     det      cap_cmim w=25.8u l=25.8u                          $ 1 pF, bottom plate on det
+Xw_plate det      vss      cparasitic c=6f                                   $ Cc bottom plate to substrate
 Xrb      gate     gfilt    vss rppd w=1u l=55.2u b=0                         $ 15 kOhm, 15 ns with Cc
 
 * gate bias filter
@@ -49,6 +50,8 @@ Xbst_n   boost_n  gbias    vss     vss sg13_lv_nmos w=12u l=0.26u ng=3 as=1.16p 
 Xcb_p    vcas     pb       vdd vdd sg13_lv_pmos w=2u   l=2u   as=0.58p  ad=0.58p  ps=4.58u pd=4.58u    $ 2 uA, charges Ccas in time
 Xcb_n    vcas     vcas     vss vss sg13_lv_nmos w=0.3u l=8u   as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ VGS of Xcas plus the Vds of Xin, small gate
 Xccas    vcas     vss      cap_cmim w=8.2u l=8.2u                            $ 0.1 pF, 10 ns with the diode
+Xw_gb    gbias    vss      cparasitic c=2f
+Xw_cb    vcas     vss      cparasitic c=2f
 
 * fixed-load bias
 * Xload_f mirrors a quarter-size copy of the input device, so it carries
@@ -57,6 +60,7 @@ Xccas    vcas     vss      cap_cmim w=8.2u l=8.2u                            $ 0
 Xlb_n    lb_x     gbias    vss vss sg13_lv_nmos w=4u   l=0.26u as=1.16p  ad=1.16p  ps=8.58u pd=8.58u    $ quarter of Xin, density of Xgb_n
 Xlb_c    pload    vcas     lb_x vss sg13_lv_nmos w=1u  l=0.13u as=0.29p  ad=0.29p  ps=2.58u pd=2.58u    $ quarter of Xcas, same Vds as Xin
 Xlb_p    pload    pload    vdd vdd sg13_lv_pmos w=1.5u l=1u   as=0.44p  ad=0.44p  ps=3.58u pd=3.58u    $ 3 uA, Xload_f at 2.4 times
+Xw_lb    pload    vss      cparasitic c=2f
 
 * ------------------------------------------------------------------
 * gain stage
@@ -65,6 +69,7 @@ Xin      x        gate     vss vss sg13_lv_nmos w=16u  l=0.26u ng=4 as=1.16p ad=
 Xcas     aout     vcas     x   vss sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ keeps Cgd of the input off aout
 Xload_f  aout     pload    vdd vdd sg13_lv_pmos w=3.6u l=1u   as=1.04p  ad=1.04p  ps=7.78u pd=7.78u    $ fixed, 0.6 of Xin
 Xload_v  aout     vload    vdd vdd sg13_lv_pmos w=2u   l=3u   as=0.58p  ad=0.58p  ps=4.58u pd=4.58u    $ trim, centres vload in the fbamp's range from ss_hot to ff_hot
+Xw_aout  aout     vss      cparasitic c=5f
 
 * ------------------------------------------------------------------
 * vload replica

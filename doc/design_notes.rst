@@ -639,12 +639,199 @@ fix.
   to vdd could not be evaluated, and ngspice stopped. The upper rail is
   now read from the first run and written as a number.
 
-4.3 Run time
-------------
+4.3 Convergence and run time
+----------------------------
 
-The train at tt takes about 4.4 minutes of one core, against the plan's
-4 minutes, and a whole ``signoff run`` took 168 CPU-minutes (23 minutes
-on 8 cores) before the last changes, against 150. The dark bench at
-ss_cold runs longest, because the channel counts on its own there and
-every count is a burst of short time steps.
+The whole-channel decks first stepped at most 1 ns with reltol = 1e-3. That
+undersampled the pad's ring after the shunt opened (Lk with about 200 fF
+rings near 560 MHz), so the wire nucleated again on the ring at ff_cold,
+and at tt, ss_cold and ff_cold the train stopped with a time step too small
+at the bench reference line. The decks now step at most 0.25 ns (the
+``tmax`` parameter of ``train``, ``train20``, ``wake`` and ``wake_step``).
+The convergence pair of ``train`` at ff_cold, commit c470429, is given
+below.
 
+=============  ======  ======  ======  =============  ============  =========
+Maximum step   Counts  Events  Latched Mean latency   Max latency   CPU
+=============  ======  ======  ======  =============  ============  =========
+0.25 ns        12      0       0       5.201 ns       5.469 ns      4.7 min
+0.125 ns       12      0       0       5.192 ns       5.458 ns      5.4 min
+=============  ======  ======  ======  =============  ============  =========
+
+A step of 0.25 ns cost less CPU than 1 ns did at tt (3.2 against 4.0
+minutes), because the finer step kept Newton out of its failures. The dark
+bench first injected its seeded noise at the pad, where each random step
+rang the pad and held the step to picoseconds; one sample at ss_cold ran
+past 10 CPU-minutes. The noise now enters at the amplifier's gate, sized
+from .noise in the same way, and a sample takes about 1.9 CPU-minutes. The
+noise deck pins the detector model's hotspot state at DC, since gmin
+stepping found the latched wire at ss_cold and ss_hot (det at 110 mV), and
+the deck stops on a wire above 5 mV.
+
+4.4 Mismatch at the slow corners
+--------------------------------
+
+With arm 35 cycles after en_bias, one dark sample of six at ss_cold counted
+once at arm. Its waveform shows aout at 0.12 V at 300 ns, rising at
+0.12 mV/ns while vload fell from 0.42 to 0.35 V. Under mismatch the copy of
+the gain stage missed the balance by 70 mV of vload, mostly through the
+input device and its copy, which are short for speed, and the fbamp's
+0.25 uA tails slew the 2.2 pF compensation at 0.11 mV/ns. Arm now comes 39
+cycles after en_bias, and ss_cold counts nothing in six samples
+(``dark``, commit 2a602cc). At ss_hot one sample of six still counts 11
+times in the 120 ns after arm, every 11.7 ns, because each quench's release
+kicks an aout that sits at the threshold.
+
+
+5 Sequencer
+===========
+
+The sequencer (``rtl/urbeam_seq.sv``) holds the phase in its five output
+flops, so it needs no state register, and a counter that is never cleared
+ends each phase modulo the phase's length. It has ten flops and 32 cells
+after the stock flow (2 synchroniser flops, 5 output flops and a counter as
+wide as the longest phase). Every flop is reset by en and rst_n, and the
+clock is gated by a plain AND gate. The routed netlist reaches ngspice
+through OpenROAD's write_cdl with the kit's CDL (``flow/cells.tcl``), which
+also copies the three cycle counts into the cells deck for ``seqcells``.
+
+The failures met in the flow are listed below.
+
+* The flow added 18 hold delay cells, which leak in sleep. The constraints
+  applied the bench clock's 0.2 ns uncertainty to hold as well as setup,
+  although jitter cannot move a same-edge check. The hold uncertainty is
+  now 0.05 ns, and the flow needs no hold repair.
+* The stock flow built a tree of five buffers and a dummy load for 15
+  flops, and buffered all 8 ports. Only the clk port is now named to clock
+  tree synthesis, so the AND gate drives the flops directly (skew 0.04 ns
+  at the slow corner), and ports are not buffered.
+* The ``seqcells`` order check still expected the old cycle counts. It
+  now reads them from the cells deck.
+
+The sleep figures at commit a97ff03, from ``sleep`` with the flow's cells,
+are 0.22 uA (tt), 0.38 uA (ss_cold), 0.34 uA (ss_hot), 0.16 uA (ff_cold)
+and 0.75 uA (ff_hot), of which the sequencer's cells draw 0.31 uA at
+ff_hot. The plan's budget of 0.5 uA at ff_hot is missed. With arm now after
+en falls in that bench, the deck runs at reltol = 1e-3, and ss_hot reads
+0.30 uA at commit 2a602cc.
+
+6 Bias accuracy
+===============
+
+The wire current at code 30 was 14.44 uA at ss_cold and 14.41 uA at ss_hot
+against 14.91 uA at tt without mismatch. The nb diode's drain sat at its
+own VGS, which copies under a PMOS diode on 1.08 V could not reach, so the
+DAC sinks lost 2.3 % and the pb legs 1.5 %, and the DAC's PMOS diode at
+0.64 V against the units' 0.39 V cost another 0.7 %. Every nb unit is now
+cascoded from vcn (one unit current through 400 kOhm plus a replica
+cascode VGS), the DAC's PMOS diode drains through a copy of the output
+cascode, and the nb unit is 1.4 um2 for the spread. vcn waits at vdd in
+sleep and is fed from nb. The table gives ``bias`` with 20 samples on the
+schematic at commit b499824.
+
+=========  ==========  ======  =====  ======  ======
+Corner     No mismatch Mean    Sigma  -3 sig  +3 sig
+=========  ==========  ======  =====  ======  ======
+tt         14.998      14.986  0.219  14.33   15.65
+ss_cold    14.883      14.869  0.218  14.21   15.53
+ss_hot     14.787      14.781  0.190  14.21   15.35
+ff_cold    15.095      15.076  0.250  14.33   15.83
+ff_hot     15.065      15.053  0.220  14.39   15.71
+=========  ==========  ======  =====  ======  ======
+
+What remains is the bench reference's output conductance, -0.8 % at
+ss_cold and -1.3 % at ss_hot. The DAC's cascode runs in triode at the slow
+corners (21 mV of Vds at ss_cold), which ``levels`` lists. It is kept,
+because without it the wire current at ff_hot rises by 0.5 uA and the high
+end of the bias row closes in.
+
+7 Drawn core
+============
+
+The amplifier, fbamp and comparator are each drawn by a Magic Tcl script
+under ``layout/`` on the kit's device generators, one cell a size, placed
+in rows and routed by ``layout/rows.tcl``. The MIM capacitors come from the
+kit's KLayout PCell, since the Magic generator writes no MIM layer in this
+kit release. The comparator's pair is one reference device at the centre
+of four inputs in its own well, the fbamp's pair and mirror are ABBA, the
+amplifier's input and its copies are interdigitated about the gbias diode,
+and every array ends in dummies. Each block has a configuration of kind
+analog with DRC, LVS, capacitance extraction and one row.
+
+=============  ========  =====  =====  ==========================================
+Block          Area      DRC    LVS    Row on the extracted block
+=============  ========  =====  =====  ==========================================
+comparator     430 um2   clean  match  offset at tt, 3 sigma of 30 samples:
+                                       -40.5 to +25.1 mV against +-31.8 mV, open
+amp            12562 um2 clean  match  gain at 30 MHz, at least 28 dB, met
+fbamp          5456 um2  clean  match  phase margin in both gears, met
+=============  ========  =====  =====  ==========================================
+
+The figures are from ``signoff run`` of each configuration at commit
+16b25f9. The comparator's offset limit splits the 45 mV that the comparator
+and fbamp offsets may take at 3 sigma into 45/sqrt(2) mV each. The
+comparator's systematic trip point sits 11 mV below vref_cmp, and its
+random offset has a sigma of about 12 mV with its 0.12 um2 devices.
+
+The failures met in drawing are listed below.
+
+* The kit's mos_draw resets the box to the origin, so the first script put
+  every device at (0,0). Each size is drawn once into its own cell and
+  placed by reference points.
+* mos_draw centres a device's bounding box, not its gate, so gate stubs
+  missed their pads. Each cell is placed by its gate centre.
+* A gate contact sits a fixed 0.22 um from the channel, so narrow devices
+  broke M1.b, M2.b and M1.d. gate_to_polycont is raised and the drain and
+  source Metal1 extended.
+* A net with pins in both neighbouring rows had one track, so stubs from
+  above and below overlapped with no DRC error, and LVS merged three nets.
+  Each channel has one half per direction, joined by a Metal4 trunk.
+* The degeneration was rppd at 0.35 um, under the kit's least width of
+  0.5 um (Rppd.a, Rppd.e). The schematic now uses 0.5 um.
+* Segments 0.6 um apart left EXTBlock gaps under 0.31 um (EXTB.b). One
+  merged EXTBlock covers all segments.
+* Well ties only at the ends of the fbamp's tail row left pdiff more than
+  20 um from a tie (LU.a). A tap sits between the tails.
+* The comparator's stage node carries 11 fF of drawn wiring, which took
+  its delay from 3.6 to 6.7 ns on the 4 uA tail, and the extracted core
+  counted photons twice at tt. The tail is now 8 uA.
+
+8 Crossed corners
+=================
+
+Each block's shortest bench was run once outside CI, on the schematic, at
+the crossings that the specification's ranges allow: ss at 1.32 V and
+-40 C, ff at 1.08 V and 85 C, ss with bcs passives and ff with wcs
+passives (both temperatures at the transistor corner's supply). The runs
+used a scratch configuration that adds these corners and were made at
+commits 478d3d1 and 86111f7.
+
+==========  ==================================================================
+Bench       Result at the crossings
+==========  ==================================================================
+bias        14.47 to 15.05 uA, met
+loop        fast-gear phase margin 32.9 deg at ss with bcs passives, cold
+startup     479 to 820 ns, open as at the locked corners
+quench      met; at ff, 1.08 V, 85 C the blanking margin is 0.21 ns
+levels      Vds - Vdsat - 100 mV below zero at every corner (see below)
+seqcells    no figures: the deck finds no operating point at ss, 1.32 V
+==========  ==================================================================
+
+The fast gear's crossover rose to 6.9 MHz with the smaller degeneration
+and compensation capacitor of bcs passives, past the gain stage's pole,
+and the zero gave no lead. The zero resistor is now 10 kOhm and the outer
+degeneration 150 kOhm each side, with 750 kOhm kept in the slow gear. On
+the locked corners this gives 68.9 to 96.8 deg in the fast gear and 87.0
+to 92.6 deg in the slow one (``loop``, commit 4fa8dca). The same change
+on a copy of commit 86111f7 gave at least 51.7 deg in the fast gear over
+the five locked and six crossed corners; the crossed corners were not
+rerun on the final circuit. At ff and 1.32 V vload sat 70 mV above the
+fbamp's output range, so Xload_v and its copy are 3 um long.
+
+At 1.08 V the cascoded amplifier needs aout at 0.43 V or more, while the
+fbamp's tails need it at 0.38 V or less, so no baseline keeps the 100 mV
+guard on both. The margins short at ss_cold are the DAC cascode (-268 mV,
+kept as in section 6), the DAC's cascode bias (-200 mV), the comparator
+tail (-170 mV, 11 % of its current lost), the fbamp tails (-95 mV, 5 %)
+and the input device (-40 mV, with 9.5 UT of Vds left). At ff_hot vload
+sat 72 mV above the fbamp's range before Xload_v was lengthened.

@@ -223,4 +223,4 @@ table below keeps every finding with its fix and the run that covers it.
        count the wire's false re-nucleation.
      - A 0.25 ns maximum step.
      - ``train`` at ff_cold with 0.25 ns and 0.125 ns: 12 counts, 0 events
-       and a mean latency of 5.20 and 5.19 ns (commit 72b0b99).
+       and a mean latency of 5.20 and 5.19 ns (commit c470429).

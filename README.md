@@ -21,55 +21,68 @@ schematic meets so far.
                     │           └─vload─┘  ▲     │         delay┘
                     └── shunt (10 kOhm ∥ coded legs) ◄── quench
                                       refs ┘ vref_fb
- urbeam_seq (SystemVerilog): en ─► en_bias, preset, hold, arm
+ urbeam_seq (SystemVerilog): en ─► en_bias, replica, preset, hold, arm
 ```
 
 The amplifier is AC-coupled, because the wire is a short at DC. Its load
-bias is held by a slow feedback amplifier that keeps aout near 0.5 V. A
-photon pulls aout through the comparator threshold, the latch sets, count
-rises and quench closes the shunt. The delay chain resets the latch one
-T_d later and blanks it for one more T_d while the pad rings after release.
+bias is held by a feedback amplifier that keeps aout near 0.45 vdd. At wake
+a copy of the gain stage first holds vload at its balance (replica), the
+feedback amplifier then runs in a fast gear (preset) and settles the rest
+in its slow gear before arm. A photon pulls aout through the comparator
+threshold, the latch sets, count rises and quench closes the shunt. The
+delay chain resets the latch one T_d later and blanks it for one more T_d
+while the pad rings after release.
 
 ## 2 Results
 
-The table below gives each row of the specification with its figure. Every
-figure comes from the schematic (no block is drawn yet), and names the
-signoff bench and corner that made it.
+The table below gives each row of the specification with its figure. The
+whole-channel rows come from the schematic; the amplifier, fbamp and
+comparator are also drawn and pass DRC and LVS in their own
+configurations, but the whole channel on the extracted core still counts
+the first photons twice, so it is not signed off on them yet. Each figure
+names the `signoff sim` bench and the commit that made it.
 
-| Row | Limit | Figure | Run (schematic) | Status |
+| Row | Limit | Figure (schematic) | Run | Status |
 |---|---|---|---|---|
-| Photons counted once, no latching, 12.5 MHz, typical | 0 events | 0 events, latency 5.4 ns | `train`, tt | met |
-| Photons counted once, no latching, every corner | 0 events | 0 at tt, ss_hot and ff_hot; 5 at ff_cold; 64 at ss_cold | `train`, five corners | open |
-| No count in 2 us of dark after wake, with mismatch | 0 counts | 0 in every sample at tt, ff_cold and ff_hot; 2 of 6 samples count at ss_hot and 4 of 6 at ss_cold | `dark`, five corners, 6 samples | open |
-| Jitter, rms, from .noise over the slope | 40 ps | 32.4 ps at tt, 30.7 to 36.6 ps at ss_hot, ff_cold and ff_hot; ss_cold has no operating point | `jitter`, five corners | open |
-| Detector bias at code 30, three sigma | 14 to 16 uA | 13.81 to 15.79 uA over the five corners; ss_cold and ss_hot fall below 14 uA | `bias`, 20 samples | open |
-| Enable to first valid count | 1000 ns | 647 to 717 ns over the five corners | `wake`, five corners | met |
-| Active power at 12.5 MHz, typical | 100 uW | 69.3 uW | `train`, tt | met |
-| Power-down current | 1 uA | 0.18 uA at best, 1.17 uA at ff_hot | `sleep`, five corners | open |
-| Load loop phase margin | 45 deg | 75 to 96 deg; ss_cold not measured | `loop`, five corners | open |
-| Load loop gain margin | 10 dB | 14.0 to 22.1 dB; ss_cold not measured | `loop`, five corners | open |
-| Load loop settling after enable | 400 ns | 510 to 972 ns over the five corners | `startup`, five corners | open |
+| Photons counted once, no latching, 12.5 MHz, typical | 0 events | 0 events, latency 3.5 ns | `train`, tt, 4fa8dca | met |
+| Photons counted once, no latching, every corner | 0 events | 0 at all five corners | `train`, 86111f7 to 4fa8dca | met |
+| No count in 2 us of dark after wake, with mismatch | 0 counts | 0 in six samples at ss_cold; 11 in one of six at ss_hot | `dark`, 2a602cc | open |
+| Jitter, rms, from .noise over the slope | 40 ps | 37.6 ps at tt, 40.4 ps at ff_hot, 43.1 ps at ss_hot | `jitter`, 4fa8dca | open |
+| Detector bias at code 30, three sigma | 14 to 16 uA | 14.21 to 15.83 uA over the five corners | `bias`, 20 samples, b499824 | met |
+| Enable to first valid count | 1000 ns | 797 ns at tt, 876 ns at ss_cold | `wake`, c470429 and 2a602cc | met |
+| Active power at 12.5 MHz, typical | 100 uW | 76.9 uW | `train`, tt, 4fa8dca | met |
+| Power-down current | 1 uA | 0.16 to 0.75 uA over the five corners | `sleep`, a97ff03 | met |
+| Load loop phase margin, both gears | 45 deg | 68.9 to 96.8 deg | `loop`, 4fa8dca | met |
+| Load loop gain margin, both gears | 10 dB | 21.9 to 28.9 dB | `loop`, 4fa8dca | met |
+| Load loop settling after enable | 400 ns | about 370 to 980 ns | `startup` | open |
 | Model latency against transistors | 15 % | no model yet | none | open |
 | Sequencer bench failures and unknown outputs | 0 | 0 and 0 | `seq` (Icarus) | met |
-| Sequencer slack, slow and fast, 5 % derate | 0 ns | 0.048 ns worst (hold, fast) | `flow` (OpenROAD) | met |
+| Sequencer slack, slow and fast, 5 % derate | 0 ns | 0.088 ns worst (hold, fast) | `flow` (OpenROAD) | met |
 | Sequencer routing violations | 0 | 0 | `flow` (OpenROAD) | met |
-| Stretch: 20 MHz train | 0 events | 3 of 5 runs stop with a time step too small at the reference line | `train20`, five corners | printed only |
-| Stretch: jitter 25 ps | 25 ps | 30.7 ps at best (ff_cold) | `jitter` | printed only |
+| Stretch: jitter 25 ps | 25 ps | 37.6 ps at tt | `jitter` | printed only |
 
-Every figure but jitter comes from `signoff run` of commit 7475d67 in a
-fresh clone (the CI run), on the schematic. Jitter comes from `signoff sim`
-at the five corners after the bench's operating-point check was mended.
-`signoff run` writes every corner to `build/signoff/urbeam/spec/table.md`.
+The drawn blocks have rows of their own, on the extracted netlist
+(`signoff run` of each configuration at 16b25f9).
 
-Rows that are not met yet are listed in `signoff/pending` with their reason.
+| Block | Row | Limit | Figure | Status |
+|---|---|---|---|---|
+| amp | gain from gate to aout at 30 MHz | 28 dB | met at all five corners | met |
+| fbamp | load loop phase margin, both gears | 45 deg | met at all five corners | met |
+| comparator | offset, 3 sigma of 30 samples at tt | 31.8 mV | -40.5 to +25.1 mV | open |
+
+Rows that are not met are listed in `signoff/pending` with their reason,
+and the CI run prints every corner into `build/signoff/*/spec/table.md`.
 
 ## 3 Sign-off
 
 The project needs `signoff`, the machine's tested sign-off command (read
 `signoff help`). `signoff run signoff/urbeam.toml` runs every bench at the
 corners of the locked limits, with fixed-seed mismatch where a row asks for
-it, and judges each figure. Only a last line of `SIGNOFF PASS` is a sign-off.
-`SIGNOFF OPEN` means that everything that failed is on the pending list.
+it, and judges each figure. `signoff/amp.toml`, `signoff/fbamp.toml` and
+`signoff/comparator.toml` hold the drawn blocks, each with DRC, LVS,
+extraction and its own row. Only a last line of `SIGNOFF PASS` is a
+sign-off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list.
 
 ## 4 Set-up
 
@@ -78,11 +91,14 @@ The two commands are:
 | Command          | What it does                                                   |
 |------------------|----------------------------------------------------------------|
 | `bash .ci/run`   | installs the packages the project uses, then runs `make test`  |
-| `make test`      | runs the unit tests of `tools/`, then `signoff run` whole      |
+| `make test`      | draws the layouts, runs the unit tests of `tools/`, then `signoff run` on every configuration |
 
 `make typ` runs the photon train at the typical corner and prints counts,
 latency and false counts. `make wake` measures enable to first valid count.
-`make detector`, `make levels` and `make flow` repeat the design-review runs.
+`make layout` draws the amplifier, fbamp and comparator in Magic, and
+`make layout-pictures` renders them into `doc/`. `make detector`,
+`make levels`, `make wake-steps` and `make flow` repeat the design-review
+runs.
 The scripts need Python 3 with numpy and scipy (`requirements.txt`).
 
 ## 5 Repository
@@ -94,6 +110,7 @@ The scripts need Python 3 with numpy and scipy (`requirements.txt`).
 | `rtl/`      | the wake-up sequencer in SystemVerilog                         |
 | `tb/`       | its self-checking testbench                                    |
 | `flow/`     | the stock OpenROAD flow settings and report script             |
+| `layout/`   | Magic scripts of the drawn blocks                              |
 | `tools/`    | measurement code, with its tests in `tests/`                   |
 | `signoff/`  | the configuration, the locked limits and the pending list      |
 | `doc/`      | design notes and the design-review table                       |
