@@ -4,10 +4,11 @@
 
 .subckt delay vdd vss nb pb in out
 
-* Starve current of each ramp in uA. T_d falls as it rises. At 2.2 the
-* count lasts about 5 ns at tt. At 2.4 and above the pad's ring after
-* release outlasted the blanking at ff_cold and a photon counted twice.
-.param starve=2.2
+* Starve current of each ramp in uA. T_d falls as it rises. At 2.0 the
+* count lasts about 5.8 ns at tt. At 2.2 and above the pad's ring after
+* release outlasted the blanking at ff_cold on the first photon after arm,
+* with the wire loads in place, and that photon counted twice.
+.param starve=2.0
 
 * ------------------------------------------------------------------
 * starve bias

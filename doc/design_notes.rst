@@ -538,8 +538,13 @@ low made fire rise but no count. T_d is about 5 ns rather than the plan's
 counted the first three photons of the train twice at ff_cold, 7.5 ns after
 each, because the pad's ring after the shunt opens held aout below the
 threshold past the blanking (``train`` at ff_cold, 3 repeats; 2.4 uA gave 1
-repeat, 2.2 uA none). The dead time at ss_cold is 15.9 ns, 0.9 ns over the
-plan's 15 ns budget, since the starved delay runs 30 % slow there.
+repeat, 2.2 uA none). Once the amplifier's wire loads were back in the
+schematic, 2.2 uA repeated the first photon after arm at ff_cold, and the
+starve current is now 2.0 uA (``train`` at ff_cold and ff_hot, 0 events,
+commit fd65691 with that change). At 2.0 uA T_d is 6.0 ns at tt and 7.6 ns
+at ss_cold, and the dead time is 13.3 ns at tt and 17.2 ns at ss_cold,
+2.2 ns over the plan's 15 ns budget, since the starved delay runs 30 %
+slow there (``quench``). The table above is at 2.2 uA.
 
 With the first cut's 4 uA tail the comparator took 6.7 ns to fire once the
 11 fF of drawn wiring on its stage node was in place, and the extracted
