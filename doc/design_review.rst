@@ -175,8 +175,8 @@ table below keeps every finding with its fix and the run that covers it.
      - ff_cold counted 5 photons of 12 twice, and T_d grew to 7.5 ns.
      - Converged runs and T_d chosen again.
      - ``quench`` and ``train``. Shown: no repeat at any corner with T_d of
-       4.8 to 7.0 ns; at 4.1 ns the pad's ring after release repeats three
-       photons at ff_cold. The dead time is 15.9 ns at ss_cold, over the
+       6.0 ns at tt; at 4.1 ns the pad's ring after release repeats three
+       photons at ff_cold. The dead time is 17.2 ns at ss_cold, over the
        plan's 15 ns.
    * - RV7
      - serious
