@@ -37,6 +37,8 @@ Xref     0 iref benchref
 * ------------------------------------------------------------------
 * front end, armed and idle
 * ------------------------------------------------------------------
+* Instances carry their block's name, since the margin names and the
+* device paths are both built from it.
 Xbias    vdd 0 iref en_bias nb pb                                  bias
 Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                         refs
 Xdac     vdd 0 nb pb en_bias d5 d4 d3 d2 d1 d0 det                 dac
@@ -84,14 +86,14 @@ set devices = ( bias nmos leg1 leg2 leg3 leg4
 + printed
 + bias nmos diode pmos pd1
 + dac nmos rep_up rep_low pmos diode1
-+ amp nmos gb_n cb_n lb_n pmos lb_p
++ amp nmos gb_n cb_n pmos lb_p
 + fbamp nmos mir_d
 + comparator nmos diode load1 pmos in1 )
 
 * ------------------------------------------------------------------
 * both gears, slow then fast
 * ------------------------------------------------------------------
-* Both gears print under the same names, so both are judged.
+* Both gears print under the same figure names.
 foreach gear slow fast
   strcmp slow $gear slow
   if $slow <> 0
