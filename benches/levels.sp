@@ -101,6 +101,8 @@ foreach gear slow fast
     op
   end
   echo "gear = $gear"
+  let op_det_mv = 1000*v(det)
+  echo "op_det_mv = $&op_det_mv"
   let ut    = v(ut)
   let worst = 1e3
   set counted = 1
