@@ -16,7 +16,7 @@ Vclk     clk_src  0        pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk     clk_src  clk      1k
 Vrst     rst_src  0        pwl(0 0 8n 0 8.1n {vdd})
 Rrst     rst_src  rst_n    1k
-Ven      en_src   0        pwl(0 0 60n 0 60.1n {vdd} 760n {vdd} 760.1n 0)
+Ven      en_src   0        pwl(0 0 60n 0 60.1n {vdd} 1000n {vdd} 1000.1n 0)
 Ren      en_src   en       1k
 
 Xseq     clk rst_n en en_bias replica preset hold arm vdd 0 urbeam_seq_cells
@@ -48,7 +48,7 @@ Xw_arm   arm      0        cparasitic c=20f
 * source stepping that does, so it is skipped.
 .options method=gear reltol=1e-4 gminsteps=0
 .save v(vdd) v(clk_src) v(en) v(en_bias) v(replica) v(preset) v(hold) v(arm) i(vseq) i(vclk)
-.tran 1n 900n
+.tran 1n 1140n
 
 .control
 run
@@ -74,19 +74,19 @@ let settle_cycles     = (t_arm - t_preset_dn) / cycle
 let hold_after_arm_ns = (t_hold - t_arm) * 1e9
 
 * levels in sleep, 40 ns after en falls
-meas tran en_bias_sleep find v(en_bias) at=800n
-meas tran replica_sleep find v(replica) at=800n
-meas tran preset_sleep  find v(preset)  at=800n
-meas tran hold_sleep    find v(hold)    at=800n
-meas tran arm_sleep     find v(arm)     at=800n
+meas tran en_bias_sleep find v(en_bias) at=1040n
+meas tran replica_sleep find v(replica) at=1040n
+meas tran preset_sleep  find v(preset)  at=1040n
+meas tran hold_sleep    find v(hold)    at=1040n
+meas tran arm_sleep     find v(arm)     at=1040n
 
 * supply and clock current
 * The clock figure is the clock source's power over vdd, the current a
 * CMOS driver of the clk pin would draw from its own supply.
 let clock_power = -v(clk_src) * i(vclk)
-meas tran seq_active avg i(vseq)    from=660n to=760n
-meas tran seq_sleep  avg i(vseq)    from=800n to=900n
-meas tran clk_sleep  avg clock_power from=800n to=900n
+meas tran seq_active avg i(vseq)    from=900n to=1000n
+meas tran seq_sleep  avg i(vseq)    from=1040n to=1140n
+meas tran clk_sleep  avg clock_power from=1040n to=1140n
 let seq_active_ua      = -seq_active * 1e6
 let seq_sleep_ua       = -seq_sleep * 1e6
 let seq_clock_sleep_ua = clk_sleep / v(vdd)[0] * 1e6
