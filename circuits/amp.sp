@@ -8,14 +8,13 @@
 * input coupling
 * ------------------------------------------------------------------
 Xcc      gate     det      cap_cmim w=25.8u l=25.8u                          $ 1 pF, bottom plate on det
-Xw_plate det      vss      cparasitic c=6f                                   $ Cc bottom plate to substrate
 Xrb      gate     gfilt    vss rppd w=1u l=55.2u b=0                         $ 15 kOhm, 15 ns with Cc
 
 * gate bias filter
 * The bias chain up to gbias is noisier than the input device, so the
-* gate returns to a 100 kHz low-pass of gbias. The switch shorts Rf while
+* gate returns to a 530 kHz low-pass of gbias. The switch shorts Rf while
 * preset is high, so that Cc and Cf charge within the preset time.
-Xrf      gfilt    gbias    vss rppd w=0.5u l=1923u b=0                       $ 1 MOhm, corner 100 kHz with Cf and Cc
+Xrf      gfilt    gbias    vss rppd w=0.5u l=385u b=0                        $ 200 kOhm, corner 530 kHz with Cf and Cc
 Xcf      gfilt    vss      cap_cmim w=18u l=18u                              $ 0.5 pF
 Xbyp_g   gfilt    preset   gbias vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u   $ 5 kOhm at ss_cold, gate settles in 10 ns
 Xbyp_d   gfilt    preset_n gfilt vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ dummy, takes back the switch charge
@@ -50,8 +49,6 @@ Xbst_n   boost_n  gbias    vss     vss sg13_lv_nmos w=12u l=0.26u ng=3 as=1.16p 
 Xcb_p    vcas     pb       vdd vdd sg13_lv_pmos w=2u   l=2u   as=0.58p  ad=0.58p  ps=4.58u pd=4.58u    $ 2 uA, charges Ccas in time
 Xcb_n    vcas     vcas     vss vss sg13_lv_nmos w=0.3u l=8u   as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ VGS of Xcas plus the Vds of Xin, small gate
 Xccas    vcas     vss      cap_cmim w=8.2u l=8.2u                            $ 0.1 pF, 10 ns with the diode
-Xw_gb    gbias    vss      cparasitic c=2f
-Xw_cb    vcas     vss      cparasitic c=2f
 
 * fixed-load bias
 * Xload_f mirrors a quarter-size copy of the input device, so it carries
@@ -60,7 +57,6 @@ Xw_cb    vcas     vss      cparasitic c=2f
 Xlb_n    lb_x     gbias    vss vss sg13_lv_nmos w=4u   l=0.26u as=1.16p  ad=1.16p  ps=8.58u pd=8.58u    $ quarter of Xin, density of Xgb_n
 Xlb_c    pload    vcas     lb_x vss sg13_lv_nmos w=1u  l=0.13u as=0.29p  ad=0.29p  ps=2.58u pd=2.58u    $ quarter of Xcas, same Vds as Xin
 Xlb_p    pload    pload    vdd vdd sg13_lv_pmos w=1.5u l=1u   as=0.44p  ad=0.44p  ps=3.58u pd=3.58u    $ 3 uA, Xload_f at 2.4 times
-Xw_lb    pload    vss      cparasitic c=2f
 
 * ------------------------------------------------------------------
 * gain stage
@@ -68,8 +64,7 @@ Xw_lb    pload    vss      cparasitic c=2f
 Xin      x        gate     vss vss sg13_lv_nmos w=16u  l=0.26u ng=4 as=1.16p ad=1.16p ps=10.3u pd=10.3u  $ gm 270 uS at 12 uA
 Xcas     aout     vcas     x   vss sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ keeps Cgd of the input off aout
 Xload_f  aout     pload    vdd vdd sg13_lv_pmos w=3.6u l=1u   as=1.04p  ad=1.04p  ps=7.78u pd=7.78u    $ fixed, 0.6 of Xin
-Xload_v  aout     vload    vdd vdd sg13_lv_pmos w=2u   l=3u   as=0.58p  ad=0.58p  ps=4.58u pd=4.58u    $ trim, centres vload in the fbamp's range from ss_hot to ff_hot
-Xw_aout  aout     vss      cparasitic c=5f
+Xload_v  aout     vload    vdd vdd sg13_lv_pmos w=2u   l=2u   as=0.58p  ad=0.58p  ps=4.58u pd=4.58u    $ trim, wide so vload stays in the fbamp range at ss_hot
 
 * ------------------------------------------------------------------
 * vload replica
@@ -84,7 +79,7 @@ Xr_in    rep_x    gbias    rep_g   vss sg13_lv_nmos w=16u l=0.26u ng=4 as=1.16p 
 Xr_sn    rep_g    replica  vss     vss sg13_lv_nmos w=40u l=0.13u ng=8 as=1.45p ad=1.45p ps=12.9u pd=12.9u  $ 0.3 mV at 12 uA
 Xr_cas   vload    vcas     rep_x   vss sg13_lv_nmos w=4u  l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u       $ copy of Xcas
 Xr_lf    vload    pload    rep_s   vdd sg13_lv_pmos w=3.6u l=1u       as=1.04p ad=1.04p ps=7.78u pd=7.78u    $ copy of Xload_f
-Xr_lv    vload    vload    rep_s   vdd sg13_lv_pmos w=2u  l=3u        as=0.58p ad=0.58p ps=4.58u pd=4.58u    $ copy of Xload_v, diode
+Xr_lv    vload    vload    rep_s   vdd sg13_lv_pmos w=2u  l=2u        as=0.58p ad=0.58p ps=4.58u pd=4.58u    $ copy of Xload_v, diode
 Xr_sp    rep_s    replica_n vdd    vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=1.45p ad=1.45p ps=12.9u pd=12.9u  $ 0.8 mV at 12 uA
 
 * ------------------------------------------------------------------

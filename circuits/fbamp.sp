@@ -44,6 +44,5 @@ Xgear    mid_a    preset_n mid_r   vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad
 * about gm_n/gm_p at the photon edge.
 Xcomp    vload    zero     cap_cmim w=38u l=38u                                                         $ 2.2 pF, crossover near 2 MHz
 Xzero    zero     vdd      vss     rppd w=0.5u l=20u b=0                                                $ 10 kOhm, lead near the fast crossover
-Xw_vl    vload    vss      cparasitic c=3f
 
 .ends fbamp

@@ -224,8 +224,8 @@ own-well fbamp pair left the loop unsettled at arm at the slow corners.
 
 The main amplifier (``circuits/amp.sp``) is a cascoded NMOS common source.
 The pad step reaches the gate through Cc (1 pF cap_cmim, bottom plate on
-det), and Rb (15 kOhm rppd) returns the gate to gfilt, a 1.6 MHz low-pass
-(200 kOhm, 0.5 pF) of gbias. gbias is the drain of a quarter-size replica
+det), and Rb (15 kOhm rppd) returns the gate to gfilt, a low-pass of gbias
+(200 kOhm with 0.5 pF, and Cc through Rb, about 530 kHz). gbias is the drain of a quarter-size replica
 diode fed with 3 uA from pb. The input device carries about 10 uA at tt
 with a gm of about 270 uS, and the cascode keeps its Miller capacitance off
 det.
@@ -831,7 +831,9 @@ to 92.6 deg in the slow one (``loop``, commit 4fa8dca). The same change
 on a copy of commit 86111f7 gave at least 51.7 deg in the fast gear over
 the five locked and six crossed corners; the crossed corners were not
 rerun on the final circuit. At ff and 1.32 V vload sat 70 mV above the
-fbamp's output range, so Xload_v and its copy are 3 um long.
+fbamp's output range. Xload_v and its copy at 3 um long centred it, but
+left vload 9 mV above the range's floor at ss_hot, and the channel then
+counted on its own at arm there (section 9), so they are 2 um long again.
 
 At 1.08 V the cascoded amplifier needs aout at 0.43 V or more, while the
 fbamp's tails need it at 0.38 V or less, so no baseline keeps the 100 mV
@@ -840,3 +842,23 @@ kept as in section 6), the DAC's cascode bias (-200 mV), the comparator
 tail (-170 mV, 11 % of its current lost), the fbamp tails (-95 mV, 5 %)
 and the input device (-40 mV, with 9.5 UT of Vds left). At ff_hot vload
 sat 72 mV above the fbamp's range before Xload_v was lengthened.
+
+9 Last changes
+==============
+
+A gate filter of 1 MOhm (100 kHz) took the gate-bias share of the noise at
+aout from about 26 % to 7 %, but its 1.5 us relaxation of the bypass
+switch's charge kept the loop off its point at arm at ss_hot, where the
+channel then counted on its own for 120 ns after arm (``train`` at ss_hot,
+8 events, in the CI run of commit 926a3e1). The filter is back at
+200 kOhm. With it, Xload_v 3 um long still counted three times at ss_hot
+(``train``, 2 false and 1 repeated), and Xload_v went back to 2 um, with which ``train`` counts every photon once at ss_hot, ss_cold and ff_hot (schematic, this commit's circuit). A 2 pF capacitor on pload met the jitter row at ss_hot and ff_hot
+(34.5 and 29.4 ps) but slowed pload's wake by 400 ns, since only the
+3 uA of its copy moves it, and was removed. Both wait for a pload filter
+with its own bypass, as gfilt has.
+
+The wire loads of the drawn blocks' ports (det, aout, vload) now sit in
+``circuits/urbeam.sp``, since the kit's LVS refuses a cparasitic element in
+a block that is drawn, and the whole channel still runs on the schematic.
+The benches that instantiate the blocks directly (``loop``, ``startup``,
+``jitter``, ``levels``) run without those 14 fF.

@@ -13,7 +13,7 @@ set cascode_b {1.0 0.13}
 set rep_sw    {5.0 0.13}
 set load_f    {3.6 1.0}
 set load_b    {1.5 1.0}
-set load_v    {2.0 3.0}
+set load_v    {2.0 2.0}
 set gate_p    {3.0 2.0}
 set cascode_p {2.0 2.0}
 set diode_c   {0.3 8.0}
@@ -30,7 +30,7 @@ set coupling  {25.8 25.8}
 set filter_c  {18.0 18.0}
 set cas_cap   {8.2 8.2}
 set gate_res  {1.0 55.2 2}
-set filter_r  {0.5 1923 70}
+set filter_r  {0.5 385 14}
 
 proc unit {name type size drain gate source} {
     return [list mos $name $type {*}$size $drain $gate $source]
