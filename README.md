@@ -39,33 +39,31 @@ The table below gives each row of the specification with its figure. The
 whole-channel rows come from the schematic; the amplifier, fbamp and
 comparator are also drawn and pass DRC and LVS in their own
 configurations, but the whole channel on the extracted core still counts
-the first photons twice, so it is not signed off on them yet. Each figure
-names the `signoff sim` bench and the commit that made it.
+the first photons twice, so it is not signed off on them yet.
 
 | Row | Limit | Figure (schematic) | Run | Status |
 |---|---|---|---|---|
-| Photons counted once, no latching, 12.5 MHz, typical | 0 events | 0 events, latency 3.7 ns | `train`, tt, CI run of 926a3e1 | met |
-| Photons counted once, no latching, every corner | 0 events | 0 at tt, ss_cold, ff_cold and ff_hot; 8 at ss_hot with the 100 kHz gate filter | `train`, CI run of 926a3e1 | see below |
-| No count in 2 us of dark after wake, with mismatch | 0 counts | 0 at tt, ss_cold, ff_cold and ff_hot; two of six samples count at ss_hot | `dark`, 6 samples, CI run of 926a3e1 | open |
-| Jitter, rms, from .noise over the slope | 40 ps | 32.9 to 44.7 ps, the worst at ss_hot | `jitter`, CI run of 926a3e1 | open |
-| Detector bias at code 30, three sigma | 14 to 16 uA | 14.21 to 15.83 uA over the five corners | `bias`, 20 samples, CI run of 926a3e1 | met |
-| Enable to first valid count | 1000 ns | 856 to 877 ns over the five corners | `wake`, CI run of 926a3e1 | met |
-| Active power at 12.5 MHz, typical | 100 uW | 77.0 uW | `train`, tt, CI run of 926a3e1 | met |
-| Power-down current | 1 uA | 0.18 to 0.95 uA over the five corners | `sleep`, CI run of 926a3e1 | met |
-| Load loop phase margin, both gears | 45 deg | 66.6 to 95.0 deg | `loop`, CI run of 926a3e1 | met |
-| Load loop gain margin, both gears | 10 dB | 22.6 to 29.5 dB | `loop`, CI run of 926a3e1 | met |
-| Load loop settling after enable | 400 ns | 582 to 970 ns | `startup`, CI run of 926a3e1 | open |
+| Photons counted once, no latching, 12.5 MHz, typical | 0 events | 0 events | `train`, tt | met |
+| Photons counted once, no latching, every corner | 0 events | 0 at all five corners | `train` | met |
+| No count in 2 us of dark after wake, with mismatch | 0 counts | 0 in 29 of 30 samples; 11 in one sample at ss_hot | `dark`, 6 samples a corner | open |
+| Jitter, rms, from .noise over the slope | 40 ps | 30.9 to 43.6 ps at four corners; ff_cold stops in its noise replica | `jitter` | open |
+| Detector bias at code 30, three sigma | 14 to 16 uA | 14.21 to 15.83 uA over the five corners | `bias`, 20 samples | met |
+| Enable to first valid count | 1000 ns | 877 ns worst (ff_hot) | `wake` | met |
+| Active power at 12.5 MHz, typical | 100 uW | 76.8 uW | `train`, tt | met |
+| Power-down current | 1 uA | 0.95 uA worst (ff_hot) | `sleep` | met |
+| Load loop phase margin, both gears | 45 deg | 67.3 deg worst (ss_cold) | `loop` | met |
+| Load loop gain margin, both gears | 10 dB | 21.5 dB worst (ff_cold) | `loop` | met |
+| Load loop settling after enable | 400 ns | 497 to 979 ns | `startup` | open |
 | Model latency against transistors | 15 % | no model yet | none | open |
-| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | `seq` (Icarus), CI run of 926a3e1 | met |
-| Sequencer slack, slow and fast, 5 % derate | 0 ns | 0.090 ns worst (hold, fast) | `flow` (OpenROAD), CI run of 926a3e1 | met |
-| Sequencer routing violations | 0 | 0 | `flow` (OpenROAD), CI run of 926a3e1 | met |
-| Stretch: 20 MHz train | 0 events | 0 at four corners, 8 at ss_hot | `train20`, CI run of 926a3e1 | printed only |
-| Stretch: jitter 25 ps | 25 ps | 32.9 ps at best | `jitter`, CI run of 926a3e1 | printed only |
+| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | `seq` (Icarus) | met |
+| Sequencer slack, slow and fast, 5 % derate | 0 ns | 0.090 ns worst (hold, fast) | `flow` (OpenROAD) | met |
+| Sequencer routing violations | 0 | 0 | `flow` (OpenROAD) | met |
+| Stretch: 20 MHz train | 0 events | 0 at all five corners | `train20` | printed only |
+| Stretch: jitter 25 ps | 25 ps | 30.9 ps at best | `jitter` | printed only |
 
-The CI run of 926a3e1 had a 100 kHz gate filter, which kept the loop off
-its point at arm at ss_hot, so the channel counted on its own there for
-120 ns after arm. The filter was then put back at 530 kHz; the design notes
-(section 9) give what was run on that circuit.
+Every figure in this table comes from `signoff run` of commit 1e85aea in a
+fresh clone with an empty HOME (`bash .ci/run`, 28.7 minutes on 8 cores,
+193 CPU-minutes), on the schematic.
 
 The drawn blocks have rows of their own, on the extracted netlist
 (`signoff run` of each configuration at 16b25f9; the amplifier and fbamp
