@@ -6,9 +6,8 @@
 Transistors make no noise in an ngspice transient. The bench therefore
 first runs .noise on the biased channel, and sizes a seeded white current
 at the amplifier's gate so that the noise at aout has the rms that .noise
-gives. The
-transient then wakes the channel through the sequencer and counts in the
-dark. Both decks run in $SIGNOFF_DIR on $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+gives. The transient then wakes the channel through the sequencer and
+counts in the dark. Both decks run in $SIGNOFF_DIR on $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 """
 
 import math
