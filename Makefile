@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 
 include flow/cells.mk
 
-.PHONY: all rtl flow typ wake seq-bench test unit signoff detector levels wake-steps clean \
+.PHONY: all rtl flow typ wake model seq-bench test unit signoff detector levels wake-steps clean \
         layout layout-pictures
 
 all: rtl
@@ -57,6 +57,9 @@ typ: rtl seq-cells
 
 wake: rtl seq-cells
 	signoff sim $(CONFIG) wake --corner $(CORNER)
+
+model: rtl
+	signoff sim $(CONFIG) model --corner tt
 
 # ---------------------------------------------------------------- design runs
 # Runs of the design review that no locked row names.
