@@ -862,3 +862,130 @@ The wire loads of the drawn blocks' ports (det, aout, vload) now sit in
 a block that is drawn, and the whole channel still runs on the schematic.
 The benches that instantiate the blocks directly (``loop``, ``startup``,
 ``jitter``, ``levels``) run without those 14 fF.
+
+10 Behavioural model
+====================
+
+``model/urbeam.va`` describes the macro as one Verilog-A device with the
+ports of ``urbeam``. OpenVAF compiles it and ngspice loads it through OSDI.
+Every block is a continuous state on a node of its own, written with ddt and
+tanh, so the model uses no event function (cross, timer, transition, idtmod
+or absdelay). The detector stays the bench model of section 1.1. The
+``model`` bench (``make model``, ``python3 model/fit.py`` under signoff)
+fits the parameters at the corner it runs at from block benches on the
+transistors, runs the model and the transistors on the same one-photon case
+and prints the difference in photon-to-count latency.
+
+10.1 Equations
+--------------
+
+In the table, s(x, w) = (1 + tanh(x/w))/2 is the smooth step, logic inputs
+are read as s(v - vdd/2, 20 mV), and a state threshold uses w = 0.02. Every
+state is dimensionless except those of the amplifier and loop, in volts.
+
+===========  ==================================================================
+Block        Equation
+===========  ==================================================================
+pad          i(det) = v(det) (1/R_L + s(x_sh - 0.5, 0.1) G(qw)) + C_det dv(det)/dt
+coupling     Cc from det to gate, C_gate from gate to ground, Rb from gate to
+             gfilt, and C_f with R_f from gfilt to ground
+gain stage   tau_1 dx_1/dt = u + A n_UT [s(v_high - v_1, 20 mV)
+             - exp(v_gate/n_UT) s(v_1 - v_low, 20 mV)] - x_1,
+             with v_1 = v_base + x_1
+second pole  tau_2 dx_2/dt = x_1 - x_2, and aout = v_base + x_2
+load loop    tau_loop du/dt = k (v_base - aout), k = 1, or 2.4 while preset
+             is high
+comparator   tau_cmp dc/dt = s(v_th - aout, v_od) - c, fire where c passes 0.5
+latch        tau_set dq/dt = set (1 - q) - reset q + 4 q (1 - q)(q - 0.5),
+             set = s(c - 0.5) (1 - reset), reset = 1 - (1 - s(r_2 - 0.5)) arm
+count        vdd s(q - 0.5) behind 1 kOhm
+delay        dr_1/dt = tanh((s(q - 0.5) - r_1)/0.04)/t_ramp,
+             dr_2/dt = tanh((s(r_1 - 0.5) - r_2)/0.04)/t_ramp
+shunt        dx_sh/dt = (t - x_sh)(k/tau_close + (1 - k)/tau_open), where
+             t = s(q - 0.5) or hold, and k = s(t - x_sh)
+DAC          i = (i_z + sum of i_k over the set bits) a, with
+             tau_wake da/dt = en_bias - a into det
+===========  ==================================================================
+
+The input device pulls aout down exponentially with its gate, with n_UT its
+Id/gm at the operating point, and each pull fades as aout nears its end of
+the swing, so the states do not wind up in a pulse. The regeneration term
+holds the latch at 0 or 1 between a set and a reset. Each half of the delay
+slews at 1/t_ramp, so count rises, rst follows about t_ramp later, and the
+blanking lasts another t_ramp.
+
+The wake is modelled only as far as the bias current settling with
+tau_wake = 60 ns (the DAC's wire current settles within 1 % about 280 ns
+after en_bias), hold closing the shunt and preset raising the loop's gear.
+The replica step is not modelled, and the amplifier and the loop run at
+their balance from power-up. The shunt's gate charge at closing is not
+modelled either (see section 10.3).
+
+10.2 Fitted parameters
+----------------------
+
+The bench runs four block decks on the schematic at the corner it is given,
+and the whole channel beside them, woken by the sequencer as in ``train``
+with one photon at 880 ns (arm rises at 846 ns). The parameters and their
+sources are listed below, from ``signoff sim signoff/urbeam.toml model
+--corner tt`` at commit 25c6dcf.
+
+====================  ==========================  ==================================
+Parameter             tt                          Taken from
+====================  ==========================  ==================================
+A, tau_1              95.0, 12.8 ns               .ac of gate to aout, loop closed,
+tau_2, tau_loop       81 ps, 110 ns               with the comparator, fbamp and
+                                                  wire loads on aout (fit over
+                                                  100 kHz to 1 GHz, 2.5 % rms)
+v_base                0.539 V                     operating point of aout
+n_UT                  40.4 mV                     Id/gm of the input device
+v_low, v_high         14 mV, 1.197 V              transient of 20 uA each way
+                                                  into det
+C_gate, Rb            32.6 fF, 12.9 kOhm          .ac of det to gate with Cc
+C_f, R_f              543 fF, 213 kOhm            taken as 1 pF (fit 0.6 % rms)
+C_det                 105 fF                      .ac admittance at det from 30
+                                                  to 300 MHz, less the Cc network
+R_L                   10.0 kOhm                   DC, shunt open
+G(qw), qw = 0 to 3    3.47, 4.55, 5.96, 7.59 mS   DC, shunt closed by code
+i_z                   0.05 nA                     DC, code 0 into the shorted wire
+i_0 to i_5            0.477, 0.992, 1.995,        DC, each bit alone and codes 30
+                      3.998, 7.999, 15.97 uA      and 63, least squares
+v_th                  0.3625 V                    DC sweep of aout at the comparator
+v_od, tau_cmp         82.7 mV, 2.25 ns            six aout steps, 5 to 160 mV past
+                                                  v_th
+tau_set               0.368 ns                    fire to count of those steps
+t_ramp                5.50 ns                     count width plus blanking
+tau_close, tau_open   0.246 ns, 3.84 ns           pad edges of those steps, shunt
+                                                  at qw = 1 on a pad fed through
+                                                  72 kOhm
+====================  ==========================  ==================================
+
+The comparator steps drive aout through 10 kOhm of rppd into 30 fF, and the
+model's comparator state is fitted on the same aout waveform, so the edge
+of the source is counted in both.
+
+10.3 Agreement
+--------------
+
+The table gives the figures of the same run. Those named model come from the
+Verilog-A device, and those named transistor from the schematic.
+
+==========================================  ==========  ===========
+Figure                                      Model       Transistors
+==========================================  ==========  ===========
+photon to count, one photon after arm       3.502 ns    3.385 ns
+pad as count rises                          45.3 mV     43.2 mV
+comparator delay, 5 mV overdrive            6.02 ns     6.67 ns
+comparator delay, 20 mV overdrive           3.58 ns     3.50 ns
+comparator delay, 160 mV overdrive          1.62 ns     1.56 ns
+==========================================  ==========  ===========
+
+The latency differs by 3.5 %, against the specification's 15 % (row
+model_latency). The transistor pad shows a spike of about 20 mV for 60 ps
+as the shunt's gate rises, which the model lacks. The bench took 2.2 to 2.5
+CPU-minutes in two runs, and its whole-channel deck 1.2 CPU-minutes when
+rerun alone.
+
+The bench was run at tt only. It runs at any corner, but the model was not
+compared at the others, nor on the extracted core, nor with mismatch. The
+Poisson and bias-code sweeps on the model are not built yet.

@@ -100,6 +100,8 @@ The two commands are:
 
 `make typ` runs the photon train at the typical corner and prints counts,
 latency and false counts. `make wake` measures enable to first valid count.
+`make model` fits the Verilog-A model from block benches at tt and
+compares its latency with the transistors.
 `make layout` draws the amplifier, fbamp and comparator in Magic, and
 `make layout-pictures` renders them into `doc/`. `make detector`,
 `make levels`, `make wake-steps` and `make flow` repeat the design-review
@@ -116,6 +118,7 @@ The scripts need Python 3 with numpy and scipy (`requirements.txt`).
 | `tb/`       | its self-checking testbench                                    |
 | `flow/`     | the stock OpenROAD flow settings and report script             |
 | `layout/`   | Magic scripts of the drawn blocks                              |
+| `model/`    | the Verilog-A model of the channel and the bench that fits it  |
 | `tools/`    | measurement code, with its tests in `tests/`                   |
 | `signoff/`  | the configuration, the locked limits and the pending list      |
 | `doc/`      | design notes and the design-review table                       |
