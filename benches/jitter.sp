@@ -70,9 +70,11 @@ Iprobe   0        vload    dc 0 ac 0
 * fbamp noise replica
 * ------------------------------------------------------------------
 * A second fbamp whose pins are held at the channel's DC levels and
-* shorted for AC, so that the current in Vsense is the short-circuit
-* noise current of everything inside the fbamp. The copies are filtered
-* far below the band, so no other noise reaches the replica.
+* shorted for AC, so that the voltage across the 1 Ohm of Rsense is the
+* short-circuit noise current of everything inside the fbamp. The copies
+* are filtered far below the band, so no other noise reaches the replica.
+* A current-controlled source in place of Rsense stopped the transient at
+* ff_cold with a time step too small.
 Ehold_a  hold_a   0        aout     0   1
 Ehold_f  hold_f   0        vref_fb  0   1
 Ehold_p  hold_p   0        pb       0   1
@@ -88,9 +90,8 @@ Chold_f  r_vfb    0        1u
 Chold_p  r_pb     0        1u
 Chold_n  r_nb     0        1u
 Chold_v  r_vl     0        1u
-Vsense   r_vl     r_vload  0
+Rsense   r_vl     r_vload  1        noisy=0
 Xfbr     vdd 0 r_nb r_pb r_aout r_vfb replica preset r_vload    loadamp
-Hsense   fb_noise 0        Vsense   1
 
 * ------------------------------------------------------------------
 * comparator noise replica
@@ -201,7 +202,7 @@ let transfer = mag(v(aout) - v(vref_cmp))^2
 set transfer_plot = $curplot
 alter @Iprobe[acmag] = 0
 alter @Ihot[acmag] = 1u
-noise v(fb_noise) Ihot dec 20 100k 1g 1
+noise v(r_vload,r_vl) Ihot dec 20 100k 1g 1
 setplot previous
 let fb_at_aout = onoise_spectrum*{$transfer_plot}.transfer
 let fb_band = integ(fb_at_aout)

@@ -81,7 +81,7 @@ set num_threads=1
 alterparam astart = 0
 alterparam lstart = 0
 reset
-tran 0.2n 1000n
+tran 1n 1000n
 meas tran ten when v(en_bias)=v(half) rise=1
 meas tran tfall when v(preset)=v(half) fall=1
 meas tran afinal find v(aout) at=1000n
@@ -102,7 +102,7 @@ echo "dip_mv_1 = $&dip"
 alterparam astart = 0
 alterparam lstart = $rail
 reset
-tran 0.2n 1000n
+tran 1n 1000n
 meas tran ten when v(en_bias)=v(half) rise=1
 meas tran tfall when v(preset)=v(half) fall=1
 meas tran afinal find v(aout) at=1000n
@@ -121,7 +121,7 @@ echo "dip_mv_2 = $&dip"
 alterparam astart = $rail
 alterparam lstart = 0
 reset
-tran 0.2n 1000n
+tran 1n 1000n
 meas tran ten when v(en_bias)=v(half) rise=1
 meas tran tfall when v(preset)=v(half) fall=1
 meas tran afinal find v(aout) at=1000n
@@ -140,7 +140,7 @@ echo "dip_mv_3 = $&dip"
 alterparam astart = $rail
 alterparam lstart = $rail
 reset
-tran 0.2n 1000n
+tran 1n 1000n
 meas tran ten when v(en_bias)=v(half) rise=1
 meas tran tfall when v(preset)=v(half) fall=1
 meas tran afinal find v(aout) at=1000n

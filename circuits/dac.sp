@@ -26,14 +26,7 @@ Xrep_src     cgate    pb       vdd      vdd    sg13_lv_pmos w=1u    l=2u    as=0
 Xrep_up      cgate    cgate    mid      vss    sg13_lv_nmos w=1u    l=0.5u  as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ replica of a unit cascode
 Xrrep        mid      vss      vss    rppd w=0.5u l=768u b=0                                                            $ 400k, as the bias block's
 
-Xdiode1      dref     ref      vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ DAC unit, eight make 4 uA
-Xdiode2      dref     ref      vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ DAC unit, eight make 4 uA
-Xdiode3      dref     ref      vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ DAC unit, eight make 4 uA
-Xdiode4      dref     ref      vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ DAC unit, eight make 4 uA
-Xdiode5      dref     ref      vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ DAC unit, eight make 4 uA
-Xdiode6      dref     ref      vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ DAC unit, eight make 4 uA
-Xdiode7      dref     ref      vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ DAC unit, eight make 4 uA
-Xdiode8      dref     ref      vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ DAC unit, eight make 4 uA
+Xdiode       dref     ref      vdd      vdd    sg13_lv_pmos w=5.6u  l=4.2u  ng=8  as=1.624p ad=1.624p ps=15.84u pd=15.84u  $ eight DAC units make 4 uA
 * The diode's drain sits one cascode VSG above ground, as the units' do,
 * so the units copy it at its own VSD. At ff the diode's gate lies above
 * that level, this cascode runs in triode and the units carry 0.5 % more.
@@ -90,84 +83,16 @@ Xbit0_tp     ref      bit0_n   gate0    vdd    sg13_lv_pmos w=0.5u  l=0.13u as=0
 Xbit0_off    gate0    d0       vdd      vdd    sg13_lv_pmos w=0.5u  l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u          $ holds a cleared bit off
 
 * ------------------------------------------------------------------
-* binary units, 0.5 uA each
+* binary units, 0.5 uA a finger
 * ------------------------------------------------------------------
-* Separate instances, not m, so that every unit draws its own offset.
-
-* bit 5, 32 units
-Xunit5_1     sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_2     sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_3     sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_4     sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_5     sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_6     sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_7     sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_8     sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_9     sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_10    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_11    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_12    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_13    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_14    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_15    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_16    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_17    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_18    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_19    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_20    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_21    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_22    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_23    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_24    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_25    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_26    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_27    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_28    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_29    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_30    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_31    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit5_32    sum      gate5    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-
-* bit 4, 16 units
-Xunit4_1     sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_2     sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_3     sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_4     sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_5     sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_6     sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_7     sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_8     sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_9     sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_10    sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_11    sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_12    sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_13    sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_14    sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_15    sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit4_16    sum      gate4    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-
-* bit 3, 8 units
-Xunit3_1     sum      gate3    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit3_2     sum      gate3    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit3_3     sum      gate3    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit3_4     sum      gate3    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit3_5     sum      gate3    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit3_6     sum      gate3    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit3_7     sum      gate3    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit3_8     sum      gate3    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-
-* bit 2, 4 units
-Xunit2_1     sum      gate2    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit2_2     sum      gate2    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit2_3     sum      gate2    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit2_4     sum      gate2    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-
-* bit 1, 2 units
-Xunit1_1     sum      gate1    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-Xunit1_2     sum      gate1    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
-
-* bit 0, 1 units
-Xunit0_1     sum      gate0    vdd      vdd    sg13_lv_pmos w=0.7u  l=4.2u  as=0.203p ad=0.203p ps=1.98u pd=1.98u            $ matches the diode
+* Each bit is one device whose fingers are its units, so its offset
+* draw scales with the bit's whole area, as the units' average would.
+Xunit5       sum      gate5    vdd      vdd    sg13_lv_pmos w=22.4u l=4.2u ng=32 as=6.496p ad=6.496p ps=63.36u pd=63.36u   $ 32 units
+Xunit4       sum      gate4    vdd      vdd    sg13_lv_pmos w=11.2u l=4.2u ng=16 as=3.248p ad=3.248p ps=31.68u pd=31.68u   $ 16 units
+Xunit3       sum      gate3    vdd      vdd    sg13_lv_pmos w=5.6u l=4.2u ng=8  as=1.624p ad=1.624p ps=15.84u pd=15.84u   $ 8 units
+Xunit2       sum      gate2    vdd      vdd    sg13_lv_pmos w=2.8u l=4.2u ng=4  as=0.812p ad=0.812p ps=7.92u pd=7.92u   $ 4 units
+Xunit1       sum      gate1    vdd      vdd    sg13_lv_pmos w=1.4u l=4.2u ng=2  as=0.406p ad=0.406p ps=3.96u pd=3.96u   $ 2 units
+Xunit0       sum      gate0    vdd      vdd    sg13_lv_pmos w=0.7u l=4.2u ng=1  as=0.203p ad=0.203p ps=1.98u pd=1.98u   $ 1 unit
 
 * ------------------------------------------------------------------
 * output cascode
