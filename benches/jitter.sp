@@ -175,7 +175,7 @@ let cascode  = integ(onoise_n.xamp.xcas.nsg13_lv_nmos) + integ(onoise_n.xamp.xcb
 +            + integ(onoise_n.xamp.xcb_p.nsg13_lv_pmos)
 let load     = integ(onoise_n.xamp.xload_f.nsg13_lv_pmos) + integ(onoise_n.xamp.xload_v.nsg13_lv_pmos)
 +            + integ(onoise_n.xamp.xlb_n.nsg13_lv_nmos) + integ(onoise_n.xamp.xlb_c.nsg13_lv_nmos)
-+            + integ(onoise_n.xamp.xlb_p.nsg13_lv_pmos)
++            + integ(onoise_n.xamp.xlb_p.nsg13_lv_pmos) + integ(onoise_n.xamp.xrp.nr1)
 let rb       = integ(onoise_n.xamp.xrb.nr1)
 let rl       = integ(onoise_n.xsh.xread.nr1)
 let gatebias = integ(onoise_n.xamp.xgb_n.nsg13_lv_nmos) + integ(onoise_n.xamp.xgb_p.nsg13_lv_pmos)

@@ -58,12 +58,21 @@ Xlb_n    lb_x     gbias    vss vss sg13_lv_nmos w=4u   l=0.26u as=1.16p  ad=1.16
 Xlb_c    pload    vcas     lb_x vss sg13_lv_nmos w=1u  l=0.13u as=0.29p  ad=0.29p  ps=2.58u pd=2.58u    $ quarter of Xcas, same Vds as Xin
 Xlb_p    pload    pload    vdd vdd sg13_lv_pmos w=1.5u l=1u   as=0.44p  ad=0.44p  ps=3.58u pd=3.58u    $ 3 uA, Xload_f at 2.4 times
 
+* load gate filter
+* The bias copy is noisier than Xload_f itself, so Xload_f takes its gate
+* from a 320 kHz low-pass of pload. The gate shorts the filter while
+* preset is high, so that it has settled before the slow gear takes over.
+Xrp      pload_f  pload    vss rppd w=0.5u l=1920u b=0                       $ 1 MOhm
+Xcp      pload_f  vdd      cap_cmim w=18u l=18u                              $ 0.5 pF, to vdd with the source, charged by 3 uA in 80 ns
+Xbyp_pn  pload_f  preset   pload vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ transmission gate, small
+Xbyp_pp  pload_f  preset_n pload vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ transmission gate, small
+
 * ------------------------------------------------------------------
 * gain stage
 * ------------------------------------------------------------------
 Xin      x        gate     vss vss sg13_lv_nmos w=16u  l=0.26u ng=4 as=1.16p ad=1.16p ps=10.3u pd=10.3u  $ gm 270 uS at 12 uA
 Xcas     aout     vcas     x   vss sg13_lv_nmos w=4u   l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ keeps Cgd of the input off aout
-Xload_f  aout     pload    vdd vdd sg13_lv_pmos w=3.6u l=1u   as=1.04p  ad=1.04p  ps=7.78u pd=7.78u    $ fixed, 0.6 of Xin
+Xload_f  aout     pload_f  vdd vdd sg13_lv_pmos w=3.6u l=1u   as=1.04p  ad=1.04p  ps=7.78u pd=7.78u    $ fixed, 0.6 of Xin
 Xload_v  aout     vload    vdd vdd sg13_lv_pmos w=2u   l=2u   as=0.58p  ad=0.58p  ps=4.58u pd=4.58u    $ trim, wide so vload stays in the fbamp range at ss_hot
 
 * ------------------------------------------------------------------

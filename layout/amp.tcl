@@ -31,6 +31,7 @@ set filter_c  {18.0 18.0}
 set cas_cap   {8.2 8.2}
 set gate_res  {1.0 55.2 2}
 set filter_r  {0.5 385 14}
+set load_r    {0.5 1920 48}
 
 proc unit {name type size drain gate source} {
     return [list mos $name $type {*}$size $drain $gate $source]
@@ -53,7 +54,7 @@ load amp
 rows::row loads_f pmos [list \
     {tap vdd} \
     [unit dummy_pf1 sg13_lv_pmos $load_f vdd vdd vdd] \
-    [unit load_f    sg13_lv_pmos $load_f aout pload vdd] \
+    [unit load_f    sg13_lv_pmos $load_f aout pload_f vdd] \
     [unit lb_p      sg13_lv_pmos $load_b pload pload vdd] \
     [unit r_lf      sg13_lv_pmos $load_f vload pload rep_s] \
     [unit dummy_pf2 sg13_lv_pmos $load_f vdd vdd vdd] \
@@ -84,6 +85,7 @@ rows::row switches_p pmos [list \
     [unit pre_ip    sg13_lv_pmos $small_p preset_n preset vdd] \
     [unit rep_ip    sg13_lv_pmos $small_p replica_n replica vdd] \
     [unit en_p      sg13_lv_pmos $small_p en_n en_bias vdd] \
+    [unit byp_pp    sg13_lv_pmos $switch pload_f preset_n pload] \
     {tap vdd}]
 
 # ---------------------------------------------------------------- NMOS
@@ -126,6 +128,7 @@ rows::row cascodes nmos [list \
     [unit byp_d    sg13_lv_nmos $bypass_d gfilt preset_n gfilt] \
     [unit byp_rb   sg13_lv_nmos $bypass_rb gate replica gfilt] \
     [unit bg_n     sg13_lv_nmos $switch pboost replica pb] \
+    [unit byp_pn   sg13_lv_nmos $switch pload_f preset pload] \
     {tap vss}]
 
 rows::row switches_n nmos [list \
@@ -147,14 +150,18 @@ rows::row switches_n nmos [list \
 rows::row caps passive [list \
     [list cap cc {*}$coupling gate det] \
     {space 1.0} \
-    [list cap cf {*}$filter_c gfilt vss]]
+    [list cap cf {*}$filter_c gfilt vss] \
+    {space 1.0} \
+    [list cap cp {*}$filter_c pload_f vdd]]
 
 rows::row filter passive [list \
     [list cap ccas {*}$cas_cap vcas vss] \
     {space 1.0} \
     [list res rb {*}$gate_res gate gfilt] \
     {space 1.0} \
-    [list res rf {*}$filter_r gfilt gbias]]
+    [list res rf {*}$filter_r gfilt gbias] \
+    {space 1.0} \
+    [list res rp {*}$load_r pload_f pload]]
 
 rows::build amp {vdd vss det nb pb vload vref_fb replica preset aout en_bias}
 
