@@ -32,6 +32,7 @@ Xref     0        iref     benchref
 Ren      high     en_bias  1k
 Rrep     replica  0        1k
 Rpre     preset   0        1k
+Rhold    hold     0        1k
 Rquench  quench   0        1k
 Rqw1     qw1      0        1k
 Rqw0     high     qw0      1k
@@ -49,7 +50,7 @@ Xbias    vdd 0 iref en_bias nb pb                           bias
 Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                  refs
 Xdac     vdd 0 nb pb en_bias d5 d4 d3 d2 d1 d0 det          dac
 Xsh      vdd 0 det quench qw1 qw0                           shunt
-Xamp     vdd 0 det nb pb vload vref_fb replica preset aout en_bias  amp
+Xamp     vdd 0 det nb pb vload vref_fb replica preset aout en_bias hold amp
 Xfb      vdd 0 nb pb aout vref_fb replica preset vload      loadamp
 Xcmp     vdd 0 pb aout vref_cmp fire                        comparator
 Xdet     det photon 0                                       snspd

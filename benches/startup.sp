@@ -22,7 +22,7 @@ Xbias    vdd 0 iref en_bias nb pb                                 bias
 Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                        refs
 Xdac     vdd 0 nb pb en_bias vdd0 vdd vdd vdd vdd vdd0 det        dac
 Xsh      vdd 0 det hold vss0 vdd                                  shunt
-Xamp     vdd 0 det nb pb vload vref_fb replica preset aout en_bias amp
+Xamp     vdd 0 det nb pb vload vref_fb replica preset aout en_bias hold amp
 Xfb      vdd 0 pb aout vref_fb preset vload                       fbamp
 Xcmp     vdd 0 pb aout vref_cmp fire                              comparator
 Xdet     det photon 0                                             snspd

@@ -2,7 +2,7 @@
 * amp.sp  cascoded common-source main amplifier
 * ------------------------------------------------------------------
 
-.subckt amp vdd vss det nb pb vload vref_fb replica preset aout en_bias
+.subckt amp vdd vss det nb pb vload vref_fb replica preset aout en_bias hold
 
 * ------------------------------------------------------------------
 * input coupling
@@ -60,12 +60,13 @@ Xlb_p    pload    pload    vdd vdd sg13_lv_pmos w=1.5u l=1u   as=0.44p  ad=0.44p
 
 * load gate filter
 * The bias copy is noisier than Xload_f itself, so Xload_f takes its gate
-* from a 320 kHz low-pass of pload. The gate shorts the filter while
-* preset is high, so that it has settled before the slow gear takes over.
+* from a 320 kHz low-pass of pload. The gate shorts the filter while hold
+* is high, so that pload_f follows pload through the whole wake, however
+* late gbias comes, and the filter holds only once the channel is armed.
 Xrp      pload_f  pload    vss rppd w=0.5u l=1920u b=0                       $ 1 MOhm
-Xcp      pload_f  vdd      cap_cmim w=18u l=18u                              $ 0.5 pF, to vdd with the source, charged by 3 uA in 80 ns
-Xbyp_pn  pload_f  preset   pload vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ transmission gate, small
-Xbyp_pp  pload_f  preset_n pload vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ transmission gate, small
+Xcp      pload_f  vdd      cap_cmim w=18u l=18u                              $ 0.5 pF, to vdd with the source
+Xbyp_pn  pload_f  hold     pload vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ transmission gate, small
+Xbyp_pp  pload_f  hold_n   pload vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ transmission gate, small
 
 * ------------------------------------------------------------------
 * gain stage
@@ -98,6 +99,8 @@ Xpre_ip  preset_n preset   vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.14
 Xpre_in  preset_n preset   vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum
 Xrep_ip  replica_n replica vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum
 Xrep_in  replica_n replica vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum
+Xhold_ip hold_n   hold     vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum
+Xhold_in hold_n   hold     vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum
 
 * Cf would hold Xin on for microseconds after en_bias falls, so it is
 * emptied in sleep.

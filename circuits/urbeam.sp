@@ -21,7 +21,7 @@ Xdac    vdd vss nb pb en_bias dac5 dac4 dac3 dac2 dac1 dac0 det dac
 Xrefs   vdd vss pb en_bias vref_fb vref_cmp                      refs
 
 * amplifier and load loop
-Xamp    vdd vss det nb pb vload vref_fb replica preset aout en_bias amp
+Xamp    vdd vss det nb pb vload vref_fb replica preset aout en_bias hold amp
 Xfbamp  vdd vss pb aout vref_fb preset vload                     fbamp
 
 * count and quench

@@ -235,7 +235,10 @@ of the input device and its cascode, at 2.4 times, so it carries 0.6 of the
 input current at every corner. Xload_v on vload carries the rest, 43 to 45 %
 of the input current from ss_hot to ff_hot. A fixed load taken from pb, as
 in the first cut, left Xload_v between 1.3 and 7 uA over the corners,
-because the NMOS input and the PMOS load track differently.
+because the NMOS input and the PMOS load track differently. Xload_f takes
+its gate from pload_f, a low-pass of pload (1 MOhm and 0.5 pF, 320 kHz),
+which is shorted while hold is high, that is until the channel is armed
+(section 2.7).
 
 The feedback amplifier (``circuits/fbamp.sp``) is one five-transistor OTA.
 Its PMOS pair sits in the vdd well, so the pair's sources carry no well
@@ -263,7 +266,8 @@ Cycles   Signals           Action
                            diode, and Rf and Rb are shorted.
 11-16    preset            Fast gear. Rf stays shorted.
 16-35    none              Slow gear settles the rest. arm rises at 35 and
-                           hold falls one cycle later.
+                           hold falls one cycle later, which lets the load
+                           filter hold.
 =======  ================  =================================================
 
 In sleep vload is held at vss, so the copy starts it from below, where its
@@ -391,6 +395,57 @@ named, on the schematic.
   of 0.5 um (Rppd.a, Rppd.e in the drawn fbamp). It is now 0.5 um at the
   same resistance, and the fast gear's margin at ss_cold fell from 56 to
   47 deg with the larger parasitic.
+
+2.7 Noise of the load
+---------------------
+
+The bias copy that sets pload (Xlb_n, Xlb_c, Xlb_p) is noisier than
+Xload_f itself, and it also carries gbias's noise to aout. With Xload_f on
+pload, the load made 39 % and the gate bias 27 % of the noise power at aout
+at tt (``jitter``, commit f4967a1), and the jitter was 36.9 ps at tt,
+43.6 ps at ss_hot and 40.4 ps at ff_hot, over the limit at the last two.
+Xload_f now takes its gate from pload_f, a low-pass of pload with 1 MOhm of
+rppd and 0.5 pF to vdd. A transmission gate shorts the resistor while
+hold is high, so pload_f follows pload through the whole wake, and amp has
+hold as a port of its own. The table gives the jitter from ``jitter`` with
+each source's share of the noise power at the comparator (schematic,
+commit ae3f59b, where the gate opened with preset, which the armed
+operating point does not see).
+
+=========  =======  =========  =====  ====  =========  ====  ==========  =====
+Corner     Jitter   Slope      Input  Load  Gate bias  Rb    Comparator  Other
+           (ps)     (V/ns)     (%)    (%)   (%)        (%)   (%)         (%)
+=========  =======  =========  =====  ====  =========  ====  ==========  =====
+tt         27.9     0.228      25     21    14         10    13          17
+ss_cold    26.6     0.230      28     23    13         12    9           15
+ss_hot     35.5     0.179      26     21    13         10    16          14
+ff_cold    23.5     0.257      26     22    15         11    10          16
+ff_hot     29.8     0.240      23     19    15         9     15          18
+=========  =======  =========  =====  ====  =========  ====  ==========  =====
+
+The shorting gate has to stay closed until pload has settled. Shorted
+while replica was high, with 500 kOhm and 1 pF, pload_f held pload back,
+since only the 3 uA of the bias copy charges the capacitor, and at ss_hot
+pload_f was still 0.35 V off its level when the gate opened. The 0.5 us
+relaxation then held aout off its point for microseconds, and ``train`` at
+ss_hot counted 16 events (7 repeated, 9 false) and two ``dark`` samples
+counted 20 and 27 times. Shorted while preset was high, with 1 MOhm and
+0.5 pF (commit ae3f59b), ss_hot counted nothing, but at ss_cold gbias came
+200 ns after en_bias, pload settled only as preset fell, pload_f was left
+120 mV high, and four ``dark`` samples of six counted 1 to 13 times from
+arm on. The gate now opens one cycle after arm, with hold.
+
+The filter raised the fast gear's crossover at ss_cold from 5.5 to 7.4 MHz
+and lowered its phase margin from 67.3 to 53.0 deg (``loop``, commits
+f4967a1 and ae3f59b). The capacitor alone, with the resistor shorted, gives
+6.9 MHz and 69.7 deg, and the resistor with a 1 um by 1 um capacitor gives
+5.7 MHz and 79.6 deg. The cause was not traced further, and the margin
+stays above the limit of 45 deg.
+
+At ff_cold the bench first stopped with a time step too small at the
+output of a current-controlled source that read the fbamp replica's noise
+current. The replica is now read across a noiseless 1 Ohm resistor, and
+ff_cold gives its figure.
 
 3 Back end
 ==========

@@ -85,7 +85,8 @@ rows::row switches_p pmos [list \
     [unit pre_ip    sg13_lv_pmos $small_p preset_n preset vdd] \
     [unit rep_ip    sg13_lv_pmos $small_p replica_n replica vdd] \
     [unit en_p      sg13_lv_pmos $small_p en_n en_bias vdd] \
-    [unit byp_pp    sg13_lv_pmos $switch pload_f preset_n pload] \
+    [unit byp_pp    sg13_lv_pmos $switch pload_f hold_n pload] \
+    [unit hold_ip   sg13_lv_pmos $small_p hold_n hold vdd] \
     {tap vdd}]
 
 # ---------------------------------------------------------------- NMOS
@@ -128,7 +129,7 @@ rows::row cascodes nmos [list \
     [unit byp_d    sg13_lv_nmos $bypass_d gfilt preset_n gfilt] \
     [unit byp_rb   sg13_lv_nmos $bypass_rb gate replica gfilt] \
     [unit bg_n     sg13_lv_nmos $switch pboost replica pb] \
-    [unit byp_pn   sg13_lv_nmos $switch pload_f preset pload] \
+    [unit byp_pn   sg13_lv_nmos $switch pload_f hold pload] \
     {tap vss}]
 
 rows::row switches_n nmos [list \
@@ -140,6 +141,7 @@ rows::row switches_n nmos [list \
     [unit pre_in   sg13_lv_nmos $small_n preset_n preset vss] \
     [unit rep_in   sg13_lv_nmos $small_n replica_n replica vss] \
     [unit en_n     sg13_lv_nmos $small_n en_n en_bias vss] \
+    [unit hold_in  sg13_lv_nmos $small_n hold_n hold vss] \
     [unit off_g    sg13_lv_nmos $small_n gfilt en_n vss] \
     {*}[copies off_vl 2 sg13_lv_nmos $sleep_n vload en_n vss] \
     [unit cb_n     sg13_lv_nmos $diode_c vcas vcas vss] \
@@ -163,7 +165,7 @@ rows::row filter passive [list \
     {space 1.0} \
     [list res rp {*}$load_r pload_f pload]]
 
-rows::build amp {vdd vss det nb pb vload vref_fb replica preset aout en_bias}
+rows::build amp {vdd vss det nb pb vload vref_fb replica preset aout en_bias hold}
 
 # ---------------------------------------------------------------- output
 gds write amp.gds
