@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 
 include flow/cells.mk
 
-.PHONY: all rtl flow typ wake model seq-bench test unit signoff detector levels wake-steps clean \
+.PHONY: all rtl flow typ wake model sweeps seq-bench test unit signoff detector levels wake-steps clean \
         layout layout-pictures
 
 all: rtl
@@ -60,6 +60,26 @@ wake: rtl seq-cells
 
 model: rtl
 	signoff sim $(CONFIG) model --corner tt
+
+# ---------------------------------------------------------------- sweeps
+# The model is fitted at tt and its card feeds the code and rate sweeps,
+# while the transistor trains run one at a time beside them, so that no
+# more than three ngspice runs go at once. doc/sweep_rate.csv and
+# doc/sweep_code.csv are written from these runs, failed ones included.
+SWEEPS := build/sweeps
+
+sweeps: rtl
+	@rm -rf $(SWEEPS) && mkdir -p $(SWEEPS)
+	status=0; \
+	signoff sim $(CONFIG) train train20 --corner tt -j 1 --out $(SWEEPS)/transistors \
+	    > $(SWEEPS)/transistors.log 2>&1 & transistors=$$!; \
+	signoff sim $(CONFIG) model --corner tt --out $(SWEEPS)/model \
+	&& URBEAM_PARAMETERS=$(CURDIR)/$(SWEEPS)/model/spec/model/tt/parameters.json URBEAM_JOBS=2 \
+	   signoff sim $(CONFIG) sweep_code sweep_rate --corner tt -j 1 --out $(SWEEPS)/sweeps || status=1; \
+	wait $$transistors || status=1; \
+	cat $(SWEEPS)/transistors.log; \
+	$(PYTHON) model/sweep.py record $(SWEEPS) || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------- design runs
 # Runs of the design review that no locked row names.

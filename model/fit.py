@@ -8,6 +8,7 @@ $SIGNOFF_DIR on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and every printed
 figure is named for the model or for the transistors that made it.
 """
 
+import json
 import math
 import os
 import re
@@ -60,7 +61,7 @@ class BenchError(Exception):
 # ---------------------------------------------------------------- runs
 def environment():
     try:
-        return {name: os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR", "VDD")}
+        return {name: os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR", "VDD", "CORNER")}
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set; run this through signoff") from None
 
@@ -486,6 +487,32 @@ def parameters(front, static, quench):
     return found
 
 
+def write_parameters(path, fitted, corner):
+    """The fitted model card as JSON, for runs of the model outside this bench."""
+    bad = [name for name, number in fitted.items() if not math.isfinite(number)]
+    if bad:
+        raise BenchError(f"the fit left {', '.join(bad)} not finite")
+    text = json.dumps({"corner": corner, "model": "urbeam_va", "parameters": fitted}, indent=1, sort_keys=True)
+    Path(path).write_text(text + "\n")
+
+
+def read_parameters(path):
+    """{name: value} of a card written by write_parameters."""
+    try:
+        record = json.loads(Path(path).read_text())
+        fitted = record["parameters"]
+        corner = record["corner"]
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError):
+        raise BenchError(f"{path} is not a card of fitted parameters") from None
+    if not isinstance(fitted, dict) or not fitted:
+        raise BenchError(f"{path} holds no parameters")
+    if not all(isinstance(number, (int, float)) and math.isfinite(number) for number in fitted.values()):
+        raise BenchError(f"{path} holds a parameter that is not a finite number")
+    return corner, {name: float(number) for name, number in fitted.items()}
+
+
 def channel_run(folder, vdd):
     """Latency of the one-photon run, and the pad as count rises."""
     table = measure.read_table(folder / "events.txt", ["time", "count", "photon", "arm", "pad"])
@@ -521,6 +548,7 @@ def main():
         run(quench_deck(transistors, vdd, front["v_base"], static["v_th"]), folder, "quench")
         quench = fit_quench(folder, vdd, front, static)
         fitted = parameters(front, static, quench)
+        write_parameters(folder / "parameters.json", fitted, env["CORNER"])
 
         compile_model(root, folder)
         model_dir = folder / "model"

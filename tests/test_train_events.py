@@ -180,3 +180,68 @@ def test_whole_file_round_trip(tmp_path, monkeypatch, capsys):
 def test_unknown_mode_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert train_events.main(["train_events.py", "bright"]) == 2
+
+
+# arrivals
+def ns(*times):
+    return np.array(times) * 1e-9
+
+
+def test_counts_go_to_the_last_photon_before():
+    owners = train_events.assign_counts(ns(100, 110, 200), ns(50, 103.5, 113.5, 150, 203.5))
+    assert list(owners) == [-1, 0, 1, -1, 2]
+
+
+def test_count_within_the_floor_belongs_to_the_photon_before():
+    assert list(train_events.assign_counts(ns(100, 102.5), ns(103.0, 104.0))) == [0, 1]
+
+
+def test_arrivals_closer_than_the_window():
+    table = events(photons=ns(200, 220, 300), counts=ns(203.5, 223.5, 303.5))
+    figures = train_events.score_arrivals(table, ns(200, 220, 300), VDD)
+    assert (figures["counted"], figures["missed"], figures["repeated"], figures["false"]) == (3, 0, 0, 0)
+    assert figures["latency_ns"] == pytest.approx(3.55, abs=0.05)
+
+
+def test_photon_in_the_dead_time_is_missed_close():
+    table = events(photons=ns(200, 210, 300, 500), counts=ns(203.5, 303.5))
+    figures = train_events.score_arrivals(table, ns(200, 210, 300, 500), VDD, close_s=15e-9)
+    assert (figures["counted"], figures["missed"], figures["missed_close"]) == (2, 2, 1)
+    assert figures["latched"] == 0
+
+
+def test_arrival_latency_worst_in_either_order():
+    for counts in (ns(203, 306), ns(206, 303)):
+        figures = train_events.score_arrivals(events(photons=ns(200, 300), counts=counts), ns(200, 300), VDD)
+        assert figures["latency_max_ns"] == pytest.approx(6.05, abs=0.05)
+        assert figures["latency_ns"] == pytest.approx(4.55, abs=0.05)
+
+
+def test_arrival_repeat_and_false_count():
+    table = events(photons=ns(200, 300), counts=ns(203.5, 215, 303.5, 700))
+    figures = train_events.score_arrivals(table, ns(200, 300), VDD)
+    assert (figures["counted"], figures["repeated"], figures["false"]) == (2, 1, 1)
+
+
+def test_arrival_latching():
+    stays = np.where(TIME < 285e-9, 15e-6, 0.5e-6)
+    dips = np.where((TIME > 200e-9) & (TIME < 215e-9), 1e-6, 15e-6)
+    ends = np.where(TIME > TIME[-1] - 5e-9, 1e-6, 15e-6)
+    for wire, latched in ((stays, 1), (dips, 0), (ends, 1)):
+        figures = train_events.score_arrivals(events(wire=wire), ns(200, 280, 360), VDD)
+        assert figures["latched"] == latched
+
+
+def test_low_stretches_longer_than_a_limit():
+    time = np.arange(0.0, 1000.0)
+    signal = np.ones_like(time)
+    signal[100:150] = signal[300:501] = signal[990:] = 0.0
+    assert train_events.low_stretches(time, signal, 0.5, 100.0) == 2
+    assert train_events.low_stretches(time, signal, 0.5, 30.0) == 3
+
+
+@pytest.mark.parametrize("photons, message", [(ns(50, 200), "before arm"), (ns(300, 200), "order"),
+                                              (ns(), "no photon"), (ns(200, 2000), "after the end")])
+def test_bad_arrivals_fail(photons, message):
+    with pytest.raises(train_events.EventsError, match=message):
+        train_events.score_arrivals(events(), photons, VDD)

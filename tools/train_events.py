@@ -22,6 +22,18 @@ WINDOW_S = 40e-9
 # photon, or at the end of the run, has not recovered: it is latched.
 RECOVERED_SHARE = 0.8
 
+# Random arrivals come closer than the window, so a count there is given to
+# the last photon at least this long before it. A photon that arrives while
+# the count is blanked is counted as the blanking ends, as little as 1.8 ns
+# after it, so the floor sits below that. Two photons closer than about
+# 2.5 ns share one count, which goes to the later one.
+LATENCY_FLOOR_S = 1e-9
+
+# Under random arrivals the wire may still be low at the next photon. It is
+# latched where it stays below its recovered share for longer than this,
+# or where the run ends with it low.
+LATCHED_S = 100e-9
+
 
 class EventsError(Exception):
     pass
@@ -140,6 +152,90 @@ def score_train(events, vdd):
         "latency_max_ns": 1e9 * float(np.max(latency)) if latency else float("nan"),
         "bias_ua": 1e6 * bias,
     }
+
+
+def assign_counts(photons, counts, floor=LATENCY_FLOOR_S, window=WINDOW_S):
+    """Index of the photon that each count belongs to, or -1 for a count of no photon.
+
+    A count belongs to the last photon that arrived at least floor and less
+    than window before it.
+    """
+    photons = np.asarray(photons, dtype=float)
+    counts = np.asarray(counts, dtype=float)
+    if np.any(np.diff(photons) < 0):
+        raise EventsError("the photon times are not in order")
+    owners = np.searchsorted(photons, counts - floor, side="right") - 1
+    found = owners >= 0
+    found[found] = counts[found] - photons[owners[found]] < window
+    return np.where(found, owners, -1)
+
+
+def low_stretches(time, signal, level, longest):
+    """Stretches below level that last longer than longest, or that reach the end."""
+    low = np.concatenate([[False], np.asarray(signal) < level, [False]])
+    edges = np.flatnonzero(np.diff(low.astype(int)))
+    falls, rises = edges[0::2], edges[1::2]
+    found = 0
+    for fall, rise in zip(falls, rises):
+        if rise == len(time) or time[rise - 1] - time[fall] > longest:
+            found += 1
+    return found
+
+
+def score_arrivals(events, photons, vdd, close_s=None):
+    """Counts of photons at given times, which may come closer than the window.
+
+    close_s, if given, also splits off the missed photons that arrived
+    within close_s of the photon before them.
+    """
+    time = events["time"]
+    photons = np.asarray(photons, dtype=float)
+    if len(photons) == 0:
+        raise EventsError("the run holds no photon")
+    if np.any(np.diff(photons) < 0):
+        raise EventsError("the photon times are not in order")
+    if photons[-1] > time[-1]:
+        raise EventsError("a photon arrives after the end of the run")
+    armed_at = logic_edges(time, events["arm"], vdd)
+    if len(armed_at) == 0:
+        raise EventsError("arm never rose, so no count can be judged")
+    if photons[0] < armed_at[0]:
+        raise EventsError("a photon arrives before arm")
+    counts = logic_edges(time, events["count"], vdd)
+    counts = counts[counts >= armed_at[0]]
+
+    owners = assign_counts(photons, counts)
+    per_photon = np.bincount(owners[owners >= 0], minlength=len(photons))
+    counted = int(np.count_nonzero(per_photon))
+    owned, first = np.unique(owners, return_index=True)
+    first, owned = first[owned >= 0], owned[owned >= 0]
+    latency = counts[first] - photons[owned]
+
+    wire = events["wire"]
+    before = (time > photons[0] - 20e-9) & (time < photons[0] - 2e-9)
+    if not np.any(before):
+        raise EventsError("no samples of the wire current just before the first photon")
+    bias = float(np.median(wire[before]))
+    if bias <= 0:
+        raise EventsError("the wire carries no bias before the first photon")
+    watched = int(np.searchsorted(time, photons[0] - 2e-9))
+
+    figures = {
+        "photons": len(photons),
+        "counts": len(counts),
+        "counted": counted,
+        "missed": len(photons) - counted,
+        "repeated": int(np.sum(np.maximum(per_photon - 1, 0))),
+        "false": int(np.count_nonzero(owners < 0)),
+        "latched": low_stretches(time[watched:], wire[watched:], RECOVERED_SHARE * bias, LATCHED_S),
+        "latency_ns": 1e9 * float(np.mean(latency)) if counted else float("nan"),
+        "latency_max_ns": 1e9 * float(np.max(latency)) if counted else float("nan"),
+        "bias_ua": 1e6 * bias,
+    }
+    if close_s is not None:
+        gaps = np.diff(np.concatenate([[-np.inf], photons]))
+        figures["missed_close"] = int(np.count_nonzero((per_photon == 0) & (gaps < close_s)))
+    return figures
 
 
 def score_dark(events, vdd):
