@@ -988,4 +988,159 @@ rerun alone.
 
 The bench was run at tt only. It runs at any corner, but the model was not
 compared at the others, nor on the extracted core, nor with mismatch. The
-Poisson and bias-code sweeps on the model are not built yet.
+fitted card also drives the sweeps of section 11.
+
+11 Model sweeps
+===============
+
+``make sweeps`` fits the model at tt with the ``model`` bench, which writes
+its card to ``parameters.json`` in its run folder, and runs that card in two
+command benches, ``sweep_rate`` and ``sweep_code`` (``python3
+model/sweep.py``). Beside them it runs the transistor benches ``train`` and
+``train20`` at tt, one at a time, and ``python3 model/sweep.py record``
+writes ``doc/sweep_rate.csv`` and ``doc/sweep_code.csv`` from the run
+folders. A rate or code that fails to simulate is a row with its error, and
+the target then fails. CI does not run it.
+
+The rate runs drive the detector bench model of section 1.1, with its pad
+and bond wire, from the model at dac = 30 and qw = 1. In ``harness.sp`` the
+kit cells and the Icarus sequencer cost about twenty times the model's own
+time per step, so ``benches/sweep_harness.sp`` replaces them by sources
+that give the sequencer's edges at the times it gives them in the harness
+(arm at 846 ns), each behind 1 kOhm. A single photon at 880 ns is counted
+after 3.517 ns there, against 3.502 ns in the harness of the ``model``
+bench. The step is held to 0.25 ns as in ``train``.
+
+11.1 Photon rate
+----------------
+
+Each rate runs five times with 200 photons, so 1000 photons a rate. The
+arrivals of run k at rate f are drawn by
+``numpy.random.default_rng((SEED_POISSON, f in kHz, k))`` with
+``SEED_POISSON = 12345`` (``model/poisson.py``), start after 880 ns and are
+followed by 200 ns of dark. Two photons closer than their 140 ps pulse add
+on the photon port. The counts are scored by ``score_arrivals`` in
+``tools/train_events.py`` with these rules:
+
+=================  ===========================================================
+Figure             Rule
+=================  ===========================================================
+counted            a photon with one or more counts, where a count belongs to
+                   the last photon at least 1 ns and less than 40 ns before it
+repeated           counts beyond the first of one photon
+false              counts that belong to no photon
+latched            stretches over 100 ns with the wire below 80 % of its bias,
+                   or a run that ends with it there
+missed in 15 ns    missed photons that came within 15 ns of the photon before
+ideal              the share that a counter with a 15 ns dead time would keep,
+                   on the same arrivals
+latency            photon at half height to count at half supply, over the
+                   counted photons
+=================  ===========================================================
+
+A photon that arrives while the count is blanked is counted as the
+blanking ends, as little as 1.8 ns after it, which sets the 1 ns floor.
+Where two photons come within about 2.5 ns, the one count goes to the later
+photon, whose latency is then understated. At 30 MHz about 7 % of the gaps
+are that short.
+
+The table gives the model's figures from ``make sweeps`` at commit f2f7cc2,
+tt, 5 runs a rate. No rate failed, and no run counted a photon twice,
+counted without a photon or latched.
+
+========  ========  ==========  ===========  ========  ============  ============
+Rate      Counted   Missed      Missed in    Ideal     Latency,      Latency,
+(MHz)     (%)                   15 ns        (%)       mean (ns)     worst (ns)
+========  ========  ==========  ===========  ========  ============  ============
+1         99.7      3           1            99.2      3.514         7.586
+2         98.5      15          10           97.4      3.526         6.237
+5         96.6      34          29           93.7      3.594         9.555
+10        90.4      96          75           85.1      3.661         9.658
+12.5      87.7      123         93           84.6      3.655         9.702
+15        86.0      140         107          81.3      3.716         9.610
+20        83.2      168         119          77.2      3.728         9.695
+25        78.3      217         171          71.9      3.835         10.51
+30        74.2      258         204          68.8      3.852         9.404
+========  ========  ==========  ===========  ========  ============  ============
+
+Every rate counts more than the ideal 15 ns counter, because a photon that
+arrives 5 to 9 ns after a counted one, while the count is blanked, is
+still counted when the blanking ends. Those counts come late, up to
+10.5 ns after their photon, and set the worst latency. Most of the misses
+come within 15 ns of the photon before (204 of 258 at 30 MHz). In the
+12.5 MHz runs, read photon by photon, each of the other misses was the
+earlier photon of a pair less than 3 ns apart that shared one count. At
+30 MHz the channel keeps 74 % of the photons, with no false count, repeat
+or latching. The mean latency grows from 3.51 to 3.85 ns with the rate. In
+the regular trains it also grows over the first photons, from 3.52 to
+3.83 ns at 12.5 MHz, as the baseline of aout moves.
+
+11.2 Model against transistors
+------------------------------
+
+At 12.5 and 20 MHz the model also runs the regular trains of ``train`` and
+``train20`` (12 photons from 880 ns), and the transistor benches run in the
+same ``make sweeps``. The table gives both, the model's from
+``sweep_rate`` and the schematic's from the ``events.txt`` of each bench,
+scored by the same rules.
+
+==========  ===========  ========  =============  ==============
+Train       View         Counted   Latency,       Latency,
+                         of 12     mean (ns)      worst (ns)
+==========  ===========  ========  =============  ==============
+12.5 MHz    model        12        3.775          3.828
+12.5 MHz    schematic    12        3.761          3.841
+20 MHz      model        12        4.005          4.149
+20 MHz      schematic    12        4.259          4.775
+==========  ===========  ========  =============  ==============
+
+Neither view misses, repeats, counts falsely or latches. The model's mean
+latency is 0.4 % above the schematic's at 12.5 MHz and 6.0 % below it at
+20 MHz, where its worst photon is 13 % early. The model's loop and
+baseline were fitted from single photons, and the difference grows with
+the pulse rate. The Poisson figures above 12.5 MHz carry that much
+uncertainty in latency.
+
+11.3 Bias code
+--------------
+
+``sweep_code`` takes every code from 0 to 63 at DC into the wire, with the
+hotspot state held at zero as in the ``model`` bench's DAC deck, on the
+model and on the transistor bias and DAC (schematic, tt). Above Isw the
+clamp carries the model wire's growth term, and ngspice finds a few of
+those operating points of the model only by its transient fallback. The
+model's DAC current and its latch, held in reset, have one solution each
+there. The step of a code is its current less that of the code below, in
+units of 0.5 uA, and every code is in ``doc/sweep_code.csv``. The table
+sums it up.
+
+=============================  ======================  ======================
+Figure                         Model                   Transistors
+=============================  ======================  ======================
+code 0                         0.05 nA                 0.05 nA
+code 30                        14.984 uA               14.998 uA
+code 36                        17.964 uA               17.987 uA
+code 37                        18.441 uA               18.485 uA
+code 63                        31.430 uA               31.404 uA
+least step                     0.953 LSB (each odd     0.992 LSB (code 63)
+                               code)
+greatest step                  1.075 LSB (code 16)     1.004 LSB (code 1)
+=============================  ======================  ======================
+
+Both are monotonic. The model's six bit currents are a least-squares fit
+over nine codes, which puts bit 0 at 0.477 uA against the 0.502 uA of code
+1 on the transistors, so the model's steps spread over 0.95 to 1.08 LSB and
+its current lies up to 51 nA (code 35) from the transistors'. Codes above
+36 bias the wire at or over its switching current of 18.5 uA, which is a
+property of the wire. Code 37 gives 18.44 uA on the model and 18.49 uA on
+the transistors, less than the 50 nA width of the model wire's trigger,
+so the record marks every code from 37 up and no such code can be used.
+
+11.4 Run
+--------
+
+``make sweeps`` took 25.4 CPU-minutes and 10.5 minutes on three cores of
+a shared machine (21.9 and 8.2 in an earlier run of the same benches). It
+ran at tt on the schematic only. The sweeps were not run at other corners,
+with mismatch or on the extracted core, and the Poisson arrivals were not
+run on the transistors.

@@ -461,7 +461,7 @@ def transistor_row(folder, bench, rate, vdd):
 
 def cell(value):
     if isinstance(value, float):
-        return "" if math.isnan(value) else f"{value:.4g}"
+        return "" if math.isnan(value) else f"{value:.5g}"
     return str(value)
 
 

@@ -244,7 +244,7 @@ def test_csv_names_its_run_and_keeps_errors(tmp_path):
     lines = text.splitlines()
     assert lines[0] == "# written by test"
     assert lines[1].split(",") == list(sweep.RATE_COLUMNS)
-    assert lines[2].startswith("1,poisson,model,1000,,99.81,")
+    assert lines[2].startswith("1,poisson,model,1000,,99.812,")
     assert lines[3].endswith("poisson_30000k_2: ngspice failed")
     assert (tmp_path / "rate.csv").read_text() == text
 

@@ -104,8 +104,8 @@ latency and false counts. `make wake` measures enable to first valid count.
 compares its latency with the transistors.
 `make sweeps` fits the model again, runs Poisson arrivals from 1 to 30 MHz
 and the 64 bias codes on it, with the transistor trains and DAC beside
-them, and writes `doc/sweep_rate.csv` and `doc/sweep_code.csv` (about 22
-CPU-minutes, 8 minutes on three cores; CI does not run it).
+them, and writes `doc/sweep_rate.csv` and `doc/sweep_code.csv` (22 to 25
+CPU-minutes, 8 to 11 minutes on three cores; CI does not run it).
 `make layout` draws the amplifier, fbamp and comparator in Magic, and
 `make layout-pictures` renders them into `doc/`. `make detector`,
 `make levels`, `make wake-steps` and `make flow` repeat the design-review
