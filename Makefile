@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 
 include flow/cells.mk
 
-.PHONY: all rtl flow typ wake model sweeps seq-bench test unit signoff detector levels wake-steps clean \
+.PHONY: all rtl flow typ wake model sweeps seq-bench test unit signoff detector levels wake-steps crossed clean \
         layout layout-pictures
 
 all: rtl
@@ -101,6 +101,27 @@ wake-steps: rtl
 	for corner in ss_hot ff_cold; do \
 	    signoff sim $(CONFIG) wake_step --corner $$corner --at tphoton=$(STEPS) || exit 1; \
 	done
+
+# Each block's shortest bench at the crossings of the specification's
+# ranges, which the locked corners leave out. The scratch configuration is
+# the channel's own with six corners added, and lives in build/ only.
+CROSSED         := build/crossed
+CROSSED_CORNERS := ss_1v32_cold,ff_1v08_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+CROSSED_BENCHES := bias loop startup quench levels seqcells train
+
+crossed: rtl seq-cells
+	@mkdir -p $(CROSSED)
+	{ cat $(CONFIG); \
+	  printf '%s\n' \
+	    '[[corner]]' 'name = "ss_1v32_cold"' 'process = "ss"' 'vdd = 1.32' 'temp = -40' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
+	    '[[corner]]' 'name = "ff_1v08_hot"'  'process = "ff"' 'vdd = 1.08' 'temp = 85'  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	    '[[corner]]' 'name = "ss_bcs_cold"'  'process = "ss"' 'vdd = 1.08' 'temp = -40' 'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	    '[[corner]]' 'name = "ss_bcs_hot"'   'process = "ss"' 'vdd = 1.08' 'temp = 85'  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' \
+	    '[[corner]]' 'name = "ff_wcs_cold"'  'process = "ff"' 'vdd = 1.32' 'temp = -40' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
+	    '[[corner]]' 'name = "ff_wcs_hot"'   'process = "ff"' 'vdd = 1.32' 'temp = 85'  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"'; \
+	} > $(CROSSED)/crossed.toml
+	signoff sim $(CROSSED)/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+	    --samples 2 --schematic -j 3 --out $(CROSSED)/runs
 
 # ---------------------------------------------------------------- checks
 unit:
