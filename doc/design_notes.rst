@@ -301,16 +301,16 @@ and a .nodeset starts Newton at the settled levels, so every corner finds
 the one armed operating point (ss_cold included). The table gives the
 schematic figures of commit 86111f7.
 
-=========  ============  ============  ===========  ==========  =========
-Corner     PM slow/fast  GM slow/fast  Crossover    Gain at     Bandwidth
-           (deg)         (dB)          (MHz)        30 MHz (dB) (MHz)
-=========  ============  ============  ===========  ==========  =========
-tt         88.4 / 66.2   28.0 / 24.4   1.97 / 4.81  31.7        8.7
-ss_cold    81.5 / 46.7   28.3 / 24.5   2.32 / 5.86  31.4        4.8
-ss_hot     88.9 / 77.7   30.8 / 27.1   1.18 / 3.30  30.8        7.0
-ff_cold    80.9 / 48.3   25.6 / 21.6   3.61 / 7.38  32.5        7.4
-ff_hot     85.6 / 64.8   27.1 / 24.0   2.03 / 4.44  32.3        10.1
-=========  ============  ============  ===========  ==========  =========
+=========  ============  ============  ===========  ============  =========
+Corner     PM slow/fast  GM slow/fast  Crossover    Gain at       Bandwidth
+           (deg)         (dB)          (MHz)        30 MHz (dB)   (MHz)
+=========  ============  ============  ===========  ============  =========
+tt         88.4 / 66.2   28.0 / 24.4   1.97 / 4.81  31.7          8.7
+ss_cold    81.5 / 46.7   28.3 / 24.5   2.32 / 5.86  31.4          4.8
+ss_hot     88.9 / 77.7   30.8 / 27.1   1.18 / 3.30  30.8          7.0
+ff_cold    80.9 / 48.3   25.6 / 21.6   3.61 / 7.38  32.5          7.4
+ff_hot     85.6 / 64.8   27.1 / 24.0   2.03 / 4.44  32.3          10.1
+=========  ============  ============  ===========  ============  =========
 
 The fast gear has the least margin at ss_cold and ff_cold, where its
 crossover comes closest to the pole of aout.
@@ -345,6 +345,49 @@ before gbias exists at ss_hot, and then pulls it down with the load's share
 of the input current only. The channel is settled within 5 mV about 550 ns
 after en_bias at ss_cold and ss_hot from the state that sleep leaves
 (vload at vss), 150 ns before arm.
+
+Three designs have been run against the row. The first cut took 510 to
+972 ns (CI run of commit 2c740c8) and the two-gear front end above 497 to
+979 ns (CI run of commit 1e85aea). The third attempt tried four changes on
+the two-gear front end, each in ``startup.sp``, and the table gives the
+worst of the four rail pairs (schematic, circuits of commit f4967a1 with
+the change).
+
+=================================================  ======  ======  =======
+Change                                             tt      ss_hot  ff_cold
+=================================================  ======  ======  =======
+Copy of the stage three times larger, switched     529     966     452
+at its gates instead of its rails
+The same, with a pb unit added to each fbamp tail  593     913     485
+while preset is high
+fbamp tails of 1 uA (w = 4 um, l = 8 um), from     443     882     not run
+aout at 0 and vload at vdd only
+=================================================  ======  ======  =======
+
+None meets 400 ns, and each was taken back. The larger copy settles vload
+within its phase at tt, but it misses the stage's balance by 35 to 50 mV
+of vload at ss_hot, where vload sits at 0.35 V and the copy's cascode has
+no headroom. Switched at its gates, the copy leaked through its input
+device at ff_hot and left aout 200 mV above vref_fb. Switched at its rails,
+its release dumped the charge of the PMOS switch's drain into vload
+(+30 mV at tt, +67 mV at ss_hot). The added tail units kicked vload by
+6 mV as they switched off, which aout turned into 40 mV, as the boost of
+section 2.6 did. Tails of 1 uA put the mirror's 12 % error across the
+750 kOhm degeneration, and aout settled 60 mV above vref_fb at ff_hot.
+
+The waveforms show where the time goes (``startup.sp`` with node voltages
+saved, tt and ss_hot, from aout at 0 and vload at vdd). pb reaches its
+level about 100 ns after en_bias and gbias 130 to 150 ns after it,
+because the 1 uA reference charges every gate on nb. The copy then moves
+vload's 2.2 pF with a time constant of about 70 ns. After its release the
+fbamp slews vload at 0.23 V/us (0.5 uA into 2.2 pF), and the degeneration
+limits what a larger tail adds, since the far tail runs out of headroom
+across 300 kOhm. The preset ends 320 ns after en_bias, which leaves 80 ns
+for the slow gear to bring both nodes within 5 mV. Meeting the row at
+ss_hot needs the bias chain settled within about 100 ns of en_bias and
+vload slewed at several V/us within the fbamp's offset budget. The row
+stays open with these three attempts recorded. Enable to first valid
+count, the wake row, is met at every corner, because arm waits 39 cycles.
 
 2.6 Failures met and fixes
 --------------------------
@@ -576,15 +619,15 @@ threshold crossing of aout. Width is the count pulse, which is T_d, blank
 the time from Q falling to the delay output falling, and dead the time from
 the crossing to the end of blanking.
 
-===========  ======  ======  ======  ======  ======
-Figure (ns)  tt      ss_cold ss_hot  ff_cold ff_hot
-===========  ======  ======  ======  ======  ======
-t_fire       1.72    1.60    1.75    1.67    1.82
-t_q          2.02    2.07    2.23    1.88    2.05
-width        5.38    7.01    5.96    5.08    4.75
-blank        4.69    6.87    5.32    4.39    3.93
-dead         12.05   15.90   13.45   11.33   10.70
-===========  ======  ======  ======  ======  ======
+===========  ======  =======  ======  =======  ======
+Figure (ns)  tt      ss_cold  ss_hot  ff_cold  ff_hot
+===========  ======  =======  ======  =======  ======
+t_fire       1.72    1.60     1.75    1.67     1.82
+t_q          2.02    2.07     2.23    1.88     2.05
+width        5.38    7.01     5.96    5.08     4.75
+blank        4.69    6.87     5.32    4.39     3.93
+dead         12.05   15.90    13.45   11.33    10.70
+===========  ======  =======  ======  =======  ======
 
 At every corner a second crossing during the reset or blanking was not
 counted, a photon 100 ns later was counted again, and a crossing with arm
@@ -711,12 +754,12 @@ at the bench reference line. The decks now step at most 0.25 ns (the
 The convergence pair of ``train`` at ff_cold, commit c470429, is given
 below.
 
-=============  ======  ======  ======  =============  ============  =========
-Maximum step   Counts  Events  Latched Mean latency   Max latency   CPU
-=============  ======  ======  ======  =============  ============  =========
-0.25 ns        12      0       0       5.201 ns       5.469 ns      4.7 min
-0.125 ns       12      0       0       5.192 ns       5.458 ns      5.4 min
-=============  ======  ======  ======  =============  ============  =========
+=============  ======  ======  =======  =============  ============  =========
+Maximum step   Counts  Events  Latched  Mean latency   Max latency   CPU
+=============  ======  ======  =======  =============  ============  =========
+0.25 ns        12      0       0        5.201 ns       5.469 ns      4.7 min
+0.125 ns       12      0       0        5.192 ns       5.458 ns      5.4 min
+=============  ======  ======  =======  =============  ============  =========
 
 A step of 0.25 ns cost less CPU than 1 ns did at tt (3.2 against 4.0
 minutes), because the finer step kept Newton out of its failures. The dark
@@ -789,15 +832,15 @@ cascode, and the nb unit is 1.4 um2 for the spread. vcn waits at vdd in
 sleep and is fed from nb. The table gives ``bias`` with 20 samples on the
 schematic at commit b499824.
 
-=========  ==========  ======  =====  ======  ======
-Corner     No mismatch Mean    Sigma  -3 sig  +3 sig
-=========  ==========  ======  =====  ======  ======
-tt         14.998      14.986  0.219  14.33   15.65
-ss_cold    14.883      14.869  0.218  14.21   15.53
-ss_hot     14.787      14.781  0.190  14.21   15.35
-ff_cold    15.095      15.076  0.250  14.33   15.83
-ff_hot     15.065      15.053  0.220  14.39   15.71
-=========  ==========  ======  =====  ======  ======
+=========  ===========  ======  =====  ======  ======
+Corner     No mismatch  Mean    Sigma  -3 sig  +3 sig
+=========  ===========  ======  =====  ======  ======
+tt         14.998       14.986  0.219  14.33   15.65
+ss_cold    14.883       14.869  0.218  14.21   15.53
+ss_hot     14.787       14.781  0.190  14.21   15.35
+ff_cold    15.095       15.076  0.250  14.33   15.83
+ff_hot     15.065       15.053  0.220  14.39   15.71
+=========  ===========  ======  =====  ======  ======
 
 What remains is the bench reference's output conductance, -0.8 % at
 ss_cold and -1.3 % at ss_hot. The DAC's cascode runs in triode at the slow
@@ -818,14 +861,14 @@ amplifier's input and its copies are interdigitated about the gbias diode,
 and every array ends in dummies. Each block has a configuration of kind
 analog with DRC, LVS, capacitance extraction and one row.
 
-=============  ========  =====  =====  ==========================================
-Block          Area      DRC    LVS    Row on the extracted block
-=============  ========  =====  =====  ==========================================
-comparator     430 um2   clean  match  offset at tt, 3 sigma of 30 samples:
-                                       -40.5 to +25.1 mV against +-31.8 mV, open
-amp            12562 um2 clean  match  gain at 30 MHz, at least 28 dB, met
-fbamp          5456 um2  clean  match  phase margin in both gears, met
-=============  ========  =====  =====  ==========================================
+=============  =========  =====  =====  ==========================================
+Block          Area       DRC    LVS    Row on the extracted block
+=============  =========  =====  =====  ==========================================
+comparator     430 um2    clean  match  offset at tt, 3 sigma of 30 samples:
+                                        -40.5 to +25.1 mV against +-31.8 mV, open
+amp            12562 um2  clean  match  gain at 30 MHz, at least 28 dB, met
+fbamp          5456 um2   clean  match  phase margin in both gears, met
+=============  =========  =====  =====  ==========================================
 
 The figures are from ``signoff run`` of each configuration at commit
 16b25f9. The comparator's offset limit splits the 45 mV that the comparator
