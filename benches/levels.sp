@@ -72,21 +72,20 @@ set rail = "$&rail"
 
 * Vdsat is the model's in strong inversion and 4 UT + 50 mV below
 * threshold. The list names a block, then the type, then its devices.
-* A device that shares all four nodes with a listed one (the DAC units
-* of one bit, the DAC diodes, the comparator tails, inputs and loads) is
-* not listed again. Switches, the booster (off once replica falls), the
+* A device that shares all four nodes with a listed one (the comparator
+* tails, inputs and loads) is not listed again. Switches, the booster (off once replica falls), the
 * replica copy, Xoff_vl and the comparator's inverters are left out.
 * Devices after the word printed are kept out of the worst case: the
 * diodes, saturated by their connection, and the comparator's stage side,
 * which sits at a rail while aout idles above vref_cmp.
 set devices = ( bias nmos leg1 leg2 leg3 leg4
-+ dac nmos sink1 sink2 sink3 sink4 casc_n pmos rep_src unit4_1 unit3_1 unit2_1 unit1_1 casc_p
++ dac nmos sink1 sink2 sink3 sink4 casc_n pmos rep_src unit5 unit4 unit3 unit2 unit1 unit0 casc_p
 + amp nmos lb_n lb_c in cas pmos gb_p cb_p load_f load_v
 + fbamp nmos mir_o pmos tail_a tail_r in_a in_r
 + comparator pmos tail1 ref
 + printed
 + bias nmos diode pmos pd1
-+ dac nmos rep_up rep_low pmos diode1
++ dac nmos rep_up pmos diode
 + amp nmos gb_n cb_n pmos lb_p
 + fbamp nmos mir_d
 + comparator nmos diode load1 pmos in1 )
