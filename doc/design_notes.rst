@@ -989,3 +989,49 @@ rerun alone.
 The bench was run at tt only. It runs at any corner, but the model was not
 compared at the others, nor on the extracted core, nor with mismatch. The
 Poisson and bias-code sweeps on the model are not built yet.
+
+11 Planted faults
+=================
+
+Four slips that a designer could make are kept as patches under
+``tests/faults/``. Signoff applies each to a copy of the project, remakes
+what the patch touches, and reruns the check named in the fault's entry,
+which must then fail. The entries stand in ``signoff/urbeam.toml`` and, for
+the layout, in ``signoff/fbamp.toml``. No switch in the product plants a
+fault, and no design or limit was changed so that one is caught.
+
+The faults and the runs that showed them are listed below. Every run named
+was made on commit ae3f59b, once clean and once with the patch applied,
+at tt on the schematic.
+
+=====================  ====================================  =================  ====================================
+Patch                  Slip                                  Check              Run with the patch
+=====================  ====================================  =================  ====================================
+hold_with_arm          hold taken from arm, so the shunt     sequencer_bench    ``seq``: 21 failures (0 clean), hold
+                       opens in the same cycle as arm                           falls 0 cycles after arm
+fbamp_pair_gate        the fbamp's pair unit in_a2 drawn     lvs of fbamp       LVS: 7 PMOS in the layout against 6,
+                       with its gate on vref_fb, not aout                       vref_fb on one more gate (match clean)
+refs_mid_short         the ladder's middle rppd drawn        counted_typ        ``train``: 12 photons counted twice
+                       7.2 um long instead of 72 um                             (0 errors clean)
+dac_bit4_gate          the 16 units of DAC bit 4 on the      counted_typ        ``train``: 12 photons missed, 7.01 uA
+                       gate of bit 5                                            bias (0 errors, 15.0 uA clean)
+=====================  ====================================  =================  ====================================
+
+The ladder fault moves the model bench's threshold. The figures below are
+from ``signoff sim signoff/urbeam.toml model --corner tt``, clean and with
+the patch. The latency agreement still meets its row, so the model alone
+would not catch the fault, and the train is the check that does.
+
+=====================================  ==========  ==============
+Figure                                 Clean       Ladder fault
+=====================================  ==========  ==============
+transistor_v_th_v                      0.3625 V    0.4095 V
+transistor_v_base_v                    0.5385 V    0.4533 V
+threshold below aout's balance         176 mV      44 mV
+transistor_latency_ns                  3.495 ns    2.709 ns
+latency_error_pct                      0.37 %      2.43 %
+=====================================  ==========  ==============
+
+With the ladder fault each of the 12 photons of the train is counted
+twice. With bit 4 off, the wire carries 7 uA, under the 8.5 uA at which a bench
+photon nucleates a hotspot, so nothing is counted.
