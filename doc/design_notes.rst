@@ -1000,9 +1000,9 @@ which must then fail. The entries stand in ``signoff/urbeam.toml`` and, for
 the layout, in ``signoff/fbamp.toml``. No switch in the product plants a
 fault, and no design or limit was changed so that one is caught.
 
-The faults and the runs that showed them are listed below. Every run named
-was made on commit ae3f59b, once clean and once with the patch applied,
-at tt on the schematic.
+The faults and the runs that showed them are listed below. The runs were
+made on the design of commit ae3f59b, once clean and once with the patch
+applied, and those of the circuit and the logic at tt on the schematic.
 
 =====================  ====================================  =================  ====================================
 Patch                  Slip                                  Check              Run with the patch
@@ -1033,5 +1033,15 @@ latency_error_pct                      0.37 %      2.43 %
 =====================================  ==========  ==============
 
 With the ladder fault each of the 12 photons of the train is counted
-twice. With bit 4 off, the wire carries 7 uA, under the 8.5 uA at which a bench
-photon nucleates a hotspot, so nothing is counted.
+twice. With bit 4 off, the wire carries 7 uA, under the 8.5 uA at which a
+bench photon nucleates a hotspot, so nothing is counted.
+
+``signoff run signoff/fbamp.toml`` passes whole, with its fault caught by
+LVS in 8 s. The three faults of ``signoff/urbeam.toml`` were rerun by
+``signoff run signoff/urbeam.toml --only faults`` in their own copies, and
+each failed its row as above (sequencer_bench in under 1 s, counted_typ in
+102 s and 253 s of wall time on a shared machine). That partial run had no
+spec check of its own to compare with, so it began the whole spec check on a
+clean copy, dark and bias included, and it was stopped there. The faults
+check of ``signoff/urbeam.toml`` has therefore given no verdict yet. A whole
+run takes the clean side from its own spec check.
