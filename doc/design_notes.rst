@@ -1089,7 +1089,7 @@ compared at the others, nor on the extracted core, nor with mismatch. The
 fitted card also drives the sweeps of section 11.
 
 11 Model sweeps
-===============
+========
 
 ``make sweeps`` fits the model at tt with the ``model`` bench, which writes
 its card to ``parameters.json`` in its run folder, and runs that card in two
@@ -1242,3 +1242,61 @@ a shared machine (21.9 and 8.2 in an earlier run of the same benches). It
 ran at tt on the schematic only. The sweeps were not run at other corners,
 with mismatch or on the extracted core, and the Poisson arrivals were not
 run on the transistors.
+=======
+Poisson and bias-code sweeps on the model are not built yet.
+
+12 Planted faults
+=================
+
+Four slips that a designer could make are kept as patches under
+``tests/faults/``. Signoff applies each to a copy of the project, remakes
+what the patch touches, and reruns the check named in the fault's entry,
+which must then fail. The entries stand in ``signoff/urbeam.toml`` and, for
+the layout, in ``signoff/fbamp.toml``. No switch in the product plants a
+fault, and no design or limit was changed so that one is caught.
+
+The faults and the runs that showed them are listed below. The runs were
+made on the design of commit ae3f59b, once clean and once with the patch
+applied, and those of the circuit and the logic at tt on the schematic.
+
+=====================  ====================================  =================  ====================================
+Patch                  Slip                                  Check              Run with the patch
+=====================  ====================================  =================  ====================================
+hold_with_arm          hold taken from arm, so the shunt     sequencer_bench    ``seq``: 21 failures (0 clean), hold
+                       opens in the same cycle as arm                           falls 0 cycles after arm
+fbamp_pair_gate        the fbamp's pair unit in_a2 drawn     lvs of fbamp       LVS: 7 PMOS in the layout against 6,
+                       with its gate on vref_fb, not aout                       vref_fb on one more gate (match clean)
+refs_mid_short         the ladder's middle rppd drawn        counted_typ        ``train``: 12 photons counted twice
+                       7.2 um long instead of 72 um                             (0 errors clean)
+dac_bit4_gate          the 16 units of DAC bit 4 on the      counted_typ        ``train``: 12 photons missed, 7.01 uA
+                       gate of bit 5                                            bias (0 errors, 15.0 uA clean)
+=====================  ====================================  =================  ====================================
+
+The ladder fault moves the model bench's threshold. The figures below are
+from ``signoff sim signoff/urbeam.toml model --corner tt``, clean and with
+the patch. The latency agreement still meets its row, so the model alone
+would not catch the fault, and the train is the check that does.
+
+=====================================  ==========  ==============
+Figure                                 Clean       Ladder fault
+=====================================  ==========  ==============
+transistor_v_th_v                      0.3625 V    0.4095 V
+transistor_v_base_v                    0.5385 V    0.4533 V
+threshold below aout's balance         176 mV      44 mV
+transistor_latency_ns                  3.495 ns    2.709 ns
+latency_error_pct                      0.37 %      2.43 %
+=====================================  ==========  ==============
+
+With the ladder fault each of the 12 photons of the train is counted
+twice. With bit 4 off, the wire carries 7 uA, under the 8.5 uA at which a
+bench photon nucleates a hotspot, so nothing is counted.
+
+``signoff run signoff/fbamp.toml`` passes whole, with its fault caught by
+LVS in 8 s. The three faults of ``signoff/urbeam.toml`` were rerun by
+``signoff run signoff/urbeam.toml --only faults`` in their own copies, and
+each failed its row as above (sequencer_bench in under 1 s, counted_typ in
+102 s and 253 s of wall time on a shared machine). That partial run had no
+spec check of its own to compare with, so it began the whole spec check on a
+clean copy, dark and bias included, and it was stopped there. The faults
+check of ``signoff/urbeam.toml`` has therefore given no verdict yet. A whole
+run takes the clean side from its own spec check.
