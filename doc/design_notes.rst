@@ -1242,8 +1242,6 @@ a shared machine (21.9 and 8.2 in an earlier run of the same benches). It
 ran at tt on the schematic only. The sweeps were not run at other corners,
 with mismatch or on the extracted core, and the Poisson arrivals were not
 run on the transistors.
-=======
-Poisson and bias-code sweeps on the model are not built yet.
 
 12 Planted faults
 =================
