@@ -1089,7 +1089,7 @@ compared at the others, nor on the extracted core, nor with mismatch. The
 fitted card also drives the sweeps of section 11.
 
 11 Model sweeps
-========
+===============
 
 ``make sweeps`` fits the model at tt with the ``model`` bench, which writes
 its card to ``parameters.json`` in its run folder, and runs that card in two
