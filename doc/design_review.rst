@@ -154,8 +154,10 @@ table below keeps every finding with its fix and the run that covers it.
      - serious
      - The jitter figure took a typed-in 0.3 mV for the comparator.
      - The comparator's own input-referred noise at its trip point.
-     - ``jitter`` prints each share. Shown: the comparator carries 7 to
-       16 % of the noise; the row is open at tt, ss_hot and ff_hot.
+     - ``jitter`` prints each share. Shown: the comparator carries 9 to
+       16 % of the noise, and with the load filter of design notes
+       section 2.7 the jitter is 23.5 to 35.5 ps over the five corners
+       (schematic, commit ae3f59b).
    * - RV4
      - serious
      - The sequencer's 14 flops, 14 hold-fix cells and 10 buffers leak
@@ -216,11 +218,17 @@ table below keeps every finding with its fix and the run that covers it.
      - serious
      - Boosted fbamp tails lose their headroom at ss_cold.
      - Tails are not boosted; the gear shorts degeneration.
-     - ``make levels`` at ss_cold and ff_hot in both gears.
+     - ``make levels`` at ss_cold and ff_hot in both gears. Shown: the fbamp
+       tails keep 5 mV of Vds above Vdsat at ss_cold (margin -95 mV against
+       the 100 mV guard), and vload sits 21 mV inside the fbamp's output
+       range at ff_hot (schematic, commit 63211ce).
    * - RV14
      - serious
      - Whole-channel decks at a 1 ns step undersample the pad's ring and
        count the wire's false re-nucleation.
      - A 0.25 ns maximum step.
      - ``train`` at ff_cold with 0.25 ns and 0.125 ns: 12 counts, 0 events
-       and a mean latency of 5.20 and 5.19 ns (commit c470429).
+       and a mean latency of 5.20 and 5.19 ns (commit c470429), and with
+       trtol kept at 7 beside the sequencer's bridges 4.04 and 4.01 ns
+       (commit 3990403, 131 and 160 CPU-seconds). A 0.5 ns step stops at
+       ff_cold with a time step too small at 1.37 us.
