@@ -771,6 +771,35 @@ noise deck pins the detector model's hotspot state at DC, since gmin
 stepping found the latched wire at ss_cold and ss_hot (det at 110 mV), and
 the deck stops on a wire above 5 mV.
 
+ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, and
+the sequencer's bridges are XSPICE devices, so the whole-channel decks ran
+with seven times the truncation-error control of the others. The
+configuration now sets xtrtol to 7. ``train`` at tt then counts as before
+(12 counts, 0 events, 3.759 against 3.764 ns mean latency) in 183 instead
+of 255 CPU-seconds. The DAC's binary units are now one device a bit, with
+the units as its fingers, so that the kit draws each bit's offset over its
+whole area, as the average of separate units did. The sinks keep their
+separate resistors, since one wide rppd of the same length drops 0.9 %
+more and moved the mean bias down by 0.14 uA. ``bias`` at tt gives 14.40
+to 15.58 uA at three sigma against 14.33 to 15.65 uA before, and the
+train deck holds 72 devices fewer. The start-up deck had its print step at
+0.2 ns, which ngspice also takes as the largest step. At 1 ns it gives
+846.3 against 846.6 ns at tt in 41 instead of 183 CPU-seconds. ``sleep``
+now lets en fall at 400 ns and reads the idle currents 240 ns later, as
+before, with 0.946 against 0.947 uA at ff_hot.
+
+The table gives the convergence pair of ``train`` at ff_cold with these
+changes (commit 3990403). A 0.5 ns step stopped at ff_cold with a time
+step too small at 1.37 us (``train``) and counted two photons twice
+(``train20``), so the step stays at 0.25 ns.
+
+=============  ======  ======  =======  =============  ============  =========
+Maximum step   Counts  Events  Latched  Mean latency   Max latency   CPU
+=============  ======  ======  =======  =============  ============  =========
+0.25 ns        12      0       0        4.044 ns       4.240 ns      2.2 min
+0.125 ns       12      0       0        4.015 ns       4.205 ns      2.7 min
+=============  ======  ======  =======  =============  ============  =========
+
 4.4 Mismatch at the slow corners
 --------------------------------
 
