@@ -789,9 +789,10 @@ now lets en fall at 400 ns and reads the idle currents 240 ns later, as
 before, with 0.946 against 0.947 uA at ff_hot.
 
 The table gives the convergence pair of ``train`` at ff_cold with these
-changes (commit 3990403). A 0.5 ns step stopped at ff_cold with a time
-step too small at 1.37 us (``train``) and counted two photons twice
-(``train20``), so the step stays at 0.25 ns.
+changes (commit 3990403). Before them, on the circuits of commit f4967a1,
+a 0.5 ns step stopped at ff_cold with a time step too small at 1.37 us
+(``train``) and counted two photons twice (``train20``), so the step
+stays at 0.25 ns.
 
 =============  ======  ======  =======  =============  ============  =========
 Maximum step   Counts  Events  Latched  Mean latency   Max latency   CPU
