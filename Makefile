@@ -13,7 +13,7 @@ export TMPDIR ?= /tmp
 include flow/cells.mk
 
 .PHONY: all rtl flow typ wake model sweeps seq-bench test unit signoff detector levels wake-steps clean \
-        layout layout-pictures
+        layout layout-pictures plots
 
 all: rtl
 
@@ -80,6 +80,12 @@ sweeps: rtl
 	cat $(SWEEPS)/transistors.log; \
 	$(PYTHON) model/sweep.py record $(SWEEPS) || status=1; \
 	exit $$status
+
+# ---------------------------------------------------------------- datasheet
+# The plots are drawn from the records committed in doc/, and need
+# matplotlib, which CI does not install.
+plots:
+	$(PYTHON) doc/plots.py
 
 # ---------------------------------------------------------------- design runs
 # Runs of the design review that no locked row names.

@@ -1,0 +1,7 @@
+Results
+=======
+
+.. results begin (written by doc/results.py)
+.. results end
+
+Tail text stays.

@@ -7,8 +7,8 @@ closes a shunt across the wire until the hotspot has collapsed, so that the
 wire never latches. It is built for the photon-detection chip of a
 colour-centre quantum processor, where channels are woken only for qubit
 readout and heralding windows. It is specified to count at 12.5 MHz under
-100 uW and to wake from power-down in under 1 us; section 2 gives what the
-schematic meets so far.
+100 uW and to wake from power-down in under 1 us. Section 2 gives the
+figures of the last recorded run.
 
 ## 1 Block diagram
 
@@ -35,48 +35,45 @@ while the pad rings after release.
 
 ## 2 Results
 
-The table below gives each row of the specification with its figure. The
-whole-channel rows come from the schematic; the amplifier, fbamp and
-comparator are also drawn and pass DRC and LVS in their own
-configurations, but the whole channel on the extracted core still counts
-the first photons twice, so it is not signed off on them yet.
+The urbeam datasheet, in `doc/`, gives the pins, modes, wake sequence,
+shunt window, power, area and every row with its worst corner and margin.
+The short table below is written by `doc/results.py` from the reports of
+`signoff run`, in the same run as the datasheet's, so the two agree.
 
-| Row | Limit | Figure (schematic) | Run | Status |
-|---|---|---|---|---|
-| Photons counted once, no latching, 12.5 MHz, typical | 0 events | 0 events | `train`, tt | met |
-| Photons counted once, no latching, every corner | 0 events | 0 at all five corners | `train` | met |
-| No count in 2 us of dark after wake, with mismatch | 0 counts | 0 in 29 of 30 samples; 11 in one sample at ss_hot | `dark`, 6 samples a corner | open |
-| Jitter, rms, from .noise over the slope | 40 ps | 30.9 to 43.6 ps at four corners; ff_cold stops in its noise replica | `jitter` | open |
-| Detector bias at code 30, three sigma | 14 to 16 uA | 14.21 to 15.83 uA over the five corners | `bias`, 20 samples | met |
-| Enable to first valid count | 1000 ns | 877 ns worst (ff_hot) | `wake` | met |
-| Active power at 12.5 MHz, typical | 100 uW | 76.8 uW | `train`, tt | met |
-| Power-down current | 1 uA | 0.95 uA worst (ff_hot) | `sleep` | met |
-| Load loop phase margin, both gears | 45 deg | 67.3 deg worst (ss_cold) | `loop` | met |
-| Load loop gain margin, both gears | 10 dB | 21.5 dB worst (ff_cold) | `loop` | met |
-| Load loop settling after enable | 400 ns | 497 to 979 ns | `startup` | open |
-| Model latency against transistors | 15 % | no model yet | none | open |
-| Sequencer bench failures and unknown outputs | 0 | 0 and 0 | `seq` (Icarus) | met |
-| Sequencer slack, slow and fast, 5 % derate | 0 ns | 0.090 ns worst (hold, fast) | `flow` (OpenROAD) | met |
-| Sequencer routing violations | 0 | 0 | `flow` (OpenROAD) | met |
-| Stretch: 20 MHz train | 0 events | 0 at all five corners | `train20` | printed only |
-| Stretch: jitter 25 ps | 25 ps | 30.9 ps at best | `jitter` | printed only |
+<!-- results begin (written by doc/results.py) -->
 
-Every figure in this table comes from `signoff run` of commit 1e85aea in a
-fresh clone with an empty HOME (`bash .ci/run`, 28.7 minutes on 8 cores,
-193 CPU-minutes), on the schematic.
+Figures from `signoff run` of each configuration at commit 2ca40e9, written by `doc/results.py`.
 
-The drawn blocks have rows of their own, on the extracted netlist
-(`signoff run` of each configuration at 16b25f9; the amplifier and fbamp
-lost their port wire loads to the top level after that).
+| Row | Limit | Worst figure | Margin | View | Status |
+|---|---|---|---|---|---|
+| Missed, repeated and false counts plus latching, 12.5 MHz train, typical | max 0 events | no report read | none | none | not run |
+| Missed, repeated and false counts plus latching, 12.5 MHz train | max 0 events | no report read | none | none | not run |
+| Counts in 2 us of dark after wake-up, with mismatch | max 0 counts | no report read | none | none | not run |
+| Count jitter, rms, from .noise over the slope at threshold | max 40 ps | no report read | none | none | not run |
+| Detector bias at code 30 before trim, mean and 3 sigma of mismatch | 14 to 16 uA | no report read | none | none | not run |
+| Enable to first valid count | max 1000 ns | no report read | none | none | not run |
+| Active power on the 12.5 MHz train | max 100 uW | no report read | none | none | not run |
+| Power-down current into the macro | max 1 uA | no report read | none | none | not run |
+| Phase margin of the load-bias feedback loop | min 45 deg | no report read | none | none | not run |
+| Gain margin of the load-bias feedback loop | min 10 dB | no report read | none | none | not run |
+| Load-bias loop within 5 mV of its point, from any rail pair, after enable | max 400 ns | no report read | none | none | not run |
+| Model against transistors, photon-to-count latency | max 15 % | no report read | none | none | not run |
+| Sequencer self-checking bench failures | max 0 failures | no report read | none | none | not run |
+| Sequencer outputs unknown after reset in Icarus | max 0 outputs | no report read | none | none | not run |
+| Sequencer setup and hold slack, slow and fast corners, 5% derate | min 0 ns | no report read | none | none | not run |
+| Sequencer routing violations | max 0 violations | no report read | none | none | not run |
+| Missed, repeated and false counts plus latching, 20 MHz train | max 0 events | no report read | none | none | not run, stretch |
+| Count jitter, rms, stretch | max 25 ps | no report read | none | none | not run, stretch |
+| Closed-loop gain from gate to aout at 30 MHz, load loop closed | min 28 dB | 29.476 dB at ss_hot | +1.476 dB | extracted | met |
+| Phase margin of the load-bias loop, slow and fast gear | min 45 deg | 50.324 deg at ss_cold | +5.324 deg | extracted | met |
+| Trip point of aout against vref_cmp, mean and 3 sigma of mismatch | -31.8 to 31.8 mV | -40.478 mV (3sigma of 30 samples) at tt | -8.678 mV | extracted | not met |
 
-| Block | Row | Limit | Figure | Status |
-|---|---|---|---|---|
-| amp | gain from gate to aout at 30 MHz | 28 dB | met at all five corners | met |
-| fbamp | load loop phase margin, both gears | 45 deg | met at all five corners | met |
-| comparator | offset, 3 sigma of 30 samples at tt | 31.8 mV | -40.5 to +25.1 mV | open |
+No report of urbeam was read for this table, so its rows are listed with their limits as not run.
+
+<!-- results end -->
 
 Rows that are not met are listed in `signoff/pending` with their reason,
-and the CI run prints every corner into `build/signoff/*/spec/table.md`.
+and each run prints every corner into `build/signoff/*/spec/table.md`.
 
 ## 3 Sign-off
 
@@ -112,6 +109,15 @@ CPU-minutes, 8 to 11 minutes on three cores; CI does not run it).
 runs.
 The scripts need Python 3 with numpy and scipy (`requirements.txt`).
 
+`python3 doc/results.py --commit HASH build/signoff/urbeam build/signoff/amp
+build/signoff/fbamp build/signoff/comparator` writes the results tables of
+the datasheet and of this file from the reports of `signoff run`, and fails
+on a missing report, row or figure. `make plots` draws the datasheet's
+plots from the records in `doc/` with `doc/plots.py`, and needs matplotlib
+(`python3 -m pip install matplotlib`), which CI neither installs nor runs.
+`doc/record.py` writes those records from `signoff sim` runs (section 10 of
+the datasheet lists them).
+
 ## 5 Repository
 
 | Folder      | Contents                                                       |
@@ -125,4 +131,4 @@ The scripts need Python 3 with numpy and scipy (`requirements.txt`).
 | `model/`    | the Verilog-A model of the channel and the bench that fits it  |
 | `tools/`    | measurement code, with its tests in `tests/`                   |
 | `signoff/`  | the configuration, the locked limits and the pending list      |
-| `doc/`      | design notes and the design-review table                       |
+| `doc/`      | datasheet, design notes, design-review table, plots and records |

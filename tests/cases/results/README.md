@@ -1,0 +1,6 @@
+# fixture
+
+<!-- results begin (written by doc/results.py) -->
+<!-- results end -->
+
+Tail text stays.
