@@ -75,9 +75,11 @@ table below keeps every finding with its fix and the run that covers it.
      - The sequencer raises arm one cycle before it drops hold.
      - ``seq`` checks the order of arm and hold on every cycle, and
        ``make wake-steps`` steps one photon through the wake window at
-       ss_hot and ff_cold. Shown: ``seq`` passes with no failure. The
-       wake-step run was not made in this cut. ``wake`` gives 647 to
-       717 ns from enable to the first valid count.
+       ss_hot and ff_cold. Shown: ``seq`` passes with no failure. With
+       the photon at 20 to 820 ns in steps of 100 ns, the wire is back at
+       14.73 uA (ss_hot) and 15.06 uA (ff_cold) by 880 ns in every step,
+       and a photon there is counted 3.7 and 3.3 ns later (``make
+       wake-steps``, schematic, commit 34a06ba).
    * - DR6
      - serious
      - From power-down the load loop needs 0.5 to 1.3 us to settle, so the
