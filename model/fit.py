@@ -19,9 +19,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from channel_text import DeckError, harness_for_run, top_without_includes  # noqa: E402
 
 # Cc is the 25.8 um square cap_cmim of the amplifier, taken as drawn. The
 # .ac table sets the gate network only relative to one of its elements.
@@ -54,8 +56,7 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class BenchError(Exception):
-    pass
+BenchError = DeckError
 
 
 # ---------------------------------------------------------------- runs
@@ -109,31 +110,6 @@ def compile_model(root, folder):
 
 
 # ---------------------------------------------------------------- deck text
-def top_without_includes(root):
-    text = (root / "circuits" / "urbeam.sp").read_text()
-    return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
-
-
-def harness_for_run(root, folder):
-    """benches/harness.sp with the sequencer's Icarus file linked into the run folder.
-
-    ngspice lowers the case of a path in sim_args, so the file is named
-    by a short link here.
-    """
-    link = folder / "urbeam_seq.vvp"
-    target = root / "rtl" / "urbeam_seq.vvp"
-    if not target.is_file():
-        raise BenchError(f"{target} is missing; run make rtl first")
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(target)
-    text = (root / "benches" / "harness.sp").read_text()
-    text, count = re.subn(r"\$ROOT/rtl/urbeam_seq\.vvp", "./urbeam_seq.vvp", text)
-    if count != 1:
-        raise BenchError("benches/harness.sp does not name $ROOT/rtl/urbeam_seq.vvp once")
-    return text
-
-
 def shared(env, root, folder, transistors=True):
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     parts = [f".include {env['HEADER']}"]

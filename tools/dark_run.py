@@ -20,6 +20,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import train_events  # noqa: E402
+from channel_text import DeckError, harness_for_run, top_without_includes  # noqa: E402
 
 # Seeded noise samples every SAMPLE_S, so the injected current is white up
 # to 1 / (2 SAMPLE_S), and .noise is integrated over the same band. 125 MHz
@@ -39,7 +40,7 @@ LATCHED_MV = 5.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class DarkError(Exception):
+class DarkError(DeckError):
     pass
 
 
@@ -48,32 +49,6 @@ def environment():
         return {name: os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR", "VDD")}
     except KeyError as missing:
         raise DarkError(f"{missing.args[0]} is not set; run this through signoff") from None
-
-
-def top_without_includes(root):
-    """circuits/urbeam.sp less its .include lines, since the netlist holds the blocks."""
-    text = (root / "circuits" / "urbeam.sp").read_text()
-    return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
-
-
-def harness_for_run(root, folder):
-    """benches/harness.sp with the sequencer's Icarus file linked into the run folder.
-
-    ngspice lowers the case of a path in sim_args, so the file is named
-    by a short link here.
-    """
-    link = folder / "urbeam_seq.vvp"
-    target = root / "rtl" / "urbeam_seq.vvp"
-    if not target.is_file():
-        raise DarkError(f"{target} is missing; run make rtl first")
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(target)
-    text = (root / "benches" / "harness.sp").read_text()
-    text, count = re.subn(r"\$ROOT/rtl/urbeam_seq\.vvp", "./urbeam_seq.vvp", text)
-    if count != 1:
-        raise DarkError("benches/harness.sp does not name $ROOT/rtl/urbeam_seq.vvp once")
-    return text
 
 
 def run(deck, folder, log_name):
@@ -194,7 +169,7 @@ def main():
             raise DarkError(f"the noise run sized the gate noise at {sigma}")
         run(dark_deck(shared, sigma), folder, "dark")
         figures = train_events.score_dark(train_events.read_events(folder / "events.txt"), float(env["VDD"]))
-    except (DarkError, train_events.EventsError, OSError) as error:
+    except (DeckError, train_events.EventsError, OSError) as error:
         print(f"dark_run: {error}", file=sys.stderr)
         return 1
     print(f"vn_aout_mv = {vn_aout_mv:.6g}")
