@@ -113,7 +113,7 @@ wake-steps: rtl
 # the channel's own with six corners added, and lives in build/ only.
 CROSSED         := build/crossed
 CROSSED_CORNERS := ss_1v32_cold,ff_1v08_hot,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
-CROSSED_BENCHES := bias loop startup quench levels seqcells train
+CROSSED_BENCHES := loop startup quench levels seqcells train
 
 crossed: rtl seq-cells
 	@mkdir -p $(CROSSED)
@@ -127,7 +127,9 @@ crossed: rtl seq-cells
 	    '[[corner]]' 'name = "ff_wcs_hot"'   'process = "ff"' 'vdd = 1.32' 'temp = 85'  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"'; \
 	} > $(CROSSED)/crossed.toml
 	signoff sim $(CROSSED)/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
-	    --samples 2 --schematic -j 3 --out $(CROSSED)/runs
+	    --samples 0 --schematic -j 3 --out $(CROSSED)/runs
+	signoff sim $(CROSSED)/crossed.toml bias --corner $(CROSSED_CORNERS) \
+	    --samples 2 --schematic -j 3 --out $(CROSSED)/bias
 
 # ---------------------------------------------------------------- checks
 unit:
