@@ -11,7 +11,7 @@
 * Bench clock at 50 MHz, rising at 5 ns + k * 20 ns. en rises and falls
 * while the clock is low, so the first gated edge is a whole one. Each
 * input comes through 1 kOhm, the harness's source impedance.
-Vseq     vdd      0        {vdd}
+Vseq     vdd      0        pwl(0 0 5n {vdd})
 Vclk     clk_src  0        pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rclk     clk_src  clk      1k
 Vrst     rst_src  0        pwl(0 0 8n 0 8.1n {vdd})
@@ -27,7 +27,7 @@ Xseq     clk rst_n en en_bias replica preset hold arm vdd 0 urbeam_seq_cells
 * Each output drives one kit buffer and 20 fF of wire to its blocks. The
 * buffers have a supply of their own so that Vseq carries the sequencer's
 * current alone.
-Vload    vload    0        {vdd}
+Vload    vload    0        pwl(0 0 5n {vdd})
 Xl_bias  bias_l   en_bias  vload 0 sg13g2_buf_1
 Xl_rep   rep_l    replica  vload 0 sg13g2_buf_1
 Xl_pre   pre_l    preset   vload 0 sg13g2_buf_1
@@ -44,15 +44,15 @@ Xw_arm   arm      0        cparasitic c=20f
 .csparam preset_want  = {seq_preset_cycles}
 .csparam settle_want  = {seq_settle_cycles}
 
-* Gmin stepping never settles the flops' latches and only delays the
-* source stepping that does, so it is skipped.
-.options method=gear reltol=1e-4 gminsteps=0
+* The supplies ramp from zero and the run starts there, since no
+* operating point of the flops' latches converges at ss with a cold die.
+.options method=gear reltol=1e-4
 .save v(vdd) v(clk_src) v(en) v(en_bias) v(replica) v(preset) v(hold) v(arm) i(vseq) i(vclk)
-.tran 1n 1140n
+.tran 1n 1140n uic
 
 .control
 run
-let half = v(vdd)[0] / 2
+let half = v(vdd)[length(v(vdd)) - 1] / 2
 let cycle = 20n
 
 * wake order
@@ -89,7 +89,7 @@ meas tran seq_sleep  avg i(vseq)    from=1040n to=1140n
 meas tran clk_sleep  avg clock_power from=1040n to=1140n
 let seq_active_ua      = -seq_active * 1e6
 let seq_sleep_ua       = -seq_sleep * 1e6
-let seq_clock_sleep_ua = clk_sleep / v(vdd)[0] * 1e6
+let seq_clock_sleep_ua = clk_sleep / (2 * half) * 1e6
 
 * verdict
 * The control language reads < and > as redirection, so lt and gt here.
