@@ -86,7 +86,10 @@ meas ac phase_cross  find loopph at=crossover_hz
 let phase_margin_deg = 180 + phase_cross
 echo "phase_margin_deg = $&phase_margin_deg"
 
+* preset is high only while hold is, so the fast gear runs with the
+* load filter shorted.
 alter vpre dc = $rail
+alter vhold dc = $rail
 echo "gear = fast"
 ac dec 40 1k 10g
 let loopgain = -v(vl_fb)/v(vl_amp)
@@ -97,6 +100,7 @@ meas ac phase_cross  find loopph at=crossover_hz
 let phase_margin_deg = 180 + phase_cross
 echo "phase_margin_deg = $&phase_margin_deg"
 alter vpre dc = 0
+alter vhold dc = 0
 
 .endc
 

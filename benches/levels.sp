@@ -98,6 +98,7 @@ foreach gear slow fast
   strcmp slow $gear slow
   if $slow <> 0
     alter vpre dc = $rail
+    alter vhold dc = $rail
     op
   end
   echo "gear = $gear"

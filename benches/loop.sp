@@ -98,7 +98,10 @@ echo "phase_margin_deg = $&phase_margin_deg"
 echo "gain_margin_db = $&gain_margin_db"
 echo "crossover_mhz = $&crossover_mhz"
 
+* preset is high only while hold is, so the fast gear runs with the
+* load filter shorted.
 alter vpre dc = $rail
+alter vhold dc = $rail
 echo "gear = fast"
 ac dec 40 1k 10g
 let loopgain = -v(vl_fb)/v(vl_amp)
@@ -117,6 +120,7 @@ echo "crossover_mhz = $&crossover_mhz"
 let fast_crossover_mhz = crossover_mhz
 echo "fast_crossover_mhz = $&fast_crossover_mhz"
 alter vpre dc = 0
+alter vhold dc = 0
 
 * closed loop, hotspot current into det
 alter lbreak = 1e-12
