@@ -971,6 +971,39 @@ tail (-170 mV, 11 % of its current lost), the fbamp tails (-95 mV, 5 %)
 and the input device (-40 mV, with 9.5 UT of Vds left). At ff_hot vload
 sat 72 mV above the fbamp's range before Xload_v was lengthened.
 
+8.1 Crossed corners on the final front end
+------------------------------------------
+
+``make crossed`` writes the scratch configuration into ``build/crossed``
+and runs the benches below at the six crossings, on the schematic. The
+table gives the first run, at commit ffcac7f (the circuits of commit
+97bedf6, with the load filter), without mismatch unless named.
+
+==========  ===============================================================
+Bench       Result at the crossings
+==========  ===============================================================
+bias        14.87 to 15.24 uA with two samples a corner, met
+loop        fast gear 32.6 deg at ss with bcs passives, cold (8.1 MHz);
+            53 deg or more at the other crossings, slow gear 79 deg or more
+startup     740 to 986 ns, open as at the locked corners
+quench      dead time 16.5 ns at ss, 1.32 V, -40 C and 15.6 ns at ss with
+            bcs passives, cold, over the plan's 15 ns; 11.1 to 14.7 ns at
+            the other crossings
+levels      no figures: the deck still named the DAC's units one by one
+seqcells    no figures at ss, 1.32 V, -40 C and at ss with bcs passives,
+            cold: the flops found no operating point
+train       a photon counted twice at ss, 1.32 V, -40 C and at ff with wcs
+            passives, cold, four at ss with bcs passives, cold; 0 events at
+            the three other crossings
+==========  ===============================================================
+
+seqcells now ramps its supplies from zero with uic, as the channel decks
+do, and gives the wake order at every crossing (commit 0b19e34). The load
+filter raised the fast gear's crossover, and the loop bench now runs the
+fast gear with hold high, as the channel does. The fast gear serves only
+while preset is high, so 32.6 deg there gives a ringing settle during the
+wake, not an unstable armed channel. It is listed as open.
+
 9 Last changes
 ==============
 
