@@ -22,10 +22,12 @@ Iph     0   photon pulse(0 1u {first} 20p 20p 100p {period} {photons})
 Xh      vdd 0 en photon det count arm harness
 
 * The pad rings near 560 MHz after the shunt opens, so the step is held
-* to 0.25 ns, where halving it leaves count, latency and latching as they
-* are. A 1 ns step let the wire nucleate again on the undersampled ring,
-* and met 'timestep too small' at the bench reference.
-.param tmax = 0.25n
+* to 0.1 ns. A 1 ns step let the wire nucleate again on the undersampled
+* ring, and met 'timestep too small' at the bench reference. Steps of
+* 0.125 and 0.25 ns let the detector model start a hotspot with no photon
+* and the wire at 15.5 uA, on the extracted core; 0.0625 ns counts as
+* 0.1 ns does.
+.param tmax = 0.1n
 .options method=gear reltol=1e-3
 .save v(vdd) v(count) v(arm) v(en) v(det) i(vdd) i(v.xh.xref.viref) i(v.xh.xdet.vphoton) i(v.xh.xdet.vwire)
 .tran 1n {tstop} 0 {tmax} uic

@@ -23,10 +23,12 @@ Iph     0   photon pwl(0 0 {tphoton} 0 {tphoton + 20p} 1u {tphoton + 120p} 1u {t
 Xh      vdd 0 en photon det count arm harness
 
 * The pad rings near 560 MHz after the shunt opens, so the step is held
-* to 0.25 ns, where halving it leaves count, latency and latching as they
-* are. A 1 ns step let the wire nucleate again on the undersampled ring,
-* and met 'timestep too small' at the bench reference.
-.param tmax = 0.25n
+* to 0.1 ns. A 1 ns step let the wire nucleate again on the undersampled
+* ring, and met 'timestep too small' at the bench reference. Steps of
+* 0.125 and 0.25 ns let the detector model start a hotspot with no photon
+* and the wire at 15.5 uA, on the extracted core; 0.0625 ns counts as
+* 0.1 ns does.
+.param tmax = 0.1n
 .options method=gear reltol=1e-3
 .save v(count) v(arm) i(v.xh.xdet.vwire)
 .tran 1n 980n 0 {tmax} uic

@@ -36,10 +36,12 @@ while the pad rings after release.
 ## 2 Results
 
 The table below gives each row of the specification with its figure. The
-whole-channel rows come from the schematic; the amplifier, fbamp and
+whole-channel rows come from the schematic. The amplifier, fbamp and
 comparator are also drawn and pass DRC and LVS in their own
-configurations, but the whole channel on the extracted core still counts
-the first photons twice, so it is not signed off on them yet.
+configurations. On the extracted core the channel counts every photon
+once at four corners, but at ss_hot the front end has not settled when
+arm rises, so the whole channel is not signed off on the drawn blocks
+yet.
 
 | Row | Limit | Figure (schematic) | Run | Status |
 |---|---|---|---|---|
@@ -73,7 +75,21 @@ lost their port wire loads to the top level after that).
 |---|---|---|---|---|
 | amp | gain from gate to aout at 30 MHz | 28 dB | met at all five corners | met |
 | fbamp | load loop phase margin, both gears | 45 deg | met at all five corners | met |
-| comparator | offset, 3 sigma of 30 samples at tt | 31.8 mV | -40.5 to +25.1 mV | open |
+| comparator | offset, 3 sigma of 30 samples at tt | 31.8 mV | -18.9 to +17.5 mV | met |
+
+The comparator's figure is from `signoff run signoff/comparator.toml` on
+the present circuit. The comparator was resized and the latch given a
+ready flag after the CI run above (design notes, sections 3.2 to 3.5), and
+the rows below were run again with `signoff sim` on that circuit, on the
+schematic and on the extracted core (`-D drawn=build/layout/{cell}.gds`).
+The other rows of the first table were not run again.
+
+| Row | Limit | Schematic | Extracted core | Run |
+|---|---|---|---|---|
+| Photons counted once, no latching, typical | 0 events | 0 events | 0 events | `train`, tt |
+| Photons counted once, no latching, every corner | 0 events | 0 at all five corners | 0 at tt, ss_cold, ff_cold and ff_hot; 25 at ss_hot (12 latched) | `train` |
+| Active power at 12.5 MHz, typical | 100 uW | 81.1 uW | 81.5 uW | `train`, tt |
+| Dead time of the quench cycle | 15 ns | 12.3 ns at ss_cold | 10.3 to 13.6 ns | `quench` |
 
 Rows that are not met are listed in `signoff/pending` with their reason,
 and the CI run prints every corner into `build/signoff/*/spec/table.md`.
