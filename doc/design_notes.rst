@@ -612,6 +612,11 @@ ff_cold     0          0
 ff_hot      0          0
 ==========  =========  ==============
 
+On both views ``train20`` at tt counted every photon once, ``wake`` at tt
+read 877 ns (schematic) and 878 ns (extracted core), and ``quench`` at
+ss_cold gave a dead time of 12.3 ns (schematic) and 13.6 ns (extracted
+comparator).
+
 At ss_hot on the extracted core, aout was still at 0.33 V and rising at
 0.2 mV/ns when arm rose at 846 ns, so fire was high at arm. The latch
 counted once at arm, and with fire still high and ready clear it did not

@@ -89,7 +89,9 @@ The other rows of the first table were not run again.
 | Photons counted once, no latching, typical | 0 events | 0 events | 0 events | `train`, tt |
 | Photons counted once, no latching, every corner | 0 events | 0 at all five corners | 0 at tt, ss_cold, ff_cold and ff_hot; 25 at ss_hot (12 latched) | `train` |
 | Active power at 12.5 MHz, typical | 100 uW | 81.1 uW | 81.5 uW | `train`, tt |
-| Dead time of the quench cycle | 15 ns | 12.3 ns at ss_cold | 10.3 to 13.6 ns | `quench` |
+| Enable to first valid count, typical | 1000 ns | 877 ns | 878 ns | `wake`, tt |
+| Stretch: 20 MHz train, typical | 0 events | 0 events | 0 events | `train20`, tt |
+| Dead time of the quench cycle (plan) | 15 ns | 12.3 ns at ss_cold | 10.3 to 13.6 ns | `quench` |
 
 Rows that are not met are listed in `signoff/pending` with their reason,
 and the CI run prints every corner into `build/signoff/*/spec/table.md`.
