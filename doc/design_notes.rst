@@ -845,9 +845,11 @@ With the ready flag and the shorter T_d of section 3.5, ``train`` on the
 extracted core at 0.25 ns counted 2 repeats at tt and 3 events at
 ff_cold, and at 0.125 ns one repeat at ff_cold. Each began with a hotspot
 in the wire with no photon and the wire at 15.5 uA against 18.5 uA to
-switch, so none is a property of the circuit. The decks now step at most
-0.1 ns. At ff_cold on the extracted core, 0.1 ns counted all 12 photons
-once and 0.0625 ns the first 5 once.
+switch, so none is a property of the circuit. At ff_cold on the
+extracted core, 0.1 ns counted all 12 photons once and 0.0625 ns the first
+5 once. These runs kept trtol at 1. The schematic view, which CI runs,
+keeps 0.25 ns with the pair of the table below, and the extracted core
+waits for its own pair with trtol at 7 (row extracted_rows).
 
 A step of 0.25 ns cost less CPU than 1 ns did at tt (3.2 against 4.0
 minutes), because the finer step kept Newton out of its failures. The dark
