@@ -38,9 +38,8 @@ Xw_rst   rst      vss cparasitic c=3f
 Xw_q     quench   vss cparasitic c=5f
 Xw_rep   replica  vss cparasitic c=5f
 
-* Routes between the blocks on det, aout and vload. A drawn block's
-* extraction holds only its own wiring, and no layout draws the routes
-* between blocks yet, so these stay on the extracted core too.
+* Wire loads of the drawn blocks' ports, kept here since a drawn block's
+* own schematic must hold only what its layout draws.
 Xw_det   det      vss cparasitic c=6f
 Xw_aout  aout     vss cparasitic c=5f
 Xw_vl    vload    vss cparasitic c=3f

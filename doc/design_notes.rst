@@ -565,71 +565,66 @@ the wake run of ``benches/bias.sp`` at tt the wire current settles within
 
 The comparator follows section 4.2.5 of the thesis "Cryo-CMOS Readout of
 SNSPDs for Diamond-based Quantum Computers". A PMOS pair in its own well
-takes 12 uA from four units of three times the pb unit. The aout side is
-four copies of the threshold side, as is its NMOS load, so the output
-branch carries four fifths of the tail. The stage output feeds a first
-inverter with a weak PMOS and a second inverter, so fire is high while
-aout is below vref_cmp.
+takes 8 uA from four units of twice the pb unit. The aout side is four copies of the
+threshold side, as is its NMOS load, so the output branch carries four
+fifths of the tail. The stage output feeds a low-threshold inverter and a
+second inverter, so fire is high while aout is below vref_cmp.
 
-The pair unit is 1 um by 0.3 um and the load unit 0.3 um by 1 um. With
-the earlier 0.6 um by 0.2 um pair and 0.5 um by 0.5 um load, the trip
-point spread was -40.5 to +25.1 mV at three sigma (extracted), against the
-comparator's share of 31.8 mV. Runs with the mismatch of one device type
-switched off at a time (60 seeds, 1 um by 0.3 um pair) put 9 mV of sigma
-on the NMOS load and 4 mV on the pair, because the load ran at about the
-pair's gm. The narrow, long load unit runs at two thirds of the pair's gm
-on 0.3 um2. The mean had sat 7 to 11 mV below vref_cmp, because stage
-balances near 0.37 V while the first inverter tripped at 0.49 V, and the
-stage gain is only about 15. Its PMOS is now 1 um long, which puts the
-inverter's trip at the stage level at balance (0.42 V at tt). The larger
-devices slowed the first crossing by about 0.5 ns, so the tail went from
-8 to 12 uA, which restored the delay.
+The comparator figures at tt are listed below. The threshold and offset
+come from a DC sweep of aout with vref_cmp at 0.35 V and pb from a bench
+diode, with 20 mismatch seeds.
 
-The comparator figures are listed below. The trip point comes from
-``benches/comparator_offset.sp`` (DC sweep of aout, vref_cmp at 0.35 V),
-the delay from ``quench`` on the extracted comparator, and the input
-capacitance from an AC probe of the comparator alone at 10 MHz (a
-hand-run deck, not kept).
+=========================================  ==============
+Figure                                     tt
+=========================================  ==============
+Current                                    4.4 uA
+Trip point, no mismatch                    0.339 V
+Trip point over 20 seeds, mean             0.336 V
+Trip point over 20 seeds, sigma            13.2 mV
+Input capacitance at aout = 0.50 V         2.6 fF
+Input capacitance at the trip point        17.9 fF
+=========================================  ==============
 
-=========================================  ===============  ===============
-Figure                                     tt               other corners
-=========================================  ===============  ===============
-Tail current                               12 uA
-Trip point against vref_cmp, no mismatch   +0.3 mV          -3.2 to +3.5 mV
-Trip point, 3 sigma of 30 samples          -18.9, +17.5 mV
-Input capacitance at aout = 0.50 V         5.7 fF
-Crossing to fire, 100 mV/ns ramp           3.34 ns          2.93 to 3.70 ns
-=========================================  ===============  ===============
+Three sigma of the trip point is 40 mV against the 45 mV allowed, and the
+trip point sits 11 mV to 14 mV below vref_cmp. The input capacitance is
+small while idle and rises near the trip point, where the stage swings.
 
-The three-sigma figure is from ``signoff run signoff/comparator.toml`` on
-the extracted comparator, and the schematic gave -20.3 to +21.3 mV. The input
-capacitance at idle, 3 fF more than before, is overlap of the wider aout
-side, and it costs the amplifier about 0.5 dB of gain at 30 MHz (amp row,
-29.1 dB worst at ss_hot against 29.6 dB before, ``signoff sim
-signoff/amp.toml gain``, schematic comparator on the extracted
-amplifier). In a DC run of the
-comparator alone at ss_cold (a hand-run deck, not kept) the tail keeps
-88 mV of Vds with aout at 0.5 V, against 85 mV before.
+3.2.1 Second attempt at the offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparator's offset row failed with the sizes above (-40.5 to +25.1 mV
+against 31.8 mV, extracted, CI run of commit 1e85aea). A second design
+(commit b60ada5) built the pair from 1 um by 0.3 um units and the load
+from 0.3 um by 1 um units, moved the first inverter's trip to the stage's
+balance and raised the tail to 12 uA. Switching off one device type's
+mismatch at a time had shown the NMOS load to set most of the spread.
+Its offset met the row (-18.9 to +17.5 mV, extracted, 473 um2). It came
+with a latch that counts only a fresh rise of fire (a ready flag) and a
+T_d of 4 ns, which counted every photon once on the schematic at a 0.1 ns
+step with trtol of 1. Merged with the load filter of section 2.7 at a
+0.25 ns step, the ready flag was cleared by q_n's dip while the latch
+was still setting, so the count was lost and the wire latched at tt,
+ff_cold and ff_hot (``train``, commit a057d5e). Cleared from count_n it
+still latched at tt and ff_hot. With the first latch and delay kept, the
+new comparator repeated one photon at ss_cold and one at ff_cold, in runs
+with trtol at 7, which repeats photons at ss_cold on its own (section
+4.3), so these runs do not separate the two causes. The first comparator,
+latch and delay are kept, and the row stays open.
 
 3.3 Latch and delay
 -------------------
 
-The latch is a NAND set-reset pair with a ready flag. The set input is a
-three-input NAND of fire, ready and reset_n, where reset_n is low while
-the delay output is high or arm is low, so a reset always wins and fire
-cannot set the latch during blanking. Q clears ready, and ready is set
-again only when fire is low while Q, the delay output and so the blanking
-are all low. A count therefore needs a rising fire after the channel is
-idle, and one crossing of aout gives one count however long fire stays
-high. Q drives count through two inverters sized for the pin and a buffer
-input, and quench is Q or hold through a NOR and an inverter sized for
-30 fF.
+The latch is a NAND set-reset pair. The set input is a three-input NAND of
+fire, the inverted delay output and arm, so a reset always wins and fire
+cannot set the latch while the delay output is high or arm is low. Q drives
+count through two inverters sized for the pin and a buffer input, and
+quench is Q or hold through a NOR and an inverter sized for 30 fF.
 
 The delay is two current-starved inverters, each loading a 6 fF MIM
 capacitor, with two restoring inverters after each. Each edge passes one
 ramp charged from pb and one discharged from a local NMOS sink, so both
 edges see nearly the same delay. The starve current of each ramp is one
-subcircuit parameter, ``starve`` in uA (2.9 gives T_d = 4.1 ns at tt, and
+subcircuit parameter, ``starve`` in uA (2.4 gives T_d = 4.0 ns at tt, and
 T_d scales about as its inverse). In sleep both starve devices are off, so a
 unit mirror against a weak pull-up flags sleep and clamps each ramp to its
 idle level. The delay draws 1.1 uA of static current at tt; the latch draws
@@ -638,106 +633,53 @@ only switching current.
 3.4 Quench cycle
 ----------------
 
-The quench cycle at each corner is given below, from ``quench`` on the
-extracted comparator with the ready flag and a starve current of 2.9 uA.
-aout is a PWL ramp at 100 mV/ns through 10 kOhm of rppd into 30 fF, and
-the bias block makes pb. t_fire and t_q are timed from the threshold
-crossing of aout. Width is the count pulse, which is T_d, blank the time
-from Q falling to the delay output falling, and dead the time from the
-crossing to the end of blanking.
+The quench cycle at each corner is given below, from ``benches/quench.sp``
+on the schematic at commit 86111f7 (comparator tail 8 uA, starve current
+2.2 uA). aout is a PWL ramp at 100 mV/ns through 10 kOhm of rppd into
+30 fF, and the bias block makes pb. t_fire and t_q are timed from the
+threshold crossing of aout. Width is the count pulse, which is T_d, blank
+the time from Q falling to the delay output falling, and dead the time from
+the crossing to the end of blanking.
 
 ===========  ======  =======  ======  =======  ======
 Figure (ns)  tt      ss_cold  ss_hot  ff_cold  ff_hot
 ===========  ======  =======  ======  =======  ======
-t_fire       3.34    2.93     3.68    2.97     3.70
-t_q          3.71    3.44     4.32    3.20     4.07
-width        4.09    5.28     4.51    3.90     3.63
-blank        3.47    4.92     3.92    3.27     2.90
-dead         11.23   13.59    12.69   10.34    10.57
+t_fire       1.72    1.60     1.75    1.67     1.82
+t_q          2.02    2.07     2.23    1.88     2.05
+width        5.38    7.01     5.96    5.08     4.75
+blank        4.69    6.87     5.32    4.39     3.93
+dead         12.05   15.90    13.45   11.33    10.70
 ===========  ======  =======  ======  =======  ======
 
 At every corner a second crossing during the reset or blanking was not
 counted, a photon 100 ns later was counted again, and a crossing with arm
-low made fire rise but no count. The dead time is under the plan's 15 ns
-at every corner. With the earlier starve current of 2.0 uA it was 15.0 ns
-at tt and 18.7 ns at ss_cold on the extracted comparator, since the
-starved delay runs 30 % slow at ss_cold.
+low made fire rise but no count. T_d is about 5 ns rather than the plan's
+4 ns. At a starve current of 2.8 uA (T_d 4.1 ns at tt) the whole channel
+counted the first three photons of the train twice at ff_cold, 7.5 ns after
+each, because the pad's ring after the shunt opens held aout below the
+threshold past the blanking (``train`` at ff_cold, 3 repeats; 2.4 uA gave 1
+repeat, 2.2 uA none). Once the amplifier's wire loads were back in the
+schematic, 2.2 uA repeated the first photon after arm at ff_cold, and the
+starve current is now 2.0 uA (``train`` at ff_cold and ff_hot, 0 events,
+commit fd65691 with that change). At 2.0 uA T_d is 6.0 ns at tt and 7.6 ns
+at ss_cold, and the dead time is 13.3 ns at tt and 17.2 ns at ss_cold,
+2.2 ns over the plan's 15 ns budget, since the starved delay runs 30 %
+slow there (``quench``). The table above is at 2.2 uA.
 
-3.5 One count per crossing
---------------------------
+With the first cut's 4 uA tail the comparator took 6.7 ns to fire once the
+11 fF of drawn wiring on its stage node was in place, and the extracted
+core counted photons twice at tt. With 11 fF added on stage in the bench
+(a run of ``quench.sp`` with that capacitor, not kept) the 4 uA comparator
+missed the first crossing at tt and ss_cold, and the 8 uA one fired in 2.5
+to 2.7 ns from ss_cold to ff_cold.
 
-With the drawn amplifier, fbamp and comparator in place of their
-schematics, the first one or two photons after arm were counted twice at
-tt, ss_cold and ff_cold (``train`` on the extracted core, starve current
-2.0 uA). At tt the first photon took aout from its baseline of 0.55 V down
-to 0.05 V, and aout then recovered at 30 to 40 mV/ns, so it stayed below
-vref_cmp for 10.6 ns after the crossing. The stage node had meanwhile
-risen to 0.84 V, and on that slow ramp the comparator needed another
-3.7 ns to release, so fire fell 14.3 ns after the crossing, 0.8 ns after
-the blanking had ended, and the latch set again. Later photons were
-counted once because the baseline of aout climbs by 70 to 170 mV a photon
-early in the train, so aout recovers through the threshold sooner. The
-first photon after arm sees the lowest baseline. At ss_cold the baseline
-was 0.47 V and fire fell only 0.2 ns before the end of blanking. The
-climb reaches 1.1 V by the sixth photon at ff_cold, far past the plan's
-budget of 45 mV for the shift between dark and 12.5 MHz, which is a
-matter for the amplifier's load loop and is not mended here.
-
-The blanking cannot be lengthened to cover this, because the dead time
-was already over 15 ns at ss_cold, and a faster comparator would not
-help alone, because at a dead time under 15 ns aout is itself still below
-the threshold when the blanking ends at ss_cold. The latch therefore
-counts edges of fire rather than its level, through the ready flag of
-section 3.3. A flag that is set by fire low at any time after the reset
-would also be set by a fire that falls and rises again during the
-blanking, and would then count a second crossing made by the pad's ring.
-The flag is set only while the channel is idle, so a fire that is high at
-the end of blanking, for whatever reason, is not counted. With the flag
-the starve current went from 2.0 to 2.9 uA, which brings the dead time
-under 15 ns at every corner.
-
-The events of ``train`` on the present circuit are given below, from
-``signoff sim`` with a maximum step of 0.1 ns. The extracted core is the
-drawn amplifier, fbamp and comparator with the rest as schematics.
-
-==========  =========  ==============
-Corner      Schematic  Extracted core
-==========  =========  ==============
-tt          0          0
-ss_cold     0          0
-ss_hot      0          25
-ff_cold     0          0
-ff_hot      0          0
-==========  =========  ==============
-
-On both views ``train20`` at tt counted every photon once, ``wake`` at tt
-read 877 ns (schematic) and 878 ns (extracted core), and ``quench`` at
-ss_cold gave a dead time of 12.3 ns (schematic) and 13.6 ns (extracted
-comparator).
-
-At ss_hot on the extracted core, aout was still at 0.33 V and rising at
-0.2 mV/ns when arm rose at 846 ns, so fire was high at arm. The latch
-counted once at arm, and with fire still high and ready clear it did not
-count the first photon. That photon found the shunt open and the wire
-latched, so all 12 photons were missed. A level-set latch would count
-again at every end of blanking in that state (not run). The front end is not
-at its point at arm there, which the comparator and latch cannot mend,
-and the cause in the extracted amplifier and fbamp was not looked for.
-
-The first whole-channel runs with the flag counted a few photons again,
-16 ns apart, at tt and ff_cold. Each repeat began with a hotspot in the
-wire with no photon, at the step where fire fell, and it went away with a
-finer time step (section 4.3).
-
-3.6 Not run
+3.5 Not run
 -----------
 
 The bias row was run with mismatch at tt and ss_cold only, and the
-comparator offset at tt only, as its row asks. ``benches/bias.sp`` with
-the real shunt ran without mismatch at the five corners. The comparator
-delay was not run at 50 or 150 mV/ns. After the changes of sections 3.2
-to 3.5, ``sleep``, ``dark``, ``jitter``, ``loop``, ``startup``, ``levels``
-and ``wake_step`` were not run again.
+comparator offset at tt only. ``benches/bias.sp`` with the real shunt ran
+without mismatch at the five corners. The comparator delay was not run at
+50 or 150 mV/ns, and no part of this section ran in the whole readout.
 
 4 Integration
 =============
@@ -829,7 +771,7 @@ The whole-channel decks first stepped at most 1 ns with reltol = 1e-3. That
 undersampled the pad's ring after the shunt opened (Lk with about 200 fF
 rings near 560 MHz), so the wire nucleated again on the ring at ff_cold,
 and at tt, ss_cold and ff_cold the train stopped with a time step too small
-at the bench reference line. The decks then stepped at most 0.25 ns (the
+at the bench reference line. The decks now step at most 0.25 ns (the
 ``tmax`` parameter of ``train``, ``train20``, ``wake`` and ``wake_step``).
 The convergence pair of ``train`` at ff_cold, commit c470429, is given
 below.
@@ -840,16 +782,6 @@ Maximum step   Counts  Events  Latched  Mean latency   Max latency   CPU
 0.25 ns        12      0       0        5.201 ns       5.469 ns      4.7 min
 0.125 ns       12      0       0        5.192 ns       5.458 ns      5.4 min
 =============  ======  ======  =======  =============  ============  =========
-
-With the ready flag and the shorter T_d of section 3.5, ``train`` on the
-extracted core at 0.25 ns counted 2 repeats at tt and 3 events at
-ff_cold, and at 0.125 ns one repeat at ff_cold. Each began with a hotspot
-in the wire with no photon and the wire at 15.5 uA against 18.5 uA to
-switch, so none is a property of the circuit. At ff_cold on the
-extracted core, 0.1 ns counted all 12 photons once and 0.0625 ns the first
-5 once. These runs kept trtol at 1. The schematic view, which CI runs,
-keeps 0.25 ns with the pair of the table below, and the extracted core
-waits for its own pair with trtol at 7 (row extracted_rows).
 
 A step of 0.25 ns cost less CPU than 1 ns did at tt (3.2 against 4.0
 minutes), because the finer step kept Newton out of its failures. The dark
@@ -862,11 +794,13 @@ stepping found the latched wire at ss_cold and ss_hot (det at 110 mV), and
 the deck stops on a wire above 5 mV.
 
 ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, and
-the sequencer's bridges are XSPICE devices, so the whole-channel decks ran
-with seven times the truncation-error control of the others. The
-configuration now sets xtrtol to 7. ``train`` at tt then counts as before
-(12 counts, 0 events, 3.759 against 3.764 ns mean latency) in 183 instead
-of 255 CPU-seconds. The DAC's binary units are now one device a bit, with
+the sequencer's bridges are XSPICE devices. With xtrtol set to 7,
+``train`` at tt counted as before (12 counts, 0 events, 3.759 against
+3.764 ns mean latency) in 183 instead of 255 CPU-seconds, and the pair
+below at ff_cold held. At ss_cold, though, it counted one to three photons
+twice, where trtol of 1 counts every photon once (``train`` at ss_cold,
+commit 5dbf6d0 with and without xtrtol), so the decks keep ngspice's trtol
+of 1. The DAC's binary units are now one device a bit, with
 the units as its fingers, so that the kit draws each bit's offset over its
 whole area, as the average of separate units did. The sinks keep their
 separate resistors, since one wide rppd of the same length drops 0.9 %
@@ -879,7 +813,7 @@ now lets en fall at 400 ns and reads the idle currents 240 ns later, as
 before, with 0.946 against 0.947 uA at ff_hot.
 
 The table gives the convergence pair of ``train`` at ff_cold with these
-changes (commit 3990403). Before them, on the circuits of commit f4967a1,
+changes and trtol at 7 (commit 3990403), which was not kept. Before them, on the circuits of commit f4967a1,
 a 0.5 ns step stopped at ff_cold with a time step too small at 1.37 us
 (``train``) and counted two photons twice (``train20``), so the step
 stays at 0.25 ns.
@@ -984,20 +918,17 @@ analog with DRC, LVS, capacitance extraction and one row.
 =============  =========  =====  =====  ==========================================
 Block          Area       DRC    LVS    Row on the extracted block
 =============  =========  =====  =====  ==========================================
-comparator     473 um2    clean  match  offset at tt, 3 sigma of 30 samples:
-                                        -18.9 to +17.5 mV against +-31.8 mV, met
+comparator     430 um2    clean  match  offset at tt, 3 sigma of 30 samples:
+                                        -40.5 to +25.1 mV against +-31.8 mV, open
 amp            12562 um2  clean  match  gain at 30 MHz, at least 28 dB, met
 fbamp          5456 um2   clean  match  phase margin in both gears, met
 =============  =========  =====  =====  ==========================================
 
-The amplifier and fbamp figures are from ``signoff run`` of each
-configuration at commit 16b25f9, and the comparator's from ``signoff run
-signoff/comparator.toml`` on the circuit of section 3.2. The comparator's
-offset limit splits the 45 mV that the comparator and fbamp offsets may
-take at 3 sigma into 45/sqrt(2) mV each. The comparator's pair and load
-are each one row with the single device at the centre of four and a dummy
-at each end. Its pair sits at the top and the tail row at the bottom, so
-that stage reaches only the two channels around the load row.
+The figures are from ``signoff run`` of each configuration at commit
+16b25f9. The comparator's offset limit splits the 45 mV that the comparator
+and fbamp offsets may take at 3 sigma into 45/sqrt(2) mV each. The
+comparator's systematic trip point sits 11 mV below vref_cmp, and its
+random offset has a sigma of about 12 mV with its 0.12 um2 devices.
 
 The failures met in drawing are listed below.
 
@@ -1021,11 +952,6 @@ The failures met in drawing are listed below.
 * The comparator's stage node carries 11 fF of drawn wiring, which took
   its delay from 3.6 to 6.7 ns on the 4 uA tail, and the extracted core
   counted photons twice at tt. The tail is now 8 uA.
-* Moving the output inverters out of the stage channels left the stage
-  wiring at 11.5 fF, most of it against source and vss along the Metal3
-  tracks and Metal2 stubs of the router, and put 6.3 fF on mirror. The
-  larger pair and load on that wiring missed the 3 ns pulse of ``quench``
-  with the 8 uA tail, and the tail is now 12 uA.
 
 8 Crossed corners
 =================
@@ -1075,7 +1001,9 @@ sat 72 mV above the fbamp's range before Xload_v was lengthened.
 ``make crossed`` writes the scratch configuration into ``build/crossed``
 and runs the benches below at the six crossings, on the schematic. The
 table gives the first run, at commit ffcac7f (the circuits of commit
-97bedf6, with the load filter), without mismatch unless named.
+97bedf6, with the load filter, and trtol at 7, which section 4.3 found to
+repeat photons at ss_cold on its own), without mismatch unless named. The
+train row was not run again with trtol of 1.
 
 ==========  ===============================================================
 Bench       Result at the crossings
@@ -1116,20 +1044,11 @@ channel then counted on its own for 120 ns after arm (``train`` at ss_hot,
 3 uA of its copy moves it, and was removed. Both wait for a pload filter
 with its own bypass, as gfilt has.
 
-The wire loads of the drawn blocks' ports (det, aout, vload) sit in
+The wire loads of the drawn blocks' ports (det, aout, vload) now sit in
 ``circuits/urbeam.sp``, since the kit's LVS refuses a cparasitic element in
-a block that is drawn. ``signoff/urbeam.toml`` holds layout keys for the
-amplifier, fbamp and comparator, which stay empty unless ``signoff sim``
-is given ``-D drawn=build/layout/{cell}.gds``. They stay empty in CI
-until the extracted core meets the counted row at ss_hot (section 3.5).
-The extracted netlists carry the blocks' own port wiring: 18 fF
-on det in the amplifier, 16 fF on aout over the three blocks and 50 fF on
-vload with the compensation capacitor's plate. The 14 fF in
-``circuits/urbeam.sp`` stays on both views and stands for the routes
-between the blocks, which no layout draws yet. On the schematic view the
-blocks' own port wiring is therefore not counted. The benches that
-instantiate the blocks directly (``loop``, ``startup``, ``jitter``,
-``levels``) run without the 14 fF.
+a block that is drawn, and the whole channel still runs on the schematic.
+The benches that instantiate the blocks directly (``loop``, ``startup``,
+``jitter``, ``levels``) run without those 14 fF.
 
 10 Behavioural model
 ====================

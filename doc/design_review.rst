@@ -230,7 +230,7 @@ table below keeps every finding with its fix and the run that covers it.
        count the wire's false re-nucleation.
      - A 0.25 ns maximum step.
      - ``train`` at ff_cold with 0.25 ns and 0.125 ns: 12 counts, 0 events
-       and a mean latency of 5.20 and 5.19 ns (commit c470429), and with
-       trtol kept at 7 beside the sequencer's bridges 4.04 and 4.01 ns
-       (commit 3990403, 131 and 160 CPU-seconds). A 0.5 ns step stops at
-       ff_cold with a time step too small at 1.37 us.
+       and a mean latency of 5.20 and 5.19 ns (commit c470429). A 0.5 ns
+       step stops at ff_cold with a time step too small at 1.37 us. trtol
+       kept at 7 beside the sequencer's bridges held the pair at ff_cold
+       but repeated photons at ss_cold, so it was not kept.

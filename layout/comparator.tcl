@@ -5,9 +5,9 @@
 source [file join [file dirname [file normalize [info script]]] rows.tcl]
 
 # ---------------------------------------------------------------- sizes
-set tail   {3.0 2.0}
-set pair   {1.0 0.3}
-set load   {0.3 1.0}
+set tail   {2.0 2.0}
+set pair   {0.6 0.2}
+set load   {0.5 0.5}
 
 proc unit {name type size drain gate source} {
     return [list mos $name $type {*}$size $drain $gate $source]
@@ -16,10 +16,19 @@ proc unit {name type size drain gate source} {
 load comparator
 
 # ---------------------------------------------------------------- rows
-# The pair sits on top and the tail row at the bottom, so that stage
-# reaches only the two channels around the load row. Stage carried
-# 11 fF of wiring when the tail row and the output inverters sat
-# between its pins.
+# Tail units and the output PMOS share the vdd well.
+rows::row tail pmos [list \
+    {tap vdd} \
+    [unit dummy_t1 sg13_lv_pmos $tail vdd vdd vdd] \
+    [unit tail1 sg13_lv_pmos $tail source pb vdd] \
+    [unit tail2 sg13_lv_pmos $tail source pb vdd] \
+    [unit tail3 sg13_lv_pmos $tail source pb vdd] \
+    [unit tail4 sg13_lv_pmos $tail source pb vdd] \
+    [unit dummy_t2 sg13_lv_pmos $tail vdd vdd vdd] \
+    {space 0.4} \
+    [unit inv1_p sg13_lv_pmos {0.3 0.3} stage_n stage vdd] \
+    [unit inv2_p sg13_lv_pmos {1.0 0.13} fire stage_n vdd] \
+    {tap vdd}]
 
 # Pair in its own well on source, the single device at the centre of four.
 rows::row pair pmos [list \
@@ -47,20 +56,6 @@ rows::row load nmos [list \
     [unit inv1_n sg13_lv_nmos {1.0 0.13} stage_n stage vss] \
     [unit inv2_n sg13_lv_nmos {0.5 0.13} fire stage_n vss] \
     {tap vss}]
-
-# Tail units and the output PMOS share the vdd well.
-rows::row tail pmos [list \
-    {tap vdd} \
-    [unit dummy_t1 sg13_lv_pmos $tail vdd vdd vdd] \
-    [unit tail1 sg13_lv_pmos $tail source pb vdd] \
-    [unit tail2 sg13_lv_pmos $tail source pb vdd] \
-    [unit tail3 sg13_lv_pmos $tail source pb vdd] \
-    [unit tail4 sg13_lv_pmos $tail source pb vdd] \
-    [unit dummy_t2 sg13_lv_pmos $tail vdd vdd vdd] \
-    {space 0.4} \
-    [unit inv1_p sg13_lv_pmos {0.3 1.0} stage_n stage vdd] \
-    [unit inv2_p sg13_lv_pmos {1.0 0.13} fire stage_n vdd] \
-    {tap vdd}]
 
 rows::build comparator {vdd vss pb aout vref_cmp fire}
 
