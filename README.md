@@ -106,7 +106,8 @@ CPU-minutes, 8 to 11 minutes on three cores; CI does not run it).
 `make layout` draws the amplifier, fbamp and comparator in Magic, and
 `make layout-pictures` renders them into `doc/`. `make detector`,
 `make levels`, `make wake-steps` and `make flow` repeat the design-review
-runs.
+runs, and `make crossed` runs each block's shortest bench at the six
+crossings of the specification's ranges that the locked corners leave out.
 The scripts need Python 3 with numpy and scipy (`requirements.txt`).
 
 `python3 doc/results.py --commit HASH build/signoff/urbeam build/signoff/amp
