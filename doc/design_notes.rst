@@ -605,11 +605,12 @@ step with trtol of 1. Merged with the load filter of section 2.7 at a
 0.25 ns step, the ready flag was cleared by q_n's dip while the latch
 was still setting, so the count was lost and the wire latched at tt,
 ff_cold and ff_hot (``train``, commit a057d5e). Cleared from count_n it
-still latched at tt and ff_hot. With the first latch and delay kept, the
-new comparator repeated one photon at ss_cold and one at ff_cold, in runs
-with trtol at 7, which repeats photons at ss_cold on its own (section
-4.3), so these runs do not separate the two causes. The first comparator,
-latch and delay are kept, and the row stays open.
+still latched at tt and ff_hot. With the first latch and delay kept and
+trtol of 1, the new comparator counts every photon once at ss_cold but
+repeats one at ff_cold (``train``, commit fbfe073 with the comparator of
+commit b60ada5), because its crossing-to-fire delay grew from about 1.7 to
+3.3 ns and fire is still high when the 6 ns blanking ends. The first
+comparator, latch and delay are kept, and the row stays open.
 
 3.3 Latch and delay
 -------------------
