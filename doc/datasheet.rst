@@ -335,42 +335,51 @@ on the pending list with the reason given below the table.
 
 .. results begin (written by doc/results.py)
 
-The table below is written by ``doc/results.py`` from the reports of ``signoff run`` at commit 2ca40e9.
+The table below is written by ``doc/results.py`` from the reports of ``signoff run`` at commit e0c24c8.
 
-===============  ================  =========  ============  =================================  ==========  ================  =============
-Row              Limit             View       Worst corner  Figure                             Margin      Status            Configuration
-===============  ================  =========  ============  =================================  ==========  ================  =============
-counted_typ      max 0 events      none       none          no report read                     none        not run           urbeam
-counted          max 0 events      none       none          no report read                     none        not run           urbeam
-dark             max 0 counts      none       none          no report read                     none        not run           urbeam
-jitter           max 40 ps         none       none          no report read                     none        not run           urbeam
-bias             14 to 16 uA       none       none          no report read                     none        not run           urbeam
-wake             max 1000 ns       none       none          no report read                     none        not run           urbeam
-power            max 100 uW        none       none          no report read                     none        not run           urbeam
-sleep            max 1 uA          none       none          no report read                     none        not run           urbeam
-loop_phase       min 45 deg        none       none          no report read                     none        not run           urbeam
-loop_gain        min 10 dB         none       none          no report read                     none        not run           urbeam
-startup          max 400 ns        none       none          no report read                     none        not run           urbeam
-model_latency    max 15 %          none       none          no report read                     none        not run           urbeam
-sequencer_bench  max 0 failures    none       none          no report read                     none        not run           urbeam
-sequencer_reset  max 0 outputs     none       none          no report read                     none        not run           urbeam
-sequencer_slack  min 0 ns          none       none          no report read                     none        not run           urbeam
-sequencer_route  max 0 violations  none       none          no report read                     none        not run           urbeam
-counted_20mhz    max 0 events      none       none          no report read                     none        not run, stretch  urbeam
-jitter_25ps      max 25 ps         none       none          no report read                     none        not run, stretch  urbeam
-gain             min 28 dB         extracted  ss_hot        29.476 dB                          +1.476 dB   met               amp
-phase            min 45 deg        extracted  ss_cold       50.324 deg                         +5.324 deg  met               fbamp
-offset           -31.8 to 31.8 mV  extracted  tt            -40.478 mV (3sigma of 30 samples)  -8.678 mV   not met           comparator
-===============  ================  =========  ============  =================================  ==========  ================  =============
-
-No report of urbeam was read for this table, so its rows are listed with their limits as not run.
+===============  ================  =========  ============  =================================  =============  ================  =============
+Row              Limit             View       Worst corner  Figure                             Margin         Status            Configuration
+===============  ================  =========  ============  =================================  =============  ================  =============
+counted_typ      max 0 events      schematic  tt            0 events                           +0 events      met               urbeam
+counted          max 0 events      schematic  tt            0 events                           +0 events      met               urbeam
+dark             max 0 counts      schematic  tt sample 1   0 counts                           +0 counts      met               urbeam
+jitter           max 40 ps         schematic  ss_hot        35.508 ps                          +4.492 ps      met               urbeam
+bias             14 to 16 uA       schematic  ff_cold       15.748 uA (3sigma of 20 samples)   +0.2524 uA     met               urbeam
+wake             max 1000 ns       schematic  ss_cold       876.81 ns                          +123.2 ns      met               urbeam
+power            max 100 uW        schematic  tt            76.822 uW                          +23.18 uW      met               urbeam
+sleep            max 1 uA          schematic  ff_hot        0.98046 uA                         +0.01954 uA    met               urbeam
+loop_phase       min 45 deg        schematic  ss_cold       53.027 deg                         +8.027 deg     met               urbeam
+loop_gain        min 10 dB         schematic  ff_cold       20.387 dB                          +10.39 dB      met               urbeam
+startup          max 400 ns        schematic  ss_cold       982.02 ns                          -582 ns        not met           urbeam
+model_latency    max 15 %          schematic  tt            1.7781 %                           +13.22 %       met               urbeam
+sequencer_bench  max 0 failures    logic      none (logic)  0 failures                         +0 failures    met               urbeam
+sequencer_reset  max 0 outputs     logic      none (logic)  0 outputs                          +0 outputs     met               urbeam
+sequencer_slack  min 0 ns          logic      none (logic)  0.0898 ns                          +0.0898 ns     met               urbeam
+sequencer_route  max 0 violations  logic      none (logic)  0 violations                       +0 violations  met               urbeam
+counted_20mhz    max 0 events      schematic  tt            0 events                           +0 events      met, stretch      urbeam
+jitter_25ps      max 25 ps         schematic  ss_hot        35.508 ps                          -10.51 ps      not met, stretch  urbeam
+gain             min 28 dB         extracted  ss_hot        29.476 dB                          +1.476 dB      met               amp
+phase            min 45 deg        extracted  ss_cold       52.13 deg                          +7.13 deg      met               fbamp
+offset           -31.8 to 31.8 mV  extracted  tt            -40.478 mV (3sigma of 30 samples)  -8.678 mV      not met           comparator
+===============  ================  =========  ============  =================================  =============  ================  =============
 
 The rows below are not met, or gave no figure, with the reason that the report gives.
 
-* offset (comparator): 3 sigma of 30 samples at tt runs from -40.5 to +25.1
-  mV against the 31.8 mV share of the threshold budget (extracted); the 0.12
-  um2 reference device sets most of the spread, and larger pair devices add
-  gate capacitance at aout
+* startup (urbeam): three recorded attempts (design notes, section 2.5): the
+  first cut took 510 to 972 ns (CI run of commit 2c740c8), the two-gear
+  front end 497 to 979 ns (CI run of commit 1e85aea), and a larger or gate-
+  switched copy of the stage, boosted or larger fbamp tails took 443 to 966
+  ns; gbias comes 130 to 200 ns after en_bias, the copy misses the balance
+  by 35 to 50 mV of vload at ss_hot, and the fbamp slews vload's 2.2 pF at
+  0.23 V/us, which leaves 80 ns for the slow gear after preset
+* jitter_25ps (urbeam): a stretch row, printed only
+* offset (comparator): two recorded attempts (design notes, section 3.2.1):
+  the present sizes give -40.5 to +25.1 mV against 31.8 mV (3 sigma of 30
+  samples at tt, extracted, CI run of commit 1e85aea); a pair and load sized
+  for matching met the row at -18.9 to +17.5 mV but were not kept, because
+  the latch and delay that came with them lost counts and latched the wire
+  in train, and with the first latch they repeated photons in runs whose
+  trtol of 7 repeats photons on its own
 
 The drawn blocks have the areas below, from the layout check of the same reports.
 
