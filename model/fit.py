@@ -59,6 +59,14 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 BenchError = DeckError
 
 
+# supply, enable and bias block of the block decks
+BIASED = """Vdd      vdd      0        {vdd}
+Vhigh    high     0        {vdd}
+Ren      high     en_bias  1k
+Xref     0        iref     benchref
+Xbias    vdd 0 iref en_bias nb pb                            bias"""
+
+
 # ---------------------------------------------------------------- runs
 def environment():
     try:
@@ -213,11 +221,7 @@ def static_deck(common, vdd):
     codes = "\n".join(f"Vd{bit}      b{bit}       0        0\nRd{bit}      b{bit}       d{bit}       1k" for bit in range(6))
     return f"""* urbeam model bench, DAC and shunt by code at DC
 {common}
-Vdd      vdd      0        {{vdd}}
-Vhigh    high     0        {{vdd}}
-Ren      high     en_bias  1k
-Xref     0        iref     benchref
-Xbias    vdd 0 iref en_bias nb pb                            bias
+{BIASED}
 
 * DAC by code into the superconducting wire, held at DC
 {codes}
@@ -250,11 +254,7 @@ quit
 def threshold_deck(common, vdd):
     return f"""* urbeam model bench, comparator trip point
 {common}
-Vdd      vdd      0        {{vdd}}
-Vhigh    high     0        {{vdd}}
-Ren      high     en_bias  1k
-Xref     0        iref     benchref
-Xbias    vdd 0 iref en_bias nb pb                            bias
+{BIASED}
 Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                   refs
 Xw_fb    vref_fb  0        cparasitic c=5f
 Xw_cmp   vref_cmp 0        cparasitic c=5f
@@ -288,11 +288,7 @@ def quench_deck(common, vdd, v_base, v_th):
     pwl = " ".join(points)
     return f"""* urbeam model bench, comparator, latch and delay on aout steps
 {common}
-Vdd      vdd      0        {{vdd}}
-Vhigh    high     0        {{vdd}}
-Ren      high     en_bias  1k
-Xref     0        iref     benchref
-Xbias    vdd 0 iref en_bias nb pb                            bias
+{BIASED}
 Xrefs    vdd 0 pb en_bias vref_fb vref_cmp                   refs
 Xw_fb    vref_fb  0        cparasitic c=5f
 Xw_cmp   vref_cmp 0        cparasitic c=5f

@@ -293,11 +293,7 @@ def transistor_code_deck(common, vdd):
     body = "\n".join(code_lines(CODE_VALUES, "i(v.xwire.vwire)", vdd))
     return f"""* urbeam code sweep, transistor DAC into the superconducting wire
 {common}
-Vdd      vdd      0        {{vdd}}
-Vhigh    high     0        {{vdd}}
-Ren      high     en_bias  1k
-Xref     0        iref     benchref
-Xbias    vdd 0 iref en_bias nb pb                            bias
+{fit.BIASED}
 {code_sources()}
 Xdac     vdd 0 nb pb en_bias d5 d4 d3 d2 d1 d0 det           dac
 
