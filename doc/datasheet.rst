@@ -412,9 +412,8 @@ the first one or two photons after arm are counted twice at tt, ss_cold
 and ff_cold. The crossed corners (ss at 1.32 V, ff at 1.08 V, and each
 process with the opposite passives) are run outside CI by make crossed
 (urbeam design notes, section 8.1). There the fast gear of the load loop
-has 32.6 deg of phase margin at ss with bcs passives and -40 C, and the
-train at the crossings was run only with a looser step control than CI
-uses. The model was compared with
+has 32.6 deg of phase margin at ss with bcs passives and -40 C, while the
+train counts every photon once at all six crossings. The model was compared with
 the transistors at tt only.
 
 10 Records

@@ -1003,8 +1003,9 @@ sat 72 mV above the fbamp's range before Xload_v was lengthened.
 and runs the benches below at the six crossings, on the schematic. The
 table gives the first run, at commit ffcac7f (the circuits of commit
 97bedf6, with the load filter, and trtol at 7, which section 4.3 found to
-repeat photons at ss_cold on its own), without mismatch unless named. The
-train row was not run again with trtol of 1.
+repeat photons at ss_cold on its own), without mismatch unless named. A
+second run of train, levels and quench, at commit 7519a2d with trtol of 1
+and the circuits of the CI run of commit e0c24c8, gives the rows marked.
 
 ==========  ===============================================================
 Bench       Result at the crossings
@@ -1013,15 +1014,19 @@ bias        14.87 to 15.24 uA with two samples a corner, met
 loop        fast gear 32.6 deg at ss with bcs passives, cold (8.1 MHz);
             53 deg or more at the other crossings, slow gear 79 deg or more
 startup     740 to 986 ns, open as at the locked corners
-quench      dead time 16.5 ns at ss, 1.32 V, -40 C and 15.6 ns at ss with
-            bcs passives, cold, over the plan's 15 ns; 11.1 to 14.7 ns at
-            the other crossings
-levels      no figures: the deck still named the DAC's units one by one
+quench      dead time 16.2 ns at ss, 1.32 V, -40 C and 15.3 ns at ss with
+            bcs passives, cold, over the plan's 15 ns; 10.9 to 14.3 ns at
+            the other crossings (second run)
+levels      worst margin against the 100 mV guard -41 to -81 mV at the
+            fast and 1.32 V crossings and -171 to -174 mV at ss with bcs
+            passives, 1.08 V, where the comparator tail runs short as at
+            ss_cold (second run)
 seqcells    no figures at ss, 1.32 V, -40 C and at ss with bcs passives,
             cold: the flops found no operating point
-train       a photon counted twice at ss, 1.32 V, -40 C and at ff with wcs
-            passives, cold, four at ss with bcs passives, cold; 0 events at
-            the three other crossings
+train       0 events at all six crossings (second run); the first run,
+            with trtol at 7, counted a photon twice at ss, 1.32 V, -40 C and
+            at ff with wcs passives, cold, and four at ss with bcs
+            passives, cold
 ==========  ===============================================================
 
 seqcells now ramps its supplies from zero with uic, as the channel decks
