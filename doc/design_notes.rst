@@ -1045,10 +1045,13 @@ switch's charge kept the loop off its point at arm at ss_hot, where the
 channel then counted on its own for 120 ns after arm (``train`` at ss_hot,
 8 events, in the CI run of commit 926a3e1). The filter is back at
 200 kOhm. With it, Xload_v 3 um long still counted three times at ss_hot
-(``train``, 2 false and 1 repeated), and Xload_v went back to 2 um, with which ``train`` counts every photon once at ss_hot, ss_cold and ff_hot (schematic, this commit's circuit). A 2 pF capacitor on pload met the jitter row at ss_hot and ff_hot
-(34.5 and 29.4 ps) but slowed pload's wake by 400 ns, since only the
-3 uA of its copy moves it, and was removed. Both wait for a pload filter
-with its own bypass, as gfilt has.
+(``train``, 2 false and 1 repeated), and Xload_v went back to 2 um, with
+which ``train`` counts every photon once at ss_hot, ss_cold and ff_hot
+(schematic, commit 1e85aea). A 2 pF capacitor on pload met the jitter row
+at ss_hot and ff_hot (34.5 and 29.4 ps) but slowed pload's wake by
+400 ns, since only the 3 uA of its copy moves it, and was removed. The
+load filter of section 2.7 has since taken its place, with a bypass of
+its own that stays closed until the channel is armed.
 
 The wire loads of the drawn blocks' ports (det, aout, vload) now sit in
 ``circuits/urbeam.sp``, since the kit's LVS refuses a cparasitic element in
