@@ -79,7 +79,7 @@ Xload_v  aout     vload    vdd vdd sg13_lv_pmos w=2u   l=2u   as=0.58p  ad=0.58p
 * ------------------------------------------------------------------
 * vload replica
 * ------------------------------------------------------------------
-* While replica is high a copy of the gain stage at twice its size, with
+* While replica is high a copy of the gain stage at its own size, with
 * its Xload_v copy diode-connected, holds vload at the balance of the
 * stage within about 25 ns of gbias, instead of leaving the fbamp to slew
 * it from a rail. The copy tracks the share of Xload_v over corners,
