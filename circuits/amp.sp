@@ -80,9 +80,10 @@ Xload_v  aout     vload    vdd vdd sg13_lv_pmos w=2u   l=2u   as=0.58p  ad=0.58p
 * vload replica
 * ------------------------------------------------------------------
 * While replica is high a copy of the gain stage at its own size, with
-* its Xload_v copy diode-connected, holds vload at the balance of the
-* stage within about 25 ns of gbias, instead of leaving the fbamp to slew
-* it from a rail. The copy tracks the share of Xload_v over corners,
+* its Xload_v copy diode-connected, draws vload toward the balance of the
+* stage once gbias is up, with a time constant of about 70 ns on the
+* compensation capacitor, instead of leaving the fbamp to slew it from a
+* rail. The copy tracks the share of Xload_v over corners,
 * which a fixed current cannot. Both sides are switched at the rails,
 * since a switch at vload's level barely conducts at ss_cold.
 Xr_in    rep_x    gbias    rep_g   vss sg13_lv_nmos w=16u l=0.26u ng=4 as=1.16p ad=1.16p ps=10.3u pd=10.3u  $ copy of Xin
