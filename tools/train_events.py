@@ -105,6 +105,17 @@ def photon_times(time, photon):
     return crossings(time, photon, 0.25 * peak, 0.5 * peak)
 
 
+def bias_before(time, wire, first_photon):
+    """Median wire current in the 18 ns that end 2 ns before the first photon."""
+    before = (time > first_photon - 20e-9) & (time < first_photon - 2e-9)
+    if not np.any(before):
+        raise EventsError("no samples of the wire current just before the first photon")
+    bias = float(np.median(wire[before]))
+    if bias <= 0:
+        raise EventsError("the wire carries no bias before the first photon")
+    return bias
+
+
 def score_train(events, vdd):
     """Missed, repeated and false counts, latching and latency of a photon train."""
     time = events["time"]
@@ -131,12 +142,7 @@ def score_train(events, vdd):
     false = int(np.count_nonzero(~claimed))
 
     wire = events["wire"]
-    before = (time > photons[0] - 20e-9) & (time < photons[0] - 2e-9)
-    if not np.any(before):
-        raise EventsError("no samples of the wire current just before the first photon")
-    bias = float(np.median(wire[before]))
-    if bias <= 0:
-        raise EventsError("the wire carries no bias before the first photon")
+    bias = bias_before(time, wire, photons[0])
     checks = list(photons[1:] - 1e-9) + [time[-1]]
     latched = sum(np.interp(at, time, wire) < RECOVERED_SHARE * bias for at in checks)
 
@@ -212,12 +218,7 @@ def score_arrivals(events, photons, vdd, close_s=None):
     latency = counts[first] - photons[owned]
 
     wire = events["wire"]
-    before = (time > photons[0] - 20e-9) & (time < photons[0] - 2e-9)
-    if not np.any(before):
-        raise EventsError("no samples of the wire current just before the first photon")
-    bias = float(np.median(wire[before]))
-    if bias <= 0:
-        raise EventsError("the wire carries no bias before the first photon")
+    bias = bias_before(time, wire, photons[0])
     watched = int(np.searchsorted(time, photons[0] - 2e-9))
 
     figures = {
