@@ -819,6 +819,12 @@ a 0.5 ns step stopped at ff_cold with a time step too small at 1.37 us
 (``train``) and counted two photons twice (``train20``), so the step
 stays at 0.25 ns.
 
+On the circuits of the CI run of commit e0c24c8, with trtol of 1, the
+pair is the CI figure at 0.25 ns against a run at 0.125 ns (commit
+2cdfb63). At ss_cold both count 12 photons with 0 events, at 4.175 and
+4.160 ns mean latency, and at ff_cold at 4.026 and 4.014 ns. No pair was
+run for ``train20``, ``wake``, ``dark`` or ``sleep`` on these circuits.
+
 =============  ======  ======  =======  =============  ============  =========
 Maximum step   Counts  Events  Latched  Mean latency   Max latency   CPU
 =============  ======  ======  =======  =============  ============  =========
