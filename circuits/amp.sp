@@ -13,15 +13,18 @@ Xrb      gate     gfilt    vss rppd w=1u l=55.2u b=0                         $ 1
 * gate bias filter
 * The bias chain up to gbias is noisier than the input device, so the
 * gate returns to a 530 kHz low-pass of gbias. The switch shorts Rf while
-* preset is high, so that Cc and Cf charge within the preset time.
+* replica is high, so that Cc and Cf charge early in the wake. It opens
+* with replica, not preset, because the comparator tail couples aout into
+* pb at ss, 1.08 V and -40 C. Through a shorted Rf that ripple reached the
+* gate by way of gbias and cut the fast gear's margin to 33 deg.
 Xrf      gfilt    gbias    vss rppd w=0.5u l=385u b=0                        $ 200 kOhm, corner 530 kHz with Cf and Cc
 Xcf      gfilt    vss      cap_cmim w=18u l=18u                              $ 0.5 pF
-Xbyp_g   gfilt    preset   gbias vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u   $ 5 kOhm at ss_cold, gate settles in 10 ns
-Xbyp_d   gfilt    preset_n gfilt vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ dummy, takes back the switch charge
+Xbyp_g   gfilt    replica  gbias vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u   $ 5 kOhm at ss_cold, gate settles in 10 ns
+Xbyp_d   gfilt    replica_n gfilt vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ dummy, takes back the switch charge
 
 * Rb is shorted too while replica is high, so the gate follows gbias
 * without lag. Its switch charge leaves the gate through Rb within 15 ns
-* of release, long before preset falls.
+* of release.
 Xbyp_rb  gate     replica  gfilt vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ small, little charge on the gate
 
 * ------------------------------------------------------------------
@@ -32,8 +35,9 @@ Xgb_n    gbias    gbias    vss vss sg13_lv_nmos w=4u   l=0.26u as=1.16p ad=1.16p
 
 * wake booster
 * A second branch at the density of Xgb_n adds 9 uA to gbias while replica
-* is high, so that Cc and Cf charge early in the preset. It stops before
-* the bypass opens, so gbias and gfilt settle together on Xgb_n alone.
+* is high, so that Cc and Cf charge early in the preset. It stops as the
+* bypass opens, and at the density of Xgb_n it leaves gbias within 1 mV
+* of its level on Xgb_n alone (ss_cold), which gfilt follows through Rf.
 * Xbst_p is switched at its gate. Switched at its drain, it moved its
 * gate charge onto pb, which kicked aout by 170 mV at release.
 Xbg_n    pboost   replica   pb  vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ gate switch
@@ -94,10 +98,8 @@ Xr_lv    vload    vload    rep_s   vdd sg13_lv_pmos w=2u  l=2u        as=0.58p a
 Xr_sp    rep_s    replica_n vdd    vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=1.45p ad=1.45p ps=12.9u pd=12.9u  $ 0.8 mV at 12 uA
 
 * ------------------------------------------------------------------
-* preset and sleep controls
+* replica, hold and sleep controls
 * ------------------------------------------------------------------
-Xpre_ip  preset_n preset   vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum
-Xpre_in  preset_n preset   vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum
 Xrep_ip  replica_n replica vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum
 Xrep_in  replica_n replica vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum
 Xhold_ip hold_n   hold     vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum

@@ -82,7 +82,6 @@ rows::row switches_p pmos [list \
     {space 0.4} \
     [unit bg_p      sg13_lv_pmos $small_p pboost replica_n pb] \
     [unit bg_off    sg13_lv_pmos $small_p pboost replica vdd] \
-    [unit pre_ip    sg13_lv_pmos $small_p preset_n preset vdd] \
     [unit rep_ip    sg13_lv_pmos $small_p replica_n replica vdd] \
     [unit en_p      sg13_lv_pmos $small_p en_n en_bias vdd] \
     [unit byp_pp    sg13_lv_pmos $switch pload_f hold_n pload] \
@@ -125,8 +124,8 @@ rows::row cascodes nmos [list \
     [unit dummy_c3 sg13_lv_nmos $cascode vss vss vss] \
     {space 0.4} \
     [unit lb_c     sg13_lv_nmos $cascode_b pload vcas lb_x] \
-    [unit byp_g    sg13_lv_nmos $bypass gfilt preset gbias] \
-    [unit byp_d    sg13_lv_nmos $bypass_d gfilt preset_n gfilt] \
+    [unit byp_g    sg13_lv_nmos $bypass gfilt replica gbias] \
+    [unit byp_d    sg13_lv_nmos $bypass_d gfilt replica_n gfilt] \
     [unit byp_rb   sg13_lv_nmos $bypass_rb gate replica gfilt] \
     [unit bg_n     sg13_lv_nmos $switch pboost replica pb] \
     [unit byp_pn   sg13_lv_nmos $switch pload_f hold pload] \
@@ -138,7 +137,6 @@ rows::row switches_n nmos [list \
     {*}[copies r_sn 8 sg13_lv_nmos $rep_sw rep_g replica vss] \
     [unit dummy_s2 sg13_lv_nmos $rep_sw vss vss vss] \
     {space 0.4} \
-    [unit pre_in   sg13_lv_nmos $small_n preset_n preset vss] \
     [unit rep_in   sg13_lv_nmos $small_n replica_n replica vss] \
     [unit en_n     sg13_lv_nmos $small_n en_n en_bias vss] \
     [unit hold_in  sg13_lv_nmos $small_n hold_n hold vss] \
