@@ -490,6 +490,103 @@ output of a current-controlled source that read the fbamp replica's noise
 current. The replica is now read across a noiseless 1 Ohm resistor, and
 ff_cold gives its figure.
 
+The raised crossover was traced at ss with bcs passives, 1.08 V and -40 C,
+where the fast gear gave 32.6 deg at 8.14 MHz (``loop``, commit e4cf36e,
+schematic). A second loop closes there through pb. The comparator's tail
+devices run at a VDS of 0.10 V against a VDSAT of 0.17 V at ss, 1.08 V and
+-40 C, and in triode each couples its drain to pb with 11 fF, 45 fF for the
+four. That drain is the pair's common source, which follows aout. With Rf
+shorted in the fast gear, pb's ripple reached the input gate through Xgb_p,
+gbias and Rb. It also reached Xload_f through the bias copy and pload, in
+the opposite sense, so the two paths offset each other in part. In the fast
+gear the filter's transmission gate barely conducts at pload's level (both
+devices below threshold, 4.5 uS together), so Cp hangs on pload through
+about 180 kOhm. That pole near 2 MHz delays the load path, and above it the
+gate path acts alone. The response of aout to vload then rose from 18.2 V/V
+at 1 MHz to 39.6 V/V at 5 MHz, with pb moving 0.65 V per volt of vload,
+which lifted the crossover and took the phase down behind it.
+
+The table gives the fast gear at that crossing with one node held at its
+operating point for the small signal, in copies of the ``loop`` deck
+(schematic, circuits of commit e4cf36e).
+
+====================================  ==========  ===============
+Node held                             PM (deg)    Crossover (MHz)
+====================================  ==========  ===============
+none                                  32.6        8.14
+pb at the comparator                  73.4        5.82
+pb at the amplifier                   75.4        5.30
+gate of Xgb_p                         69.7        7.18
+gate of Xin                           71.4        7.33
+gate of Xcb_p                         50.1        7.20
+gate of Xload_f                       24.5        7.96
+====================================  ==========  ===============
+
+A 1 Ohm resistor across the transmission gate gives 44.7 deg, since Cp on
+the copy's diode alone still puts a pole near 7 MHz in the load path.
+
+The bypass of Rf (Xbyp_g and its dummy) now follows replica instead of
+preset, so the fast gear runs with the gate filter in, and pb's ripple
+reaches the gate through the 530 kHz low-pass. Rf is therefore shorted in
+cycles 0 to 11 only, not through cycle 16 as the wake table of section 2.2
+gives. The amplifier's preset inverter drove only the dummy and was
+removed, so amp no longer uses its preset port. The armed circuit is
+unchanged. The load filter's gate stays closed through the fast gear,
+since pload has to settle before hold falls. The booster now stops on the
+same edge as the bypass opens. In ``startup`` at ss_cold from aout and
+vload at 0, with node voltages saved, gfilt stands 1.4 mV from gbias 5 ns
+after replica falls and 0.15 mV from it 70 ns after that edge, and the
+15 mV kick that the bypass's release put on the gate at the fall of preset
+is gone.
+
+The table gives both gears at the corners of ``loop`` and at the six
+crossings of ``make crossed`` (run alone as ``signoff sim
+build/crossed/crossed.toml loop --samples 0``), before and after the
+change (schematic, commits e4cf36e and e407ab5). The slow gear and both
+gain margins are the same in the two runs to within 0.5 dB.
+
+============  ========  ==============  ===========  ==============
+Corner        PM slow   PM fast,        GM slow /    Fast crossover,
+              (deg)     before / after  fast (dB)    before / after
+                        (deg)                        (MHz)
+============  ========  ==============  ===========  ==============
+tt            95.8      86.9 / 87.5     24.6 / 22.2  3.97 / 3.57
+ss_cold       105.9     53.0 / 88.1     24.6 / 22.0  7.37 / 6.00
+ss_hot        98.3      103.4 / 92.7    26.6 / 24.2  2.42 / 1.98
+ff_cold       91.7      69.8 / 73.6     23.0 / 20.3  6.63 / 6.25
+ff_hot        90.7      80.3 / 81.2     24.9 / 22.7  3.67 / 3.41
+ss_1v32_cold  99.6      82.4 / 85.8     23.2 / 20.8  5.71 / 5.29
+ff_1v08_hot   92.1      86.9 / 85.0     26.0 / 23.9  2.98 / 2.73
+ss_bcs_cold   94.9      32.6 / 70.6     24.8 / 21.7  8.14 / 7.07
+ss_bcs_hot    95.4      95.9 / 86.4     26.8 / 24.2  3.77 / 2.61
+ff_wcs_cold   100.7     84.4 / 87.3     22.6 / 20.3  5.66 / 5.31
+ff_wcs_hot    96.0      91.0 / 90.9     24.7 / 22.5  2.84 / 2.66
+============  ========  ==============  ===========  ==============
+
+At the hot corners the fast gear lost up to 11 deg, and every corner keeps
+more than 70 deg. The response of aout to vload at ss with bcs passives,
+cold, is now flat within 10 % up to 5 MHz. The other benches were rerun at
+commit e407ab5 on the schematic, as the table gives. Train and jitter were
+not rerun on the circuits before the change.
+
+==========  ========  ==================  ========================
+Bench       Corner    Before (e4cf36e)    After (e407ab5)
+==========  ========  ==================  ========================
+startup     ss_cold   982.0 ns            980.5 ns
+startup     ss_hot    982.0 ns            981.0 ns
+train       tt        not rerun           12 counted of 12, 0 events
+train       ss_cold   not rerun           12 counted of 12, 0 events
+train       ss_hot    not rerun           12 counted of 12, 0 events
+wake        ss_cold   876.8 ns            876.7 ns
+jitter      ss_hot    not rerun           35.5 ps
+==========  ========  ==================  ========================
+
+``signoff run signoff/amp.toml`` and ``signoff run signoff/fbamp.toml``
+pass after ``make layout``, with the drawn amplifier's bypass gates moved
+to replica and replica_n and its preset inverter taken out. DRC and LVS
+pass, and the rows on the extracted blocks give 29.5 dB gain at 30 MHz at
+ss_hot and 71.7 deg at ff_cold.
+
 3 Back end
 ==========
 
@@ -1041,6 +1138,15 @@ filter raised the fast gear's crossover, and the loop bench now runs the
 fast gear with hold high, as the channel does. The fast gear serves only
 while preset is high, so 32.6 deg there gives a ringing settle during the
 wake, not an unstable armed channel. It is listed as open.
+
+The fast gear's margin at ss with bcs passives, cold, came from the
+comparator tail, which runs in triode there and couples aout into pb, and
+from the bypass of Rf, which let that ripple reach the input gate in the
+fast gear (section 2.7). With the bypass opened on the fall of replica,
+``loop`` gives at least 70.6 deg and 20.3 dB in both gears at the six
+crossings (commit e407ab5, schematic), and the crossed_loop row of the
+pending list is removed. The tail still runs short at ss and 1.08 V, as the
+levels row shows.
 
 9 Last changes
 ==============
