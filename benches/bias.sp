@@ -47,12 +47,15 @@ Xsh      vdd 0 det low low low shunt
 Xdet     det photon 0 snspd
 Rphoton  photon 0 1k
 
+* The wire current is within 1 nA of its final value by 0.6 us at every
+* corner, and a 5 ns step reads the same figure as 1 ns to 0.1 nA (design
+* notes, section 4.3).
 .options method=gear reltol=1e-4
 .save i(v.xdet.vwire)
-.tran 1n 1u uic
+.tran 5n 0.7u uic
 .control
 run
-meas tran wire avg i(v.xdet.vwire) from=0.8u to=1u
+meas tran wire avg i(v.xdet.vwire) from=0.6u to=0.7u
 let ibias_ua = wire*1e6
 echo "ibias_ua = $&ibias_ua"
 * The deck has its own .tran, which batch mode would run again.

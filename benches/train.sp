@@ -27,7 +27,7 @@ Xh      vdd 0 en photon det count arm harness
 * and met 'timestep too small' at the bench reference.
 .param tmax = 0.25n
 .options method=gear reltol=1e-3
-.save v(vdd) v(count) v(arm) v(en) v(det) i(vdd) i(v.xh.xref.viref) i(v.xh.xdet.vphoton) i(v.xh.xdet.vwire)
+.save v(vdd) v(count) v(arm) v(en) i(vdd) i(v.xh.xref.viref) i(v.xh.xdet.vphoton) i(v.xh.xdet.vwire)
 .tran 1n {tstop} 0 {tmax} uic
 
 * power over the train

@@ -22,8 +22,11 @@ Xh      vdd 0 en photon det count arm harness
 * and met 'timestep too small' at the bench reference.
 .param tmax = 0.25n
 .options method=gear reltol=1e-3
+* A wake that never counts scores the whole time en was high, so the
+* second enable runs past 1000 ns. With a 2.4 us stop such a wake scored
+* 999.95 ns, inside the row's limit.
 .save v(count) v(arm) v(en) i(v.xh.xdet.vphoton) i(v.xh.xdet.vwire)
-.tran 1n 2.4u 0 {tmax} uic
+.tran 1n 2.42u 0 {tmax} uic
 
 .control
 run

@@ -17,21 +17,42 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import train_events  # noqa: E402
 from channel_text import DeckError, harness_for_run, top_without_includes  # noqa: E402
 
 # Seeded noise samples every SAMPLE_S, so the injected current is white up
-# to 1 / (2 SAMPLE_S), and .noise is integrated over the same band. 125 MHz
-# is fifteen times the amplifier's bandwidth.
-SAMPLE_S = 4e-9
+# to 1 / (2 SAMPLE_S), seven times the amplifier's bandwidth. .noise is
+# integrated to NOISE_HZ, fifteen times that bandwidth, and its whole rms is
+# put into the narrower band, where the comparator passes it more readily.
+# Each sample is a breakpoint, and at 4 ns they held the step near 0.3 ns.
+SAMPLE_S = 8e-9
 BAND_HZ = 1.0 / (2.0 * SAMPLE_S)
+NOISE_HZ = 125e6
 
 # The dark time starts once the sequencer arms, about 825 ns after en.
 # The transient starts from zero with the supply ramping, since an
 # operating point of the sleeping channel does not converge at ss_cold.
 STOP_S = 2.9e-6
+
+# Largest step of the dark transient. Half of it counts the same and keeps
+# aout's margin to the threshold within 0.1 mV (design notes, section 4.3).
+STEP_S = 2e-9
+
+# ngspice sets a noise source's next breakpoint only when a step lands on
+# the present one. One missed sample holds the noise at its last value for
+# the rest of the run, as at this step beside the harness's pulse clock, so
+# the run must show the noise still changing within two samples of its end.
+HELD_SAMPLES = 2
+
+# The bench clock feeds only the sequencer's bridge, which switches at
+# 0.6 V. Each edge of the harness's pulse is a breakpoint that cut the 1 ns
+# step to a tenth, so the dark deck clocks the sequencer with a sine, which
+# sets none and rises through mid-supply 5 ns into each cycle, as before.
+SINE_CLOCK = "Vclk    clk_src vss sin({vdd/2} {vdd/2} 50meg 0 0 -90)"
 
 # det of the superconducting wire sits within microvolts of 0 V; a latched
 # wire holds it near 100 mV.
@@ -74,6 +95,18 @@ def value(log, name):
     return number
 
 
+def sine_clocked(harness):
+    """The harness with its Icarus sequencer clocked by a sine."""
+    start = harness.find(".subckt sequencer ")
+    end = harness.find(".ends sequencer\n", start)
+    if start < 0 or end < 0:
+        raise DarkError("benches/harness.sp has no sequencer subcircuit")
+    block, count = re.subn(r"(?m)^Vclk\s.*$", SINE_CLOCK, harness[start:end])
+    if count != 1:
+        raise DarkError("the sequencer of benches/harness.sp has no single Vclk")
+    return harness[:start] + block + harness[end:]
+
+
 def common(env, root, folder):
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     return "\n".join([
@@ -82,7 +115,7 @@ def common(env, root, folder):
         f".include {cells}",
         top_without_includes(root),
         (root / "benches" / "snspd.sp").read_text(),
-        harness_for_run(root, folder),
+        sine_clocked(harness_for_run(root, folder)),
     ])
 
 
@@ -104,7 +137,7 @@ Lclamp  xq.xdet.rhs 0 1k
 op
 let op_det_mv = 1000*v(det)
 print op_det_mv
-noise v(xq.xdut.aout) Iac dec 20 1k {BAND_HZ:g}
+noise v(xq.xdut.aout) Iac dec 20 1k {NOISE_HZ:g}
 setplot noise2
 let vn_aout = onoise_total
 ac dec 20 1k {BAND_HZ:g}
@@ -134,8 +167,8 @@ Xh      vdd 0 en photon det count arm harness
 * picoseconds for the whole run.
 Inoise  0       xh.xdut.xamp.gate trrandom(2 {SAMPLE_S:g} 0 {sigma:.6e} 0)
 .options method=gear reltol=1e-3
-.save v(count) v(arm) v(en) v(photon) i(v.xh.xdet.vwire)
-.tran 1n {STOP_S:g} uic
+.save v(count) v(arm) v(en) v(photon) i(v.xh.xdet.vwire) @inoise[current]
+.tran 1n {STOP_S:g} 0 {STEP_S:g} uic
 .control
 run
 let count  = v(count)
@@ -143,14 +176,27 @@ let photon = v(photon)
 let wire   = i(v.xh.xdet.vwire)
 let en     = v(en)
 let arm    = v(arm)
+let noise  = @inoise[current]
 set wr_singlescale
 set wr_vecnames
-wrdata events.txt count photon wire en arm
+wrdata events.txt count photon wire en arm noise
 * The deck has its own .tran, which batch mode would run again.
 quit
 .endc
 .end
 """
+
+
+def noise_held(events, sample_s=SAMPLE_S, held=HELD_SAMPLES):
+    """Time from which the seeded noise stopped changing, or None."""
+    time = events["time"]
+    if "noise" not in events:
+        raise DarkError("the dark run wrote no noise column")
+    changes = np.nonzero(np.diff(events["noise"]) != 0)[0]
+    if len(changes) == 0:
+        return float(time[0])
+    last = float(time[changes[-1] + 1])
+    return last if time[-1] - last > held * sample_s else None
 
 
 def main():
@@ -168,7 +214,11 @@ def main():
         if sigma <= 0:
             raise DarkError(f"the noise run sized the gate noise at {sigma}")
         run(dark_deck(shared, sigma), folder, "dark")
-        figures = train_events.score_dark(train_events.read_events(folder / "events.txt"), float(env["VDD"]))
+        events = train_events.read_events(folder / "events.txt")
+        held = noise_held(events)
+        if held is not None:
+            raise DarkError(f"the seeded noise held one value from {held * 1e9:.1f} ns to the end")
+        figures = train_events.score_dark(events, float(env["VDD"]))
     except (DeckError, train_events.EventsError, OSError) as error:
         print(f"dark_run: {error}", file=sys.stderr)
         return 1
