@@ -832,6 +832,163 @@ Maximum step   Counts  Events  Latched  Mean latency   Max latency   CPU
 0.125 ns       12      0       0        4.015 ns       4.205 ns      2.7 min
 =============  ======  ======  =======  =============  ============  =========
 
+The CPU budget of a whole ``signoff run`` is 150 CPU-minutes, and the CI
+run of the last session took 157. The benches below were cut by their
+sizes alone, on the circuits of commit e4cf36e, and every figure here is
+from the schematic. The dark bench did not step at its 1 ns limit. Every
+noise sample and every edge of the bench clock is a breakpoint, after which
+ngspice cuts the step to a tenth of the one before, and each 100 ps clock
+edge cut it to 10 ps. A dark sample at tt took 8506 points in 2.9 us.
+
+The noise now samples every 8 ns instead of 4 ns. .noise is still
+integrated to 125 MHz, and that whole rms goes into the injected 62.5 MHz
+band. Over 62.5 MHz alone the rms at aout would have been 5.455 against
+5.553 mV (tt, sample 2), so the narrower integral does not size it. The
+dark deck clocks the sequencer with a sine through mid-supply at the same
+instants, which sets no breakpoint. That clock feeds only the bridge into
+Icarus, so no circuit sees its edges. The deck then steps at most 2 ns,
+and a sample takes about 3000 points. The bridge takes each crossing at
+the next step, so arm comes up to 2 ns later (848.1 against 846.2 ns at
+ss_cold).
+
+ngspice sets the next sample of a trrandom source only when a step lands
+on the present one. In trials with the harness's pulse clock a 2 ns step
+stopped the noise for good (after 120 ns in a small test deck), and a
+delay of 700 ns kept it at zero through the whole dark run. Those runs
+took 30 to 50 % less time, which is how the fault showed. The dark deck
+now saves the source's current, and
+``tools/dark_run.py`` fails a sample whose noise has not changed in its
+last two samples. The former deck kept its noise to the end (724 samples
+at tt).
+
+The table gives the dark pair at the two corners that counted before. Each
+row reruns the deck of sample 1 of ``dark`` at commit f5f6633 in ngspice,
+with aout, vref_cmp and det saved as well. The margin is aout above
+vref_cmp from 20 ns after arm to the end. The wire carries its bias
+throughout, and det stays under 0.6 mV, so no sample latched.
+
+=========  =========  ======  ===========  ===========  ========  ======  =====
+Corner     Maximum    Counts  Least        Mean         Wire      det     CPU
+           step               margin (mV)  margin (mV)  (uA)      (mV)    (s)
+=========  =========  ======  ===========  ===========  ========  ======  =====
+ss_cold    2 ns       0       120.59       153.64       15.479    0.566   32
+ss_cold    1 ns       0       120.59       154.55       15.479    0.558   50
+ss_hot     2 ns       0       121.05       138.75       15.301    0.351   30
+ss_hot     1 ns       0       121.06       138.89       15.301    0.356   44
+=========  =========  ======  ===========  ===========  ========  ======  =====
+
+Over each 100 ns from 870 ns to the end, the mean margins of the two steps
+agree within 1.2 mV. At ss_cold aout is still falling toward the threshold
+when the dark time ends, from 227 mV above it just after arm to 128 mV in
+the last 100 ns, of which 7 mV in the last 300 ns. At ss_hot it falls from
+164 to 127 mV.
+
+The wire current of ``bias`` settles within 1 nA by 0.6 us after power-up
+at every corner. The table gives the mean over each window in uA, from the
+deck of commit e4cf36e run to 1 us in ngspice at sample 1, and in its last
+column from the new deck.
+
+=========  ==========  ==========  ==========  ==========  ================
+Corner     0.4-0.5 us  0.5-0.6 us  0.6-0.8 us  0.8-1.0 us  0.6-0.7 us, 5 ns
+=========  ==========  ==========  ==========  ==========  ================
+tt         15.1145     15.1175     15.1176     15.1176     15.1176
+ss_cold    14.9991     15.0023     15.0024     15.0024     15.0024
+ss_hot     14.9114     14.9239     14.9246     14.9246     14.9246
+ff_cold    15.1948     15.1952     15.1952     15.1952     15.1952
+ff_hot     15.1912     15.1949     15.1951     15.1951     15.1951
+=========  ==========  ==========  ==========  ==========  ================
+
+The bench now stops at 0.7 us, reads 0.6 to 0.7 us and steps at most 5 ns.
+At 2.5 ns and 1 ns every corner reads the same to 0.1 nA. With 20 samples
+at tt (commit f5f6633) it gives 14.39954 to 15.583 uA at three sigma, as
+before, in 83 instead of 148 CPU-seconds.
+
+The idle current of ``sleep`` is still falling when the bench reads it,
+so its length stays. The table gives the idle figure over each window of
+the deck of commit e4cf36e at ff_hot, run in ngspice to 2.04 us.
+
+=====================  =========
+Window (ns)            Idle (uA)
+=====================  =========
+440-540                7.533
+540-640                1.512
+640-840, the figure    0.980
+840-1040               0.846
+1240-1440              0.811
+1840-2040              0.799
+=====================  =========
+
+The analog blocks' part falls from 0.54 to 0.36 uA over that time, while
+the sequencer's cells hold 0.39 uA. The figure is therefore high by about
+0.18 uA at ff_hot, and a shorter bench would read more. Its pair at ff_hot
+is 0.9805 uA at the 1 ns step and 0.9815 uA at 0.5 ns. The sleep deck
+keeps its pulse clock, since that clock drives the flow's cells, and 1 ns
+edges there moved the clock's share from 0.021 to 0.017 uA.
+
+``wake`` scores a wake that never counts as the whole time en was high,
+and its second enable lasted 1000 ns to the end of the run. With the
+second wake's counts taken out of the tt run, the bench scored 999.95 ns
+and met the row. The run now stops at 2.42 us. The 300 ns between the two
+enables stays, since at ff_hot the channel still draws 7.5 uA from 40 to
+140 ns after en falls, and a shorter gap would wake a channel that is not
+yet asleep. The pair is at ss_cold, the slowest wake of the three corners
+run at commit f5f6633 (876.81 ns against 876.77 ns at ss_hot and 876.40 ns
+at tt).
+
+=========  =========  =========  ======  =============  ============  =====
+Maximum    Wake       Best       Counts  Mean latency   Max latency   CPU
+step       (ns)       wake (ns)          (ns)           (ns)          (s)
+=========  =========  =========  ======  =============  ============  =====
+0.25 ns    876.81     856.70     6       3.975          4.150         190
+0.125 ns   876.80     856.57     6       3.938          4.130         277
+=========  =========  =========  ======  =============  ============  =====
+
+The pair of ``train20`` is at ff_cold, where a 0.5 ns step once counted
+two photons twice, and whose longest latency is above that of ss_cold
+(5.276 against 4.929 ns, commit f5f6633).
+
+=========  ======  ======  =======  =============  ============  =====
+Maximum    Counts  Events  Latched  Mean latency   Max latency   CPU
+step                                (ns)           (ns)          (s)
+=========  ======  ======  =======  =============  ============  =====
+0.25 ns    12      0       0        4.672          5.276         151
+0.125 ns   12      0       0        4.663          5.263         221
+=========  ======  ======  =======  =============  ============  =====
+
+``train`` no longer saves det, which nothing read. Other candidates were
+tried and dropped. A 1 ns edge or a sine on the harness's clock saved at
+most 4 % of ``train`` at tt, where the 0.25 ns step sets the count of
+points, and KLU ran the dark deck 7 % slower than the default solver.
+
+The table gives the CPU time of each bench from ``signoff sim`` with one
+core a run, before (commit e4cf36e) and after (commit f5f6633). The machine
+was shared, and the same deck varied by up to 15 % from run to run. The
+benches that were not changed were not rerun after.
+
+=========  ========  =======  ==========  =========
+Bench      Corner    Runs     Before (s)  After (s)
+=========  ========  =======  ==========  =========
+dark       tt        2        165         94
+dark       ss_cold   2        198         105
+dark       ss_hot    2        186         85
+bias       tt        20       148         83
+wake       tt        1        210         239
+train      tt        1        205
+train20    tt        1        170
+sleep      tt        1        128
+jitter     tt        1        40
+startup    tt        1        49
+loop       tt        1        7
+=========  ========  =======  ==========  =========
+
+The longer ``wake`` run takes 3.4 % more points (17767 against 17183 at
+tt), so of its 29 s more about 7 s are its own. ``train`` at tt stays under
+its 4 CPU-minutes at 3.4. Over the five corners, with six dark samples a
+corner and ff_cold and ff_hot taken as tt, ``dark`` falls from 44.0 to 23.6
+CPU-minutes, ``bias`` from 12.3 to 6.9, and ``wake`` grows by 0.6. Taken
+from the CI's 157 CPU-minutes, the whole run comes to about 132, against
+the budget of 150.
+
 4.4 Mismatch at the slow corners
 --------------------------------
 
