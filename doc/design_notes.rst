@@ -983,11 +983,13 @@ loop       tt        1        7
 
 The longer ``wake`` run takes 3.4 % more points (17767 against 17183 at
 tt), so of its 29 s more about 7 s are its own. ``train`` at tt stays under
-its 4 CPU-minutes at 3.4. Over the five corners, with six dark samples a
-corner and ff_cold and ff_hot taken as tt, ``dark`` falls from 44.0 to 23.6
-CPU-minutes, ``bias`` from 12.3 to 6.9, and ``wake`` grows by 0.6. Taken
-from the CI's 157 CPU-minutes, the whole run comes to about 132, against
-the budget of 150.
+its 4 CPU-minutes at 3.4. The whole dark row at commit f5f6633, six samples
+at each of the five corners, counts nothing, keeps its noise to the end in
+every sample, and takes 261 to 296 CPU-seconds a corner, 23.0 CPU-minutes
+in all. Before, with ff_cold and ff_hot taken as tt, it took 44.0. Over the
+five corners ``bias`` falls from 12.3 to 6.9 CPU-minutes, and ``wake``
+grows by 0.6. Taken from the CI's 157 CPU-minutes, the whole run comes to
+about 131, against the budget of 150.
 
 4.4 Mismatch at the slow corners
 --------------------------------
