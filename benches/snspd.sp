@@ -75,7 +75,17 @@ Bgrow   vss   rhs   I = {cstate}*(
 Biw     iw    vss   V = max(min(i(Vwire), 1m), -1m)
 
 * alive flag, smooth OR of trigger and hold
-Bon     on    vss   V = 1 - (1 - 0.5*(1 + tanh((abs(i(Vwire)) - isw + gain*i(Vphoton))/ireg)))
-+                       * (1 - 0.5*(1 + tanh((abs(v(hsx)) - vhold)/(0.125*vhold))))
+* The hold keeps only a hotspot that the trigger has made: it is gated by
+* a memory of the flag with a 1 ps lag. As a bare OR of trigger and hold,
+* the flag had a second root in every implicit step (a hotspot of some
+* hundred ohms grown within the step holds itself), and Newton found it
+* at a fast logic edge with the wire well under isw.
+.param tmemory = 1p         $ lag of the flag memory
+Btrig   trig  vss   V = 0.5*(1 + tanh((abs(i(Vwire)) - isw + gain*i(Vphoton))/ireg))
+Bhold   hold  vss   V = 0.5*(1 + tanh((abs(v(hsx)) - vhold)/(0.125*vhold)))
+Bon     on    vss   V = v(trig) + (1 - v(trig))*v(hold)*v(memory)
+Cmemory memory vss  {cstate}
+Rmemory memory vss  1e12
+Bmemory vss   memory I = {cstate}*(v(on) - v(memory))/tmemory
 
 .ends snspd
