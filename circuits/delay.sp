@@ -4,11 +4,9 @@
 
 .subckt delay vdd vss nb pb in out
 
-* Starve current of each ramp in uA. T_d falls as it rises. At 2.0 the
-* count lasts about 5.8 ns at tt. At 2.2 and above the pad's ring after
-* release outlasted the blanking at ff_cold on the first photon after arm,
-* with the wire loads in place, and that photon counted twice.
-.param starve=2.0
+* Starve current of each ramp in uA. T_d falls as it rises, and 3.0 gives
+* 4.0 ns at tt and 5.3 ns at ss_cold.
+.param starve=3.0
 
 * ------------------------------------------------------------------
 * starve bias

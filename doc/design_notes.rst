@@ -264,7 +264,7 @@ Cycles   Signals           Action
                            diode-connected holds vload at the stage's balance.
                            A booster adds 9 uA to gbias at the density of its
                            diode, and Rf and Rb are shorted.
-11-16    preset            Fast gear. Rf stays shorted.
+11-16    preset            Fast gear, with Rf in the gate filter.
 16-35    none              Slow gear settles the rest. arm rises at 35 and
                            hold falls one cycle later, which lets the load
                            filter hold.
@@ -278,13 +278,14 @@ because a switch at vload's level barely conducts at ss_cold.
 2.3 Ports
 ---------
 
-The ports follow the block interface, with en_bias and replica appended to
-amp.
+The ports follow the block interface, with en_bias, replica and hold
+appended to amp. The amplifier no longer uses preset, nb or vref_fb, which
+stay as ports so that the channel's wiring is that of the plan.
 
 =========  ===============================================================
 Block      Ports
 =========  ===============================================================
-amp        vdd vss det nb pb vload vref_fb replica preset aout en_bias
+amp        vdd vss det nb pb vload vref_fb replica preset aout en_bias hold
 fbamp      vdd vss pb aout vref_fb preset vload
 refs       vdd vss pb en_bias vref_fb vref_cmp (pb unused)
 =========  ===============================================================
