@@ -13,7 +13,8 @@
 
 * The supply ramps up from zero and the run starts there, since an
 * operating point of the sleeping channel does not converge at ss_cold.
-Vdd     vdd    0 pwl(0 0 5n {vdd})
+* Ramped in 5 ns, the start stopped with a time step too small at ff_hot.
+Vdd     vdd    0 pwl(0 0 20n {vdd})
 Ven     en     0 pwl(0 0 20n 0 20.1n {vdd} 400n {vdd} 400.1n 0)
 Rph     photon 0 1k
 
@@ -32,17 +33,19 @@ Xdet    det photon 0 snspd
 * tolerance serves.
 .options method=gear reltol=1e-3
 .save i(vdd) i(vseq) i(v.xref.viref) i(v.xseq.vclk) v(xseq.clk_src) v(arm)
-.tran 1n 840n uic
+.tran 1n 2040n uic
 
 * idle currents after the biases have bled away
-* The clock's share is the power its source delivers, over vdd.
-.meas tran vdd_ua   avg par('-1e6*i(vdd)')            from=640n to=840n
-.meas tran iref_ua  avg par('1e6*i(v.xref.viref)')    from=640n to=840n
-.meas tran clock_ua avg par('-1e6*i(v.xseq.vclk)*v(xseq.clk_src)/{vdd}') from=640n to=840n
+* At ff_hot the analog blocks still bleed down 240 ns after en falls (0.98
+* against 0.81 uA settled), so the window starts 1.44 us after it. The
+* clock's share is the power its source delivers, over vdd.
+.meas tran vdd_ua   avg par('-1e6*i(vdd)')            from=1840n to=2040n
+.meas tran iref_ua  avg par('1e6*i(v.xref.viref)')    from=1840n to=2040n
+.meas tran clock_ua avg par('-1e6*i(v.xseq.vclk)*v(xseq.clk_src)/{vdd}') from=1840n to=2040n
 .meas tran idle_ua  param='vdd_ua + iref_ua + clock_ua'
 
 * split of vdd between the sequencer's cells and the analog blocks
-.meas tran seq_ua    avg par('1e6*i(vseq)')           from=640n to=840n
+.meas tran seq_ua    avg par('1e6*i(vseq)')           from=1840n to=2040n
 .meas tran analog_ua param='vdd_ua - seq_ua'
 .meas tran awake_ua avg par('-1e6*i(vdd)')            from=340n to=390n
 .meas tran t_arm    when v(arm)=0.6 rise=1

@@ -211,6 +211,31 @@ below.
   shunt before the bias rises, as at wake, and the closing kick is harmless
   after a photon because the wire then carries 2 to 6 uA.
 
+1.10 Second root of the hotspot hold
+------------------------------------
+
+The model's alive flag was the smooth OR of the trigger (wire current
+over isw less the photon's weight) and the hold (hotspot voltage over
+vhold). Within one implicit step a hotspot of some hundred ohms, grown in
+that step, holds itself through the hold term, so each step had a second
+root with the wire well under isw. Newton found it at fast logic edges.
+On the extracted core at tt the wire switched at 15.4 uA as fire fell,
+17 ns after a photon, the flag going from 1e-7 to 1 within one 22 ps step,
+and the photon was counted two or three times (``train``, extracted, tt,
+3 repeats, commit cb532ed before the fix). The hold now keeps only a
+hotspot that the trigger has made. It is gated by a memory of the flag
+with a 1 ps lag, and the memory cannot rise without the trigger. With the
+flag itself as a state (2 and 10 ps) or with a memory lag of 10 or 50 ps,
+``train`` at ff_cold stopped with a time step too small as the shunt
+closed.
+
+The shunt window at ff_cold moves by less than the 3 % of its bisection
+(``detector``, commit cb532ed). The latching edge stays at 466 Ohm, and
+the overshoot edges are 137, 96 and 40 Ohm at T_d of 3, 4 and 8 ns,
+against 142, 99 and 42 Ohm with the first model. Some of the repeats that
+section 3.4 puts down to the pad's ring may have had the same cause, and
+T_d is back at 4 ns.
+
 2 Front end
 ===========
 
@@ -713,17 +738,25 @@ comparator, latch and delay are kept, and the row stays open.
 3.3 Latch and delay
 -------------------
 
-The latch is a NAND set-reset pair. The set input is a three-input NAND of
-fire, the inverted delay output and arm, so a reset always wins and fire
-cannot set the latch while the delay output is high or arm is low. Q drives
-count through two inverters sized for the pin and a buffer input, and
-quench is Q or hold through a NOR and an inverter sized for 30 fF.
+The latch is a NAND set-reset pair. Its reset is the delay output or arm
+low. The set input is a three-input NAND of fire, a ready flag and the
+inverted reset, so a reset always wins and fire cannot set the latch while
+the delay output is high or arm is low. The ready flag is a second NAND
+pair, cleared by the reset and set again by fire low once the reset has
+ended. One crossing of aout thus gives one count however long fire stays
+high after the blanking, and no count is taken at arm while aout is still
+under the threshold. The flag is not cleared by the latch's own output,
+because the ready flag of commit b60ada5, cleared by q_n, raced the count
+that was still setting (section 3.2.1). Q drives count through two
+inverters sized for the pin and a buffer input, and quench is Q or hold
+through a NOR and an inverter sized for 30 fF. Each logic net of the latch
+carries 1 fF of wiring.
 
 The delay is two current-starved inverters, each loading a 6 fF MIM
 capacitor, with two restoring inverters after each. Each edge passes one
 ramp charged from pb and one discharged from a local NMOS sink, so both
 edges see nearly the same delay. The starve current of each ramp is one
-subcircuit parameter, ``starve`` in uA (2.4 gives T_d = 4.0 ns at tt, and
+subcircuit parameter, ``starve`` in uA (3.0 gives T_d = 4.0 ns at tt, and
 T_d scales about as its inverse). In sleep both starve devices are off, so a
 unit mirror against a weak pull-up flags sleep and clamps each ramp to its
 idle level. The delay draws 1.1 uA of static current at tt; the latch draws
@@ -764,6 +797,22 @@ commit fd65691 with that change). At 2.0 uA T_d is 6.0 ns at tt and 7.6 ns
 at ss_cold, and the dead time is 13.3 ns at tt and 17.2 ns at ss_cold,
 2.2 ns over the plan's 15 ns budget, since the starved delay runs 30 %
 slow there (``quench``). The table above is at 2.2 uA.
+
+With the ready flag and the detector model of section 1.10, the starve
+current is 3.0 uA, and the table gives the quench cycle at commit 042d4d2.
+The dead time is 8.3 to 12.0 ns, under the plan's 15 ns at every corner,
+and ``train`` and ``train20`` count every photon once with 0 events at all
+five corners on the schematic at that commit.
+
+===========  ======  =======  ======  =======  ======
+Figure (ns)  tt      ss_cold  ss_hot  ff_cold  ff_hot
+===========  ======  =======  ======  =======  ======
+t_fire       1.75    1.60     1.77    1.72     1.88
+t_q          2.08    2.12     2.30    1.94     2.12
+width        3.95    5.27     4.49    3.75     3.50
+blank        3.29    4.61     3.69    3.11     2.75
+dead         9.29    11.95    10.42   8.78     8.34
+===========  ======  =======  ======  =======  ======
 
 With the first cut's 4 uA tail the comparator took 6.7 ns to fire once the
 11 fF of drawn wiring on its stage node was in place, and the extracted
@@ -1089,6 +1138,24 @@ five corners ``bias`` falls from 12.3 to 6.9 CPU-minutes, and ``wake``
 grows by 0.6. Taken from the CI's 157 CPU-minutes, the whole run comes to
 about 131, against the budget of 150.
 
+The latch of section 3.3 and the detector model of section 1.10 first
+stopped ``train`` at tt and ff_cold, and ``sleep`` at ff_hot, with a time
+step too small at fast logic edges. Tighter gmin, maxord of 2 or three
+times the iteration limit did not move the stops, but a 0.2 ns step or
+1 TOhm from every node to ground did. The stacked gates of the latch leave
+their inner nodes floating between off devices, and every run now has
+rshunt of 1e12 in the configuration's options, which adds a picoampere at
+the rail. Each logic net of the latch also carries 1 fF. With both,
+``train`` and ``train20`` run to the end with 0 events at all five
+corners (commit 042d4d2).
+
+``sleep`` stopped at ff_hot as the supply rose in 5 ns. It now ramps in
+20 ns and runs to 2.04 us, and reads the idle currents from 1.84 us on.
+From 640 to 840 ns the analog blocks were still bleeding down at ff_hot,
+and the figure read 0.98 uA with the first latch and 0.99 uA with the
+ready flag, against 0.81 uA settled. The longer run takes about 200
+CPU-seconds at ff_hot against 100.
+
 4.4 Mismatch at the slow corners
 --------------------------------
 
@@ -1216,6 +1283,47 @@ The failures met in drawing are listed below.
 * The comparator's stage node carries 11 fF of drawn wiring, which took
   its delay from 3.6 to 6.7 ns on the 4 uA tail, and the extracted core
   counted photons twice at tt. The tail is now 8 uA.
+
+7.1 The channel on the drawn core
+---------------------------------
+
+``signoff sim signoff/urbeam.toml train -D drawn=build/layout/{cell}.gds``
+runs the channel with the extracted amplifier, fbamp and comparator. The
+table gives ``train`` at commit 042d4d2 (ready flag, T_d of 4 ns, the
+detector model of section 1.10). The latency is that of the count pin
+after the photon.
+
+=========  ===================================================  ===========
+Corner     Result on the drawn core                             Latency
+=========  ===================================================  ===========
+tt         stopped with a time step too small at 976 ns          none
+ss_cold    12 counts, 0 events                                  5.98 ns
+ss_hot     12 counts, 0 events                                  6.06 ns
+ff_cold    stopped with a time step too small at 1134 ns         none
+ff_hot     12 counts, 0 events                                  6.55 ns
+=========  ===================================================  ===========
+
+On the schematic the latency is 3.8 to 4.1 ns. The extracted comparator
+fires about 1 ns later after the crossing (2.2 against 1.3 ns at tt),
+because its stage node carries 11 fF of wiring, and aout crosses the
+threshold 0.2 ns later. At tt the run stops as fire falls slowly after
+the blanking and the ready flag sets. Tripling the transient iteration
+limit did not move the stop, so the cause is not the number of Newton
+steps, and it was not found. With T_d at 6 ns and without the 1 TOhm ties
+of section 4.3, the drawn core counted 12 photons with 0 events at tt,
+ss_cold and ss_hot before the latch had its wire loads, and at ff_cold and
+ff_hot with them (commit cb532ed), where ff_cold had stopped without.
+
+``jitter`` on the drawn core gives 32.3 ps at tt and 43.3 ps at ss_hot,
+over the 40 ps limit (commit cb532ed). The slope of aout at the threshold
+falls from 0.228 to 0.175 V/ns at tt, because the drawn amplifier puts
+10.6 fF of wiring on aout and 22 fF on the cascode node x, and the fbamp
+and comparator add 5 fF more. The deck's shares name the schematic's
+devices, which the extracted netlist numbers anew, so on the drawn core
+the deck prints the total and stops at each share with an error. The
+rows on the drawn core stay open (row extracted_rows of the pending list).
+A shorter route of aout between the three rows of the amplifier, or a
+larger input current, is the next step.
 
 8 Crossed corners
 =================
