@@ -232,7 +232,10 @@ closed.
 The shunt window at ff_cold moves by less than the 3 % of its bisection
 (``detector``, commit cb532ed). The latching edge stays at 466 Ohm, and
 the overshoot edges are 137, 96 and 40 Ohm at T_d of 3, 4 and 8 ns,
-against 142, 99 and 42 Ohm with the first model. Some of the repeats that
+against 142, 99 and 42 Ohm with the first model. A floor of 1e-7 on the
+idle flag, as the bare OR gave, to keep the state off the corner of its
+clamp at zero, let ``train`` on the drawn core run at tt and ff_cold but
+stopped it on the schematic at ff_cold, and it was not kept. Some of the repeats that
 section 3.4 puts down to the pad's ring may have had the same cause, and
 T_d is back at 4 ns.
 
@@ -734,6 +737,17 @@ repeats one at ff_cold (``train``, commit fbfe073 with the comparator of
 commit b60ada5), because its crossing-to-fire delay grew from about 1.7 to
 3.3 ns and fire is still high when the 6 ns blanking ends. The first
 comparator, latch and delay are kept, and the row stays open.
+
+A third attempt put the comparator of commit b60ada5 and its layout with
+the ready flag of section 3.3 and T_d of 4 ns (commit 042d4d2 with that
+comparator, not kept). The extracted offset meets the row at -18.9 mV
+(``signoff run signoff/comparator.toml``, 473 um2), and ``quench`` gives
+t_fire of 1.73 to 1.96 ns and a dead time of 8.9 to 12.0 ns at the five
+corners, 0.1 to 0.2 ns slower than the kept comparator. ``train`` at
+ff_cold stopped with a time step too small at 1.054 us as fire fell after
+the blanking, and at 0.974 us with the idle floor of section 1.10, so the
+channel was not shown to count with it at every corner. The kept
+comparator stays, and the row stays open after three recorded attempts.
 
 3.3 Latch and delay
 -------------------
