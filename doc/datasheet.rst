@@ -67,7 +67,7 @@ replica       in      copy of the gain stage sets vload                  from ur
 preset        in      fbamp fast gear, gate network bypassed             from urbeam_seq
 hold          in      shunt held closed, load filter shorted             from urbeam_seq
 arm           in      latch released, counts allowed                     from urbeam_seq
-count         out     one pulse per photon                               high for T_d, 6.0 ns at tt
+count         out     one pulse per photon                               high for T_d, 4.0 ns at tt
 clk           in      sequencer clock                                    50 MHz, gated inside by en
 rst_n         in      sequencer reset, active low                        asynchronous
 en            in      channel enable                                     asynchronous, synchronised in 2 cycles
@@ -165,12 +165,13 @@ T_d      Overshoot edge  Latching edge   Width
 8 ns     42 Ohm          466 Ohm         11 : 1
 =======  ==============  ==============  =========
 
-T_d was sized at 4 ns, the least delay that keeps a 3 : 1 window when the
-chain runs 25 % fast, against the 3 ns of the specification. The delay chain
-now runs at a starve current of 2.0 uA, which gives T_d = 6.0 ns at tt and
-7.6 ns at ss_cold (``quench`` bench, urbeam design notes, section 3.4), because a
-shorter blanking let the pad's ring repeat counts at ff_cold. A longer T_d
-only lowers the overshoot edge.
+T_d is 4 ns, the least delay that keeps a 3 : 1 window when the chain runs
+25 % fast, against the 3 ns of the specification. The delay chain runs at a
+starve current of 3.0 uA, which gives T_d = 4.0 ns at tt and 5.3 ns at
+ss_cold, and a dead time of 8.3 to 12.0 ns over the corners (``quench``
+bench, commit 042d4d2, urbeam design notes, section 3.4). The latch takes a
+count only on a fresh rise of fire after the blanking, so a slow recovery of
+aout cannot count twice. A longer T_d only lowers the overshoot edge.
 
 4.2 Shunt codes
 ---------------
@@ -335,7 +336,7 @@ on the pending list with the reason given below the table.
 
 .. results begin (written by doc/results.py)
 
-The table below is written by ``doc/results.py`` from the reports of ``signoff run`` at commit e0c24c8.
+The table below is written by ``doc/results.py`` from the reports of ``signoff run`` at commit d87113e.
 
 ===============  ================  =========  ============  =================================  =============  ================  =============
 Row              Limit             View       Worst corner  Figure                             Margin         Status            Configuration
@@ -344,22 +345,22 @@ counted_typ      max 0 events      schematic  tt            0 events            
 counted          max 0 events      schematic  tt            0 events                           +0 events      met               urbeam
 dark             max 0 counts      schematic  tt sample 1   0 counts                           +0 counts      met               urbeam
 jitter           max 40 ps         schematic  ss_hot        35.508 ps                          +4.492 ps      met               urbeam
-bias             14 to 16 uA       schematic  ff_cold       15.748 uA (3sigma of 20 samples)   +0.2524 uA     met               urbeam
-wake             max 1000 ns       schematic  ss_cold       876.81 ns                          +123.2 ns      met               urbeam
-power            max 100 uW        schematic  tt            76.822 uW                          +23.18 uW      met               urbeam
-sleep            max 1 uA          schematic  ff_hot        0.98046 uA                         +0.01954 uA    met               urbeam
-loop_phase       min 45 deg        schematic  ss_cold       53.027 deg                         +8.027 deg     met               urbeam
-loop_gain        min 10 dB         schematic  ff_cold       20.387 dB                          +10.39 dB      met               urbeam
-startup          max 400 ns        schematic  ss_cold       982.02 ns                          -582 ns        not met           urbeam
-model_latency    max 15 %          schematic  tt            1.7781 %                           +13.22 %       met               urbeam
+bias             14 to 16 uA       schematic  ff_cold       15.747 uA (3sigma of 20 samples)   +0.2526 uA     met               urbeam
+wake             max 1000 ns       schematic  ss_hot        876.83 ns                          +123.2 ns      met               urbeam
+power            max 100 uW        schematic  tt            77.354 uW                          +22.65 uW      met               urbeam
+sleep            max 1 uA          schematic  ff_hot        0.80952 uA                         +0.1905 uA     met               urbeam
+loop_phase       min 45 deg        schematic  ff_cold       73.647 deg                         +28.65 deg     met               urbeam
+loop_gain        min 10 dB         schematic  ff_cold       20.295 dB                          +10.3 dB       met               urbeam
+startup          max 400 ns        schematic  ss_hot        980.96 ns                          -581 ns        not met           urbeam
+model_latency    max 15 %          schematic  tt            1.9912 %                           +13.01 %       met               urbeam
 sequencer_bench  max 0 failures    logic      none (logic)  0 failures                         +0 failures    met               urbeam
 sequencer_reset  max 0 outputs     logic      none (logic)  0 outputs                          +0 outputs     met               urbeam
 sequencer_slack  min 0 ns          logic      none (logic)  0.0898 ns                          +0.0898 ns     met               urbeam
 sequencer_route  max 0 violations  logic      none (logic)  0 violations                       +0 violations  met               urbeam
 counted_20mhz    max 0 events      schematic  tt            0 events                           +0 events      met, stretch      urbeam
 jitter_25ps      max 25 ps         schematic  ss_hot        35.508 ps                          -10.51 ps      not met, stretch  urbeam
-gain             min 28 dB         extracted  ss_hot        29.476 dB                          +1.476 dB      met               amp
-phase            min 45 deg        extracted  ss_cold       52.13 deg                          +7.13 deg      met               fbamp
+gain             min 28 dB         extracted  ss_hot        29.475 dB                          +1.475 dB      met               amp
+phase            min 45 deg        extracted  ff_cold       71.705 deg                         +26.71 deg     met               fbamp
 offset           -31.8 to 31.8 mV  extracted  tt            -40.478 mV (3sigma of 30 samples)  -8.678 mV      not met           comparator
 ===============  ================  =========  ============  =================================  =============  ================  =============
 
@@ -373,23 +374,24 @@ The rows below are not met, or gave no figure, with the reason that the report g
   by 35 to 50 mV of vload at ss_hot, and the fbamp slews vload's 2.2 pF at
   0.23 V/us, which leaves 80 ns for the slow gear after preset
 * jitter_25ps (urbeam): a stretch row, printed only
-* offset (comparator): two recorded attempts (design notes, section 3.2.1):
-  the present sizes give -40.5 to +25.1 mV against 31.8 mV (3 sigma of 30
-  samples at tt, extracted, CI run of commit 1e85aea); a pair and load sized
-  for matching met the row at -18.9 to +17.5 mV but were not kept, because
-  the latch and delay that came with them lost counts and latched the wire
-  in train, and with the first latch they repeated photons in runs whose
-  trtol of 7 repeats photons on its own
+* offset (comparator): three recorded attempts (design notes, section
+  3.2.1): the kept sizes give -40.5 to +25.1 mV against 31.8 mV (3 sigma of
+  30 samples at tt, extracted, CI run of commit c5437c2); a pair and load
+  sized for matching meet the row at -18.9 to +17.5 mV, but with the first
+  latch they repeat a photon at ff_cold, with a ready flag cleared by q_n
+  they lost counts, and with the ready flag cleared by the reset and T_d of
+  4 ns the train at ff_cold stopped with a time step too small, so the
+  channel was not shown to count with them
 
 The drawn blocks have the areas below, from the layout check of the same reports.
 
 ==========  ==========  =============
 Block       Area (um2)  Configuration
 ==========  ==========  =============
-amp         13910       amp
+amp         13685       amp
 fbamp       5456        fbamp
 comparator  430         comparator
-total       19796
+total       19571
 ==========  ==========  =============
 
 .. results end
@@ -406,14 +408,13 @@ The tables are regenerated from the reports of a run with the command below.
 
 The corners are tt, ss and ff at 1.08 to 1.32 V and -40 to 85 C, with
 fixed-seed mismatch where a row asks for it. Operation at 4 K is untested, and
-no run here is colder than -40 C. The whole channel has not been run
-on the extracted core, since with the drawn amplifier, fbamp and comparator
-the first one or two photons after arm are counted twice at tt, ss_cold
-and ff_cold. The crossed corners (ss at 1.32 V, ff at 1.08 V, and each
-process with the opposite passives) are run outside CI by make crossed
-(urbeam design notes, section 8.1). There the fast gear of the load loop
-has 32.6 deg of phase margin at ss with bcs passives and -40 C, while the
-train counts every photon once at all six crossings. The model was compared with
+no run here is colder than -40 C. The rows of CI run on the schematic.
+On the drawn amplifier, fbamp and comparator the train counts every photon
+once at ss_cold, ss_hot and ff_hot, but stops with a time step too small at
+tt and ff_cold, and the jitter is 43.3 ps at ss_hot, over its limit (urbeam
+design notes, section 7.1). The crossed corners (ss at 1.32 V, ff at 1.08 V,
+and each process with the opposite passives) are run outside CI by make
+crossed (urbeam design notes, section 8.1). The model was compared with
 the transistors at tt only.
 
 10 Records
