@@ -1169,6 +1169,8 @@ From 640 to 840 ns the analog blocks were still bleeding down at ff_hot,
 and the figure read 0.98 uA with the first latch and 0.99 uA with the
 ready flag, against 0.81 uA settled. The longer run takes about 200
 CPU-seconds at ff_hot against 100.
+Its convergence pair at ff_hot gives 0.8095 uA at the deck's 1 ns step
+(CI run of commit d87113e) and 0.8148 uA at 0.5 ns.
 
 4.4 Mismatch at the slow corners
 --------------------------------
@@ -1486,8 +1488,10 @@ second pole  tau_2 dx_2/dt = x_1 - x_2, and aout = v_base + x_2
 load loop    tau_loop du/dt = k (v_base - aout), k = 1, or 2.4 while preset
              is high
 comparator   tau_cmp dc/dt = s(v_th - aout, v_od) - c, fire where c passes 0.5
+ready flag   tau_set dy/dt = (1 - f)(1 - reset)(1 - y) - reset y
+             + 4 y (1 - y)(y - 0.5), with f = s(c - 0.5)
 latch        tau_set dq/dt = set (1 - q) - reset q + 4 q (1 - q)(q - 0.5),
-             set = s(c - 0.5) (1 - reset), reset = 1 - (1 - s(r_2 - 0.5)) arm
+             set = f s(y - 0.5) (1 - reset), reset = 1 - (1 - s(r_2 - 0.5)) arm
 count        vdd s(q - 0.5) behind 1 kOhm
 delay        dr_1/dt = tanh((s(q - 0.5) - r_1)/0.04)/t_ramp,
              dr_2/dt = tanh((s(r_1 - 0.5) - r_2)/0.04)/t_ramp
@@ -1500,7 +1504,12 @@ DAC          i = (i_z + sum of i_k over the set bits) a, with
 The input device pulls aout down exponentially with its gate, with n_UT its
 Id/gm at the operating point, and each pull fades as aout nears its end of
 the swing, so the states do not wind up in a pulse. The regeneration term
-holds the latch at 0 or 1 between a set and a reset. Each half of the delay
+holds the latch and the ready flag at 0 or 1 between a set and a reset.
+As in the circuit, the flag is cleared by the reset and set by fire low
+after it, so a count needs a fresh rise of fire. Without it the model
+repeated 988 of 1000 photons at 1 MHz once T_d was 4 ns (``make sweeps``,
+commit dbbe63b), while one photon still gave 1.99 % of latency error.
+Each half of the delay
 slews at 1/t_ramp, so count rises, rst follows about t_ramp later, and the
 blanking lasts another t_ramp.
 

@@ -15,7 +15,7 @@ module urbeam_va(vdd, vss, det, iref, dac5, dac4, dac3, dac2, dac1, dac0, qw1, q
     electrical en_bias, replica, preset, hold, arm;
 
     // states, each a voltage on a node of its own
-    electrical gate, gfilt, stage, aout, loop, cmp, latch, ramp1, ramp2, closed, awake;
+    electrical gate, gfilt, stage, aout, loop, cmp, latch, ready, ramp1, ramp2, closed, awake;
 
     // ---------------------------------------------------------------- pad and input
     parameter real r_read  = 10e3     from (0:inf);   // readout resistor R_L
@@ -79,7 +79,7 @@ module urbeam_va(vdd, vss, det, iref, dac5, dac4, dac3, dac2, dac1, dac0, qw1, q
     real supply, half, on_arm, on_hold, on_preset, on_en;
     real i_dac, g_shunt, w1, w0;
     real v_g, pull_up, pull_down, v_stage, v_aout, u;
-    real overdrive, set, reset, q, regen;
+    real overdrive, set, reset, q, regen, fire, r, rearm, regen_ready;
     real ramp_in, target_close, closing, rate_shunt;
 
     analog function real step;
@@ -150,10 +150,18 @@ module urbeam_va(vdd, vss, det, iref, dac5, dac4, dac3, dac2, dac1, dac0, qw1, q
         I(cmp) <+ g_state*(V(cmp) - step(overdrive, v_od));
         I(cmp) <+ g_state*tau_cmp*ddt(V(cmp));
 
+        // ready flag, cleared by the reset and set by fire low after it
+        fire = step(V(cmp) - 0.5, w_state);
+        reset = 1 - (1 - step(V(ramp2) - 0.5, w_state))*on_arm;
+        r = V(ready);
+        rearm = (1 - fire)*(1 - reset);
+        regen_ready = 4*r*(1 - r)*(r - 0.5);
+        I(ready) <+ -g_state*(rearm*(1 - r) - reset*r + regen_ready);
+        I(ready) <+ g_state*tau_set*ddt(V(ready));
+
         // latch, reset dominant, with regeneration toward 0 or 1
         q = V(latch);
-        reset = 1 - (1 - step(V(ramp2) - 0.5, w_state))*on_arm;
-        set = step(V(cmp) - 0.5, w_state)*(1 - reset);
+        set = fire*step(r - 0.5, w_state)*(1 - reset);
         regen = 4*q*(1 - q)*(q - 0.5);
         I(latch) <+ -g_state*(set*(1 - q) - reset*q + regen);
         I(latch) <+ g_state*tau_set*ddt(V(latch));
