@@ -762,9 +762,18 @@ high after the blanking, and no count is taken at arm while aout is still
 under the threshold. The flag is not cleared by the latch's own output,
 because the ready flag of commit b60ada5, cleared by q_n, raced the count
 that was still setting (section 3.2.1). Q drives count through two
-inverters sized for the pin and a buffer input, and quench is Q or hold
-through a NOR and an inverter sized for 30 fF. Each logic net of the latch
-carries 1 fF of wiring.
+inverters sized for the pin and a buffer input, and quench is Q, hold, or
+fire while ready is low, through one complex gate and an inverter sized
+for 30 fF. Each logic net of the latch carries 1 fF of wiring.
+
+The last term came from the model's Poisson sweep, which latched the wire
+in two to five of five runs at every rate once the ready flag was in
+(``make sweeps``, commit eff4aec). On the transistors a second photon
+10 ns after the first at tt made a hotspot while fire was still high, no
+count followed, the shunt stayed open and the wire latched at 4.6 uA
+(spacings of 6, 7, 9, 11, 12, 15 and 18 ns recovered, commit d87113e).
+With the shunt closed by fire while ready is low, the wire recovers at 8,
+10 and 13 ns, and that photon is lost in the dead time instead.
 
 The delay is two current-starved inverters, each loading a 6 fF MIM
 capacitor, with two restoring inverters after each. Each edge passes one
@@ -1432,6 +1441,32 @@ crossings (commit e407ab5, schematic), and the crossed_loop row of the
 pending list is removed. The tail still runs short at ss and 1.08 V, as the
 levels row shows.
 
+A third run of ``make crossed`` on the circuits of the CI run of commit
+d87113e (ready flag, T_d of 4 ns, the detector model of section 1.10, the
+1 TOhm ties) gives the results below (commit eff4aec, schematic).
+
+==========  ===============================================================
+Bench       Result at the crossings
+==========  ===============================================================
+bias        14.87 to 15.24 uA with two samples a corner, met
+loop        both gears 70.6 deg or more and 20.3 dB or more, met
+startup     872 to 986 ns, open as at the locked corners; at ss, 1.32 V,
+            -40 C the run stopped with a time step too small at its start
+quench      dead time 7.8 to 11.0 ns, under the plan's 15 ns, and no
+            blanked or disarmed count
+levels      worst margin against the 100 mV guard -41 to -81 mV at the
+            fast and 1.32 V crossings and -171 to -174 mV at ss with bcs
+            passives, 1.08 V (comparator tail), as in the second run
+seqcells    the wake order at every crossing
+train       0 events at five crossings; at ss, 1.32 V, -40 C the run
+            stopped with a time step too small at 973 ns
+==========  ===============================================================
+
+What failed at the crossings is therefore the start-up time, open as at
+the locked corners, the comparator tail's headroom at ss and 1.08 V, and
+two runs at ss, 1.32 V, -40 C that stopped with a time step too small,
+like the runs of sections 3.2.1 and 7.1.
+
 9 Last changes
 ==============
 
@@ -1496,7 +1531,7 @@ count        vdd s(q - 0.5) behind 1 kOhm
 delay        dr_1/dt = tanh((s(q - 0.5) - r_1)/0.04)/t_ramp,
              dr_2/dt = tanh((s(r_1 - 0.5) - r_2)/0.04)/t_ramp
 shunt        dx_sh/dt = (t - x_sh)(k/tau_close + (1 - k)/tau_open), where
-             t = s(q - 0.5) or hold, and k = s(t - x_sh)
+             t = s(q - 0.5) or hold or f (1 - s(y - 0.5)), and k = s(t - x_sh)
 DAC          i = (i_z + sum of i_k over the set bits) a, with
              tau_wake da/dt = en_bias - a into det
 ===========  ==================================================================
@@ -1506,7 +1541,8 @@ Id/gm at the operating point, and each pull fades as aout nears its end of
 the swing, so the states do not wind up in a pulse. The regeneration term
 holds the latch and the ready flag at 0 or 1 between a set and a reset.
 As in the circuit, the flag is cleared by the reset and set by fire low
-after it, so a count needs a fresh rise of fire. Without it the model
+after it, so a count needs a fresh rise of fire, and fire while the flag
+is low closes the shunt. Without it the model
 repeated 988 of 1000 photons at 1 MHz once T_d was 4 ns (``make sweeps``,
 commit dbbe63b), while one photon still gave 1.99 % of latency error.
 Each half of the delay
