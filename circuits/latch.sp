@@ -74,18 +74,10 @@ Xcount2_n    count    count_n  vss      vss    sg13_lv_nmos w=1.2u  l=0.13u as=0
 * ------------------------------------------------------------------
 * quench driver
 * ------------------------------------------------------------------
-* quench is Q, or hold, or fire while ready is low. A photon that makes
-* a hotspot while fire is still high from the last count is not counted,
-* but the shunt closes on it until aout recovers; without that term the
-* wire latched on a second photon 10 ns after the first.
-Xor_p1       or_a     q        vdd      vdd    sg13_lv_pmos w=2.4u  l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u          $ three in series
-Xor_p2       or_b     hold     or_a     vdd    sg13_lv_pmos w=2.4u  l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u          $ three in series
-Xor_p3       quench_n fire     or_b     vdd    sg13_lv_pmos w=2.4u  l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u          $ either of fire, ready_n
-Xor_p4       quench_n ready_n  or_b     vdd    sg13_lv_pmos w=2.4u  l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u          $ either of fire, ready_n
+Xor_p1       or_a     q        vdd      vdd    sg13_lv_pmos w=1.6u  l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u          $ two in series
+Xor_p2       quench_n hold     or_a     vdd    sg13_lv_pmos w=1.6u  l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u          $ two in series
 Xor_n1       quench_n q        vss      vss    sg13_lv_nmos w=0.5u  l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u          $ logic size
 Xor_n2       quench_n hold     vss      vss    sg13_lv_nmos w=0.5u  l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u          $ logic size
-Xor_n3       quench_n fire     or_c     vss    sg13_lv_nmos w=1u    l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ two in series
-Xor_n4       or_c     ready_n  vss      vss    sg13_lv_nmos w=1u    l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ two in series
 Xquench_p    quench   quench_n vdd      vdd    sg13_lv_pmos w=3.2u  l=0.13u as=0.928p ad=0.928p ps=6.98u pd=6.98u          $ shunt driver input, 30 fF
 Xquench_n    quench   quench_n vss      vss    sg13_lv_nmos w=1.6u  l=0.13u as=0.464p ad=0.464p ps=3.78u pd=3.78u          $ shunt driver input, 30 fF
 

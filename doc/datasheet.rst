@@ -171,7 +171,10 @@ starve current of 3.0 uA, which gives T_d = 4.0 ns at tt and 5.3 ns at
 ss_cold, and a dead time of 8.3 to 12.0 ns over the corners (``quench``
 bench, commit 042d4d2, urbeam design notes, section 3.4). The latch takes a
 count only on a fresh rise of fire after the blanking, so a slow recovery of
-aout cannot count twice. A longer T_d only lowers the overshoot edge.
+aout cannot count twice. A photon that makes a hotspot while fire is still
+high after the blanking is not counted and leaves the shunt open, so the
+wire latches (a second photon 10 ns after the first at tt, urbeam design
+notes, section 3.3). This is open. A longer T_d only lowers the overshoot edge.
 
 4.2 Shunt codes
 ---------------

@@ -762,18 +762,23 @@ high after the blanking, and no count is taken at arm while aout is still
 under the threshold. The flag is not cleared by the latch's own output,
 because the ready flag of commit b60ada5, cleared by q_n, raced the count
 that was still setting (section 3.2.1). Q drives count through two
-inverters sized for the pin and a buffer input, and quench is Q, hold, or
-fire while ready is low, through one complex gate and an inverter sized
-for 30 fF. Each logic net of the latch carries 1 fF of wiring.
+inverters sized for the pin and a buffer input, and quench is Q or hold
+through a NOR and an inverter sized for 30 fF. Each logic net of the latch
+carries 1 fF of wiring.
 
-The last term came from the model's Poisson sweep, which latched the wire
-in two to five of five runs at every rate once the ready flag was in
-(``make sweeps``, commit eff4aec). On the transistors a second photon
-10 ns after the first at tt made a hotspot while fire was still high, no
-count followed, the shunt stayed open and the wire latched at 4.6 uA
-(spacings of 6, 7, 9, 11, 12, 15 and 18 ns recovered, commit d87113e).
-With the shunt closed by fire while ready is low, the wire recovers at 8,
-10 and 13 ns, and that photon is lost in the dead time instead.
+The ready flag has a hazard that the regular trains do not show. The
+model's Poisson sweep latched the wire in two to five of five runs at
+every rate (``make sweeps``, commit eff4aec). On the transistors a second
+photon 10 ns after the first at tt made a hotspot while fire was still
+high, no count followed, the shunt stayed open and the wire latched at
+4.6 uA (spacings of 6, 7, 9, 11, 12, 15 and 18 ns recovered, commit
+d87113e). Closing the shunt also on fire while ready is low (commit
+28e997c) let the wire recover at 8, 10 and 13 ns, and ``train`` counted
+every photon once at the five corners, but in its CI run ``sleep`` at tt
+stopped with a time step too small as the supply rose, and the model's fit
+failed, because its pad case runs with arm low, where the new term closes
+the shunt on the first fire. It was not kept, and the hazard is open (row
+pair_latch of the pending list).
 
 The delay is two current-starved inverters, each loading a 6 fF MIM
 capacitor, with two restoring inverters after each. Each edge passes one
@@ -1531,7 +1536,7 @@ count        vdd s(q - 0.5) behind 1 kOhm
 delay        dr_1/dt = tanh((s(q - 0.5) - r_1)/0.04)/t_ramp,
              dr_2/dt = tanh((s(r_1 - 0.5) - r_2)/0.04)/t_ramp
 shunt        dx_sh/dt = (t - x_sh)(k/tau_close + (1 - k)/tau_open), where
-             t = s(q - 0.5) or hold or f (1 - s(y - 0.5)), and k = s(t - x_sh)
+             t = s(q - 0.5) or hold, and k = s(t - x_sh)
 DAC          i = (i_z + sum of i_k over the set bits) a, with
              tau_wake da/dt = en_bias - a into det
 ===========  ==================================================================
@@ -1541,8 +1546,7 @@ Id/gm at the operating point, and each pull fades as aout nears its end of
 the swing, so the states do not wind up in a pulse. The regeneration term
 holds the latch and the ready flag at 0 or 1 between a set and a reset.
 As in the circuit, the flag is cleared by the reset and set by fire low
-after it, so a count needs a fresh rise of fire, and fire while the flag
-is low closes the shunt. Without it the model
+after it, so a count needs a fresh rise of fire. Without it the model
 repeated 988 of 1000 photons at 1 MHz once T_d was 4 ns (``make sweeps``,
 commit dbbe63b), while one photon still gave 1.99 % of latency error.
 Each half of the delay

@@ -176,8 +176,8 @@ module urbeam_va(vdd, vss, det, iref, dac5, dac4, dac3, dac2, dac1, dac0, qw1, q
         I(ramp2) <+ -g_state*tanh((step(V(ramp1) - 0.5, w_state) - V(ramp2))/(2*w_state))/t_ramp;
         I(ramp2) <+ g_state*ddt(V(ramp2));
 
-        // shunt gate, closed by the latch, by hold or by fire while not ready
-        target_close = 1 - (1 - ramp_in)*(1 - on_hold)*(1 - fire*(1 - step(r - 0.5, w_state)));
+        // shunt gate, closed by the latch or by hold
+        target_close = 1 - (1 - ramp_in)*(1 - on_hold);
         closing = step(target_close - V(closed), w_state);
         rate_shunt = closing/tau_close + (1 - closing)/tau_open;
         I(closed) <+ -g_state*(target_close - V(closed))*rate_shunt;
