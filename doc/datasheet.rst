@@ -206,7 +206,7 @@ Isw after release (urbeam design notes, section 1.8).
 
 The DAC sets the wire current in 0.5 uA steps from a 1.0 uA reference. The
 plot gives the current at every code on the schematic and on the model, and
-the step of each code in LSB (``make sweeps``, commit f2f7cc2, tt). Both are
+the step of each code in LSB (``make sweeps``, commit eff4aec, tt). Both are
 monotonic, with steps of 0.992 to 1.004 LSB on the schematic. Code 37
 (18.49 uA) and every code above it reach the wire's switching current. The
 bar at code 30 and the inset give the mismatch spread of the table below.
@@ -245,11 +245,14 @@ inside.
 The plot gives the share of Poisson photons counted and the photon-to-count
 latency from 1 to 30 MHz on the model, 1000 photons a rate, beside a counter
 with a fixed 15 ns dead time on the same arrivals (``make sweeps``, commit
-f2f7cc2, tt). At 12.5 MHz the model counts 87.7 % of Poisson photons with a
-mean latency of 3.65 ns, and no rate gave a false count, a repeat or a
-latched wire. Regular trains of 12 photons at 12.5 and 20 MHz were counted
-whole on the model and on the schematic. The Poisson rates were not run on
-the transistors.
+eff4aec with only documents changed, tt). With the latch's ready flag the
+model latches the wire in two of five runs at 1 MHz and in every run from
+5 MHz on, at the first photon that comes while fire is still high from the
+last count, and counts 11.6 % of the photons at 12.5 MHz. The transistors
+latch in the same way for a photon 10 ns after another at tt (section 4.1).
+Regular trains of 12 photons at 12.5 and 20 MHz were counted whole on the
+model and on the schematic. The Poisson rates were not run on the
+transistors.
 
 .. image:: plot_rate.png
    :width: 80%
@@ -430,8 +433,8 @@ plots from them and needs matplotlib.
 =========================  ==========================  ==============================================================
 Record                     Written by                  Run
 =========================  ==========================  ==============================================================
-doc/sweep_rate.csv         model/sweep.py record       make sweeps, commit f2f7cc2, tt
-doc/sweep_code.csv         model/sweep.py record       make sweeps, commit f2f7cc2, tt
+doc/sweep_rate.csv         model/sweep.py record       make sweeps, commit eff4aec, tt
+doc/sweep_code.csv         model/sweep.py record       make sweeps, commit eff4aec, tt
 doc/bias_spread.csv        doc/record.py bias          signoff sim bias at five corners, 20 samples, commit 2ca40e9
 doc/jitter.csv             doc/record.py jitter        signoff sim jitter at five corners, commit 2ca40e9
 doc/wake_trace.csv         doc/record.py wake          signoff sim wake_trace, tt, commit 2ca40e9

@@ -1714,6 +1714,16 @@ or latching. The mean latency grows from 3.51 to 3.85 ns with the rate. In
 the regular trains it also grows over the first photons, from 3.52 to
 3.83 ns at 12.5 MHz, as the baseline of aout moves.
 
+The run above predates the load filter, T_d of 4 ns and the ready flag.
+``make sweeps`` at commit eff4aec (only documents changed), with the ready
+flag in the model, gives the CSVs now in ``doc/``. The model latched the
+wire in two of five runs at 1 MHz and in all five from 5 MHz on, at a
+photon that came while fire was still high from the last count, and
+counted 72.1 % of the photons at 1 MHz and 11.6 % at 12.5 MHz. Section 3.3
+gives the same latching on the transistors. The regular trains still
+count 12 of 12 on the model (3.776 and 4.007 ns mean latency at 12.5 and
+20 MHz) and on the schematic (3.781 and 4.292 ns).
+
 11.2 Model against transistors
 ------------------------------
 
