@@ -342,7 +342,7 @@ on the pending list with the reason given below the table.
 
 .. results begin (written by doc/results.py)
 
-The table below is written by ``doc/results.py`` from the reports of ``signoff run`` at commit d87113e.
+The table below is written by ``doc/results.py`` from the reports of ``signoff run`` at commit 6d3d83b.
 
 ===============  ================  =========  ============  =================================  =============  ================  =============
 Row              Limit             View       Worst corner  Figure                             Margin         Status            Configuration

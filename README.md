@@ -42,7 +42,7 @@ The short table below is written by `doc/results.py` from the reports of
 
 <!-- results begin (written by doc/results.py) -->
 
-Figures from `signoff run` of each configuration at commit d87113e, written by `doc/results.py`.
+Figures from `signoff run` of each configuration at commit 6d3d83b, written by `doc/results.py`.
 
 | Row | Limit | Worst figure | Margin | View | Status |
 |---|---|---|---|---|---|
@@ -71,12 +71,14 @@ Figures from `signoff run` of each configuration at commit d87113e, written by `
 <!-- results end -->
 
 The run was `bash .ci/run` in a fresh clone with an empty HOME. It took
-24.1 minutes on 8 cores and 140 CPU-minutes of user time (2 more of
+22.0 minutes on 8 cores and 126 CPU-minutes of user time (2 more of
 system time), within the plan's budget of 150 CPU-minutes.
 Every row runs on the schematic of the channel, and the drawn amplifier,
 fbamp and comparator are judged in their own configurations. On the drawn
 core the channel does not yet meet its rows (the pending row
-extracted_rows).
+extracted_rows). The latch has an open hazard that the regular trains do
+not show: a second photon about 10 ns after another can latch the wire
+(the pending row pair_latch, and the model's Poisson sweep in `doc/`).
 Rows that are not met are listed in `signoff/pending` with their reason,
 and each run prints every corner into `build/signoff/*/spec/table.md`.
 
