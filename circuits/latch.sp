@@ -20,7 +20,9 @@ Xfire_inv_n  fire_n   fire     vss      vss    sg13_lv_nmos w=0.5u  l=0.13u as=0
 * thus gives one count however long fire stays high, and a count is never
 * taken at arm while aout is still below the threshold. Ready is not
 * cleared by the latch's own output, so it cannot race a count that is
-* still setting.
+* still setting. Hazard: a photon that makes a hotspot while fire is still
+* high after the blanking is not counted, the shunt stays open and the
+* wire latches (a second photon 10 ns after the first at tt).
 Xrearm_p1    rearm_n  fire_n   vdd      vdd    sg13_lv_pmos w=0.8u  l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u          $ logic size
 Xrearm_p2    rearm_n  reset_n  vdd      vdd    sg13_lv_pmos w=0.8u  l=0.13u as=0.232p ad=0.232p ps=2.18u pd=2.18u          $ logic size
 Xrearm_n1    rearm_n  fire_n   rearm_a  vss    sg13_lv_nmos w=1u    l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ two in series
