@@ -1186,6 +1186,13 @@ CPU-seconds at ff_hot against 100.
 Its convergence pair at ff_hot gives 0.8095 uA at the deck's 1 ns step
 (CI run of commit d87113e) and 0.8148 uA at 0.5 ns.
 
+On the circuits of the CI run of commit 6d3d83b (ready flag, T_d of 4 ns,
+the detector model of section 1.10), ``train`` at ff_cold counts 12
+photons with 0 events at 0.25 and at 0.125 ns, with 4.029 against 4.019 ns
+mean and 4.249 against 4.238 ns longest latency, and ``wake`` at ss_hot
+gives 876.83 ns at both steps. The pairs of ``train20`` and ``dark`` were
+not rerun on these circuits.
+
 4.4 Mismatch at the slow corners
 --------------------------------
 
