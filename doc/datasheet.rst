@@ -54,12 +54,12 @@ The analog top ``urbeam`` and the sequencer ``urbeam_seq`` have the pins
 below. Logic levels are CMOS at vdd. The static codes must be set before en
 rises and held while the channel is awake.
 
-============  ======  =================================================  ======================================
+============  ======  =================================================  ======================================================================
 Pin           Dir     Function                                           Level and timing
-============  ======  =================================================  ======================================
+============  ======  =================================================  ======================================================================
 vdd, vss      supply  one supply for the macro                           1.2 V, 1.08 to 1.32 V
 det           inout   pad node: DAC, readout resistor, shunt, amplifier  near 0 V, tens of mV per photon
-iref          in      reference current into the bias block              1.0 uA, valid before en rises
+iref          in      reference current into the bias block              1.0 uA, valid before en rises, at most 50 fF on the line (section 3.1)
 dac5 to dac0  in      static detector bias code                          0.5 uA a step, 30 gives 15 uA
 qw1, qw0      in      static shunt code, qw + 1 legs                     qw = 1 by default (section 4)
 en_bias       in      biases, DAC, references and iref line on           from urbeam_seq
@@ -71,7 +71,7 @@ count         out     one pulse per photon                               high fo
 clk           in      sequencer clock                                    50 MHz, gated inside by en
 rst_n         in      sequencer reset, active low                        asynchronous
 en            in      channel enable                                     asynchronous, synchronised in 2 cycles
-============  ======  =================================================  ======================================
+============  ======  =================================================  ======================================================================
 
 Codes above 36 bias the wire at or above its switching current of 18.5 uA,
 which is a property of the wire, and must not be used (section 5).
@@ -92,6 +92,12 @@ sleep    en low                                 iref line open, mirror gates at 
 wake     en high, arm low                       biases settle, shunt closed, load loop preset and settled
 armed    en high, arm high, hold low            counts photons, quench cycle active
 =======  =====================================  ============================================================
+
+Sleep opens the iref line, so the reference source rises to its compliance,
+and at wake the charge on the line lifts the bias. Every figure here was
+measured with 50 fF on the line, the source's own output included. A larger
+line, such as a pad with its ESD protection, drove the wire to its switching
+current at every wake and latched it on photons that arrived during the wake.
 
 When en falls, every output flop of the sequencer is reset at once, so arm
 falls, hold rises and en_bias falls without a clock.
@@ -322,11 +328,12 @@ total, static     57.53         69.03       50
 
 The static total of 69.0 uW is over the plan's 50 uW, mostly in the
 amplifier's bias copies, the DAC's local reference and the 8 uA comparator
-tail, and within the specification's 100 uW. The active power row is judged on the 12.5 MHz train, which adds the
-switching of the count path and the sequencer's clock to these static
-currents, and its figure is in section 8. The area of each drawn block is
-taken from the layout check of its own configuration and is listed with the
-results.
+tail, and within the specification's 100 uW. The active power row is judged
+on the 12.5 MHz train, which adds the switching of the count path to these
+static currents, and its figure is in section 8. The sequencer runs as logic
+in that bench, so its clock power is not in the figure. The area of each
+drawn block is taken from the layout check of its own configuration and is
+listed with the results.
 
 8 Results
 =========
@@ -401,6 +408,8 @@ total       19571
 ==========  ==========  =============
 
 .. results end
+
+The active power figure leaves out the sequencer's clock power (section 7).
 
 The tables are regenerated from the reports of a run with the command below.
 

@@ -234,3 +234,10 @@ table below keeps every finding with its fix and the run that covers it.
        step stops at ff_cold with a time step too small at 1.37 us. trtol
        kept at 7 beside the sequencer's bridges held the pair at ff_cold
        but repeated photons at ss_cold, so it was not kept.
+   * - DS1
+     - serious
+     - No limit on the iref line's capacitance, and active power said to
+       include the sequencer's clock.
+     - The pin table limits the line to 50 fF, and the power figure is
+       stated without the clock.
+     - None, documents only.

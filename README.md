@@ -70,6 +70,9 @@ Figures from `signoff run` of each configuration at commit 6d3d83b, written by `
 
 <!-- results end -->
 
+The active power figure leaves out the sequencer's clock power (datasheet,
+section 7).
+
 The run was `bash .ci/run` in a fresh clone with an empty HOME. It took
 22.0 minutes on 8 cores and 126 CPU-minutes of user time (2 more of
 system time), within the plan's budget of 150 CPU-minutes.
