@@ -126,18 +126,21 @@ crossed: rtl seq-cells
 	    '[[corner]]' 'name = "ff_wcs_cold"'  'process = "ff"' 'vdd = 1.32' 'temp = -40' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' \
 	    '[[corner]]' 'name = "ff_wcs_hot"'   'process = "ff"' 'vdd = 1.32' 'temp = 85'  'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"'; \
 	} > $(CROSSED)/crossed.toml
+	status=0; \
 	signoff sim $(CROSSED)/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
-	    --samples 0 --schematic -j 3 --out $(CROSSED)/runs
+	    --samples 0 --schematic -j 3 --out $(CROSSED)/runs || status=1; \
 	signoff sim $(CROSSED)/crossed.toml bias --corner $(CROSSED_CORNERS) \
-	    --samples 2 --schematic -j 3 --out $(CROSSED)/bias
+	    --samples 2 --schematic -j 3 --out $(CROSSED)/bias || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------- checks
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is judged, the analog ones of the drawn blocks too.
+# Every configuration is judged: the channel's, the crossing that keeps
+# the cases of make crossed that once stopped, and the drawn blocks'.
 signoff: rtl seq-cells layout
-	status=0; for config in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
+	status=0; for config in $(CONFIG) signoff/crossed.toml $(DRAWN:%=signoff/%.toml); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
 

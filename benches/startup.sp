@@ -69,6 +69,13 @@ Bhalf    half     0        V = {vdd}/2
 .param astart = 0
 .param lstart = 0
 Xfe      vdd en_bias replica preset hold aout vload frontend
+
+* The wire model also has a latched DC solution, and at ss, 1.32 V and
+* -40 C Newton reached it as NaN, so the run stopped before it began.
+* The inductor holds the model's hotspot state at zero for DC only, as
+* in the loop and jitter decks; no photon comes, and over the 1 us run
+* it carries under a nanoampere.
+Lclamp   xfe.xdet.rhs 0    1k
 .ic v(aout)={astart} v(vload)={lstart}
 
 .options method=gear reltol=1e-4

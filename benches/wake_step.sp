@@ -27,7 +27,12 @@ Xh      vdd 0 en photon det count arm harness
 * are. A 1 ns step let the wire nucleate again on the undersampled ring,
 * and met 'timestep too small' at the bench reference.
 .param tmax = 0.25n
-.options method=gear reltol=1e-3
+* Trapezoidal integration: with gear, ngspice 45 turned every node to
+* NaN as logic edges cascaded through the comparator, latch and delay,
+* and stopped with a time step too small at the bench reference (train
+* at ss, 1.32 V, -40 C, at ff with wcs passives, cold, and at ff_cold);
+* trap ran each of them through (design notes, section 4.3).
+.options method=trap reltol=1e-3
 .save v(count) v(arm) i(v.xh.xdet.vwire)
 .tran 1n 980n 0 {tmax} uic
 

@@ -14,8 +14,8 @@ detector (SNSPD) on IHP SG13G2, built from sg13_lv devices at 1.2 V, rppd
 resistors and cap_cmim capacitors. A 6-bit PMOS current DAC biases the wire
 through the pad. A photon makes a hotspot, the bias current leaves the wire
 for the 10 kOhm readout resistor, and the step at the pad is amplified by an
-AC-coupled common-source stage, compared by a 4:1 asymmetric comparator and
-latched. The latch raises count and closes a coded shunt across the wire,
+AC-coupled common-source stage, compared by a 4:1 asymmetric comparator with
+16 to 22 mV of hysteresis, and latched. The latch raises count and closes a coded shunt across the wire,
 which holds the wire below its latching resistance until the hotspot has
 collapsed. A current-starved delay chain then resets the latch and blanks the
 count while the pad rings after release. A SystemVerilog sequencer, clocked
@@ -415,8 +415,8 @@ The tables are regenerated from the reports of a run with the command below.
 
 ::
 
-    python3 doc/results.py --commit HASH build/signoff/urbeam build/signoff/amp \
-        build/signoff/fbamp build/signoff/comparator
+    python3 doc/results.py --commit HASH build/signoff/urbeam build/signoff/crossed \
+        build/signoff/amp build/signoff/fbamp build/signoff/comparator
 
 9 Conditions not covered
 ========================
@@ -429,7 +429,8 @@ once at ss_cold, ss_hot and ff_hot, but stops with a time step too small at
 tt and ff_cold, and the jitter is 43.3 ps at ss_hot, over its limit (urbeam
 design notes, section 7.1). The crossed corners (ss at 1.32 V, ff at 1.08 V,
 and each process with the opposite passives) are run outside CI by make
-crossed (urbeam design notes, section 8.1). The model was compared with
+crossed (urbeam design notes, section 8.2), and signoff/crossed.toml runs
+the train and the start-up at ss, 1.32 V, -40 C in CI. The model was compared with
 the transistors at tt only.
 
 10 Records

@@ -749,6 +749,49 @@ the blanking, and at 0.974 us with the idle floor of section 1.10, so the
 channel was not shown to count with it at every corner. The kept
 comparator stays, and the row stays open after three recorded attempts.
 
+3.2.2 Hysteresis
+~~~~~~~~~~~~~~~~
+
+After a count aout creeps back up through the trip point at 0.02 to
+0.04 V/ns, and the comparator's stage crossed its inverter's threshold over
+about a nanosecond. At ss, 1.32 V, -40 C (section 8.2) that slow edge fell
+in the same 0.25 ns step as the delay's return, and ``train`` stopped with
+a time step too small, while a 0.125 ns step counted all 12 photons. One
+pb unit (2 uA), switched into the stage node by a small PMOS whose gate is
+stage_n, now gives hysteresis: while fire is high the mirror must cancel
+it before stage can fall, and as stage falls stage_n cuts it, so both
+edges regenerate. ``hysteresis`` of signoff/comparator.toml sweeps aout
+down and up against vref_cmp at 0.35 V, with the bias and source
+impedances of the offset bench (``signoff sim signoff/comparator.toml
+hysteresis``, the five corners and, with ``--at vdd``, two crossings; the
+extracted and schematic comparators give the same DC figures):
+
+==================  ==========  ==========  ==========
+Corner              Down trip   Up trip     Hysteresis
+==================  ==========  ==========  ==========
+tt                  -7.95 mV    +11.35 mV   19.3 mV
+ss_cold             -3.15 mV    +14.75 mV   17.9 mV
+ss_hot              -4.35 mV    +17.55 mV   21.9 mV
+ff_cold             -11.55 mV   +4.85 mV    16.4 mV
+ff_hot              -10.45 mV   +8.05 mV    18.5 mV
+ss, 1.32 V, -40 C   -7.45 mV    +9.75 mV    17.2 mV
+ff, 1.08 V, 85 C    -7.85 mV    +12.05 mV   19.9 mV
+==================  ==========  ==========  ==========
+
+The down trip, which decides a count, lies 0.2 to 4.6 mV nearer the
+baseline than without the unit (scratch sweeps of both comparators with
+vref_cmp at 0.40 V, at tt and at ss, -40 C and ff, 85 C, each at 1.08
+and 1.32 V; most at ff, 85 C), because stage_n starts to fall and to open the switch just before
+fire turns. Half the width (1 uA) gave 9 to 10 mV of hysteresis and 1.5
+times (3 uA) 27 to 28 mV. While fire is low the switch is off, so the idle
+current is unchanged, and the unit adds 2 uA only for the
+few nanoseconds of a count. ``quench`` of both comparators at three
+crossings (ss, 1.32 V, -40 C; ff, 1.08 V, 85 C; ss with bcs passives,
+-40 C) gives t_fire 0.01 to 0.05 ns longer and the dead time 0.04 to
+0.14 ns shorter with the unit. The drawn comparator has the unit
+and its switch at the end of its tail row, and stays DRC and LVS clean
+(548 um2 against 430 um2).
+
 3.3 Latch and delay
 -------------------
 
@@ -1193,6 +1236,55 @@ mean and 4.249 against 4.238 ns longest latency, and ``wake`` at ss_hot
 gives 876.83 ns at both steps. The pairs of ``train20`` and ``dark`` were
 not rerun on these circuits.
 
+4.3.1 Trapezoidal integration in the channel decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With gear, ``train`` stopped with a time step too small in three runs on
+the circuits of commit 28352dc, with the comparator's hysteresis (section
+3.2.2) and without it: at ss, 1.32 V, -40 C without it (972.65 ns, as aout
+crept back through the trip point while the delay returned), and with it
+at ff with wcs passives, cold (893.28 ns, as fire fell) and at ff_cold
+(1.3675 us, as the delay's output rose to reset the latch). With
+``set ngdebug`` ngspice reports every retry of the step as 'node is nan',
+down to a step of 3e-22 s, so the 'trouble' node of the bench reference
+is only the first node it checks. It is no convergence limit: 40 Newton
+iterations a step (itl4) stopped at the same times. Any change of the
+trajectory lets each run through: half the step, 1 fF more on the latch's
+stacked nodes or on the comparator's stage_n, no rshunt, or trap. A run
+with gear and maxord=1 got past the stop, but ngspice aborted at exit with
+'free(): invalid pointer', and valgrind shows invalid 8-byte writes just
+past a calloc'd block in the first 60 ns of that run (train at ff with
+wcs passives, cold). The same 60 ns with gear of order 2
+showed no invalid access, only reads of uninitialised values in the
+XSPICE digital bridges (digital.cm). The cause inside ngspice was not
+found; its binary has no symbols.
+
+The whole-channel transient decks (``train`` and ``train20``, ``wake``,
+``wake_step``, ``wake_trace`` and the model's channel runs) now integrate
+by trap. On the hysteresis comparator ``train`` counts every photon once
+with trap at the five corners and at the six crossings of section 8.2, as
+it does at the 0.125 ns step. Their pairs, the CI step of 0.25 ns against
+0.125 ns, are below (``signoff sim``, schematic, commit 28352dc with these
+changes).
+
+====================  =====  ======  ======  =================  =================
+Bench, corner         Step   Counts  Events  Mean latency (ns)  Max latency (ns)
+====================  =====  ======  ======  =================  =================
+train, tt             0.25   12      0       3.797              3.877
+train, tt             0.125  12      0       3.800              3.874
+train, ff_cold        0.25   12      0       4.054              4.302
+train, ff_cold        0.125  12      0       4.046              4.297
+train, ss_1v32_cold   0.25   12      0       4.075              4.313
+train, ss_1v32_cold   0.125  12      0       4.071              4.300
+====================  =====  ======  ======  =================  =================
+
+Active power at tt is 77.653 uW at 0.25 ns and 77.642 uW at 0.125 ns, and
+``wake`` at ss_hot gives 876.84 ns against 876.85 ns (best wake 856.85 and
+856.86 ns). The block decks (``quench``, ``startup``, ``seqcells``,
+``sleep`` and the small-signal decks) keep gear: they ran through at the
+five corners in CI, and ``quench``, ``startup``, ``seqcells``, ``loop``,
+``levels`` and ``bias`` also at the six crossings.
+
 4.4 Mismatch at the slow corners
 --------------------------------
 
@@ -1478,6 +1570,62 @@ What failed at the crossings is therefore the start-up time, open as at
 the locked corners, the comparator tail's headroom at ss and 1.08 V, and
 two runs at ss, 1.32 V, -40 C that stopped with a time step too small,
 like the runs of sections 3.2.1 and 7.1.
+
+8.2 The runs that stopped at ss, 1.32 V, -40 C
+----------------------------------------------
+
+The fourth run of ``make crossed`` found the causes of the two runs that
+stopped in the third, and mended both.
+
+- ``startup`` stopped before it began: its deck starts from an operating
+  point, and at this crossing gmin and source stepping and the transient
+  operating point all ended with every node NaN. With the detector
+  replaced by a 1 Ohm resistor, or with the model's hotspot state held at
+  zero for DC by the 1 kH inductor of the loop and jitter decks, the
+  point converges, so the model's latched DC solution drew Newton off.
+  The start-up deck now holds the state as those decks do. Over the 1 us
+  run the inductor carries under a nanoampere; with it and the hysteresis
+  below, ``startup`` at ss_hot gives 979.84 ns against 980.96 ns in the
+  CI run of commit 28352dc.
+- ``train`` stopped at 972.65 ns, 12.7 ns after the second photon, where
+  aout crept back through the comparator's trip point at 0.04 V/ns in the
+  same 0.25 ns step as the delay's output fell. At 0.125 ns it counted
+  all 12 photons, so the run was not converged. The comparator now has
+  16 to 22 mV of hysteresis (section 3.2.2), which makes each edge of
+  fire regenerate, and the channel decks integrate by trap, since with
+  gear ngspice met NaN in cascades of logic edges at two other corners
+  (section 4.3.1).
+
+signoff/crossed.toml keeps both cases in CI, with the rows counted_crossed
+and startup_crossed of the project's own at this crossing (the limits of
+counted and startup). The table gives the fourth run (``make crossed``,
+schematic, commit 28352dc with these changes; ``bias`` with two samples a
+corner, run again by hand after ``startup``'s miss had stopped make
+before it; the Makefile now runs both and fails at the end).
+
+==========  ===============================================================
+Bench       Result at the crossings
+==========  ===============================================================
+bias        14.87 to 15.24 uA with two samples a corner, met
+loop        both gears 70.4 deg or more and 20.3 dB or more, met
+startup     872.65 to 985.87 ns, open as at the locked corners; every
+            run finished
+quench      dead time 7.66 to 10.96 ns, t_fire 1.64 to 1.87 ns, and no
+            blanked or disarmed count
+levels      worst margin against the 100 mV guard -41 to -81 mV at the
+            fast and 1.32 V crossings and -171 to -174 mV at ss with bcs
+            passives, 1.08 V (comparator tail), as in the third run
+seqcells    the wake order at every crossing
+train       12 photons, 0 events at all six crossings, mean latency 3.86
+            to 4.13 ns
+==========  ===============================================================
+
+What fails at the crossings is the start-up time, open as at the locked
+corners, and the 100 mV guard of the levels run. Both are listed in
+signoff/pending. A first pass of this run, with the hysteresis but still
+with gear, stopped once more with a time step too small, at ff with wcs
+passives, cold (893.28 ns), which section 4.3.1 traces to NaN inside
+ngspice.
 
 9 Last changes
 ==============
@@ -1856,3 +2004,13 @@ spec check of its own to compare with, so it began the whole spec check on a
 clean copy, dark and bias included, and it was stopped there. The faults
 check of ``signoff/urbeam.toml`` has therefore given no verdict yet. A whole
 run takes the clean side from its own spec check.
+
+With the latch's ready flag (section 3.3) the ladder fault's train at tt
+stopped with a time step too small at 1.456 us (CI run of commit
+c5437c2). With trap (section 4.3.1) and the hysteresis comparator it runs
+through and counts all 12 photons once with 0 events, at a mean latency
+of 2.965 ns against 3.797 ns clean (``signoff sim train`` at tt on a copy
+with the patch, commit 28352dc with those changes). The ready flag takes
+one count for each crossing, so the early threshold no longer counts a
+photon twice, and counted_typ does not catch the fault. It stays in as a
+listed miss.

@@ -90,7 +90,10 @@ and each run prints every corner into `build/signoff/*/spec/table.md`.
 The project needs `signoff`, the machine's tested sign-off command (read
 `signoff help`). `signoff run signoff/urbeam.toml` runs every bench at the
 corners of the locked limits, with fixed-seed mismatch where a row asks for
-it, and judges each figure. `signoff/amp.toml`, `signoff/fbamp.toml` and
+it, and judges each figure. `signoff/crossed.toml` runs the train and the
+start-up at ss, 1.32 V, -40 C, a crossing of the specification's ranges
+that the locked corners leave out, with rows of the project's own.
+`signoff/amp.toml`, `signoff/fbamp.toml` and
 `signoff/comparator.toml` hold the drawn blocks, each with DRC, LVS,
 extraction and its own row. Only a last line of `SIGNOFF PASS` is a
 sign-off. `SIGNOFF OPEN` means that everything that failed is on the
@@ -120,8 +123,8 @@ runs, and `make crossed` runs each block's shortest bench at the six
 crossings of the specification's ranges that the locked corners leave out.
 The scripts need Python 3 with numpy and scipy (`requirements.txt`).
 
-`python3 doc/results.py --commit HASH build/signoff/urbeam build/signoff/amp
-build/signoff/fbamp build/signoff/comparator` writes the results tables of
+`python3 doc/results.py --commit HASH build/signoff/urbeam build/signoff/crossed
+build/signoff/amp build/signoff/fbamp build/signoff/comparator` writes the results tables of
 the datasheet and of this file from the reports of `signoff run`, and fails
 on a missing report, row or figure. `make plots` draws the datasheet's
 plots from the records in `doc/` with `doc/plots.py`, and needs matplotlib
