@@ -21,7 +21,7 @@ Xh      vdd 0 en photon det count arm harness
 * NaN as logic edges cascaded through the comparator, latch and delay,
 * and stopped with a time step too small at the bench reference (train
 * at ss, 1.32 V, -40 C, at ff with wcs passives, cold, and at ff_cold);
-* trap ran each of them through (design notes, section 4.3).
+* trap ran each of them through (design notes, section 4.3.1).
 .options method=trap reltol=1e-3
 .save v(en) v(xh.en_bias) v(xh.replica) v(xh.preset) v(xh.hold) v(arm)
 +     v(xh.xdut.aout) v(xh.xdut.vload) v(det) v(count) i(v.xh.xdet.vphoton)

@@ -268,11 +268,13 @@ transistors.
 
 Jitter is estimated as the rms noise at the comparator input over the slope
 of aout at the threshold. The noise is the integrated .noise at aout at the
-armed operating point plus the comparator's input-referred noise at its trip
-point, because ngspice has no periodic noise analysis and its devices are
+armed operating point plus the comparator's input-referred noise 2 mV above
+its firing trip point, where its hysteresis is still off, because ngspice has no periodic noise analysis and its devices are
 silent in transient. The table gives the ``jitter`` bench at the five
 corners (schematic, commit 2ca40e9, ``doc/jitter.csv``), with each source's
-share of the noise power.
+share of the noise power. That record predates the comparator's
+hysteresis; with it the bench gives 23.4 to 35.5 ps (urbeam design notes,
+section 3.2.2), and the results of section 8 give the CI figure.
 
 .. jitter begin (written by doc/record.py)
 

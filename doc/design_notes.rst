@@ -788,7 +788,19 @@ current is unchanged, and the unit adds 2 uA only for the
 few nanoseconds of a count. ``quench`` of both comparators at three
 crossings (ss, 1.32 V, -40 C; ff, 1.08 V, 85 C; ss with bcs passives,
 -40 C) gives t_fire 0.01 to 0.05 ns longer and the dead time 0.04 to
-0.14 ns shorter with the unit. The drawn comparator has the unit
+0.14 ns shorter with the unit.
+
+Two benches read the comparator's trip point from a DC sweep of aout
+upward, which with the hysteresis finds the point where fire clears. In
+the first CI run with the unit (commit e274b86), ``jitter`` gave 32.9 to
+84.0 ps, with the comparator 64 % of the noise at tt, since its .noise
+sat where the stage regenerates and no small-signal gain holds. The
+jitter deck now sweeps down to the firing trip point and takes the
+comparator's noise 2 mV above it, where fire is low and the unit off: the
+five corners give 23.4 to 35.5 ps (comparator 9 to 16 %), against 23.5
+to 35.5 ps before the unit (the record of commit 2ca40e9), and at ss_hot
+1, 2 and 5 mV above give 35.48, 35.53 and 36.39 ps. The model's threshold
+deck sweeps down for the same reason. The drawn comparator has the unit
 and its switch at the end of its tail row, and stays DRC and LVS clean
 (548 um2 against 430 um2).
 
@@ -1256,12 +1268,21 @@ with gear and maxord=1 got past the stop, but ngspice aborted at exit with
 past a calloc'd block in the first 60 ns of that run (train at ff with
 wcs passives, cold). The same 60 ns with gear of order 2
 showed no invalid access, only reads of uninitialised values in the
-XSPICE digital bridges (digital.cm). The cause inside ngspice was not
-found; its binary has no symbols.
+XSPICE digital bridges (digital.cm). The whole gear run at ff with wcs
+passives, cold, under valgrind stopped at the same 893.28 ns with no
+invalid read or write, and only those reads of uninitialised values, so
+the NaN comes from arithmetic, not from a stray write. That every retry
+down to 3e-22 s stays NaN suggests a value kept across the retries, such
+as a device's stored state; the cause inside ngspice was not traced
+further, since its binary has no symbols.
 
 The whole-channel transient decks (``train`` and ``train20``, ``wake``,
-``wake_step``, ``wake_trace`` and the model's channel runs) now integrate
-by trap. On the hysteresis comparator ``train`` counts every photon once
+``wake_step``, ``wake_trace``, ``sleep``, ``dark`` and the model's
+channel runs) now integrate by trap. ``sleep`` joined them after the first
+CI run with the hysteresis (commit e274b86), where with gear it stopped at
+385 ns at ss_cold the same way, while trap gives 0.030 uA there and 0.82
+uA at ff_hot (0.81 uA with gear in that CI run); ``dark`` at ss_hot
+counts nothing in two samples with trap. On the hysteresis comparator ``train`` counts every photon once
 with trap at the five corners and at the six crossings of section 8.2, as
 it does at the 0.125 ns step. Their pairs, the CI step of 0.25 ns against
 0.125 ns, are below (``signoff sim``, schematic, commit 28352dc with these
@@ -1280,10 +1301,11 @@ train, ss_1v32_cold   0.125  12      0       4.071              4.300
 
 Active power at tt is 77.653 uW at 0.25 ns and 77.642 uW at 0.125 ns, and
 ``wake`` at ss_hot gives 876.84 ns against 876.85 ns (best wake 856.85 and
-856.86 ns). The block decks (``quench``, ``startup``, ``seqcells``,
-``sleep`` and the small-signal decks) keep gear: they ran through at the
-five corners in CI, and ``quench``, ``startup``, ``seqcells``, ``loop``,
-``levels`` and ``bias`` also at the six crossings.
+856.86 ns). The block decks (``quench``, ``startup``, ``seqcells`` and the
+small-signal decks) keep gear: they ran through at the five corners in
+CI, and ``quench``, ``startup``, ``seqcells``, ``loop``, ``levels`` and
+``bias`` also at the six crossings. No convergence pair was rerun for
+``sleep``, ``dark`` or ``train20`` with trap.
 
 4.4 Mismatch at the slow corners
 --------------------------------

@@ -166,7 +166,9 @@ Xh      vdd 0 en photon det count arm harness
 * pad rings the bond wire and pad at 560 MHz and held the step to a few
 * picoseconds for the whole run.
 Inoise  0       xh.xdut.xamp.gate trrandom(2 {SAMPLE_S:g} 0 {sigma:.6e} 0)
-.options method=gear reltol=1e-3
+* Trapezoidal integration, as in the train deck: with gear, ngspice met
+* NaN in the channel's cascades of logic edges.
+.options method=trap reltol=1e-3
 .save v(count) v(arm) v(en) v(photon) i(v.xh.xdet.vwire) @inoise[current]
 .tran 1n {STOP_S:g} 0 {STEP_S:g} uic
 .control
