@@ -27,10 +27,12 @@ Xh      vdd 0 en photon det count arm harness
 * and met 'timestep too small' at the bench reference.
 .param tmax = 0.25n
 * Trapezoidal integration: with gear, ngspice 45 turned every node to
-* NaN as logic edges cascaded through the comparator, latch and delay,
-* and stopped with a time step too small at the bench reference (train
-* at ss, 1.32 V, -40 C, at ff with wcs passives, cold, and at ff_cold);
-* trap ran each of them through (design notes, section 4.3.1).
+* NaN as the logic switched and stopped with a time step too small at
+* the bench reference (train at ss, 1.32 V, -40 C, at ff with wcs
+* passives, cold, and at ff_cold), where a Newton step threw the latch's
+* nodes to megavolts and the kit's PSP model returned NaN. Trap ran each
+* of them through; it moves the iterate and does not remove the cause
+* (design notes, section 4.3.1).
 .options method=trap reltol=1e-3
 .save v(vdd) v(count) v(arm) v(en) i(vdd) i(v.xh.xref.viref) i(v.xh.xdet.vphoton) i(v.xh.xdet.vwire)
 .tran 1n {tstop} 0 {tmax} uic

@@ -271,10 +271,8 @@ of aout at the threshold. The noise is the integrated .noise at aout at the
 armed operating point plus the comparator's input-referred noise 2 mV above
 its firing trip point, where its hysteresis is still off, because ngspice has no periodic noise analysis and its devices are
 silent in transient. The table gives the ``jitter`` bench at the five
-corners (schematic, commit 2ca40e9, ``doc/jitter.csv``), with each source's
-share of the noise power. That record predates the comparator's
-hysteresis; with it the bench gives 23.4 to 35.5 ps (urbeam design notes,
-section 3.2.2), and the results of section 8 give the CI figure.
+corners (schematic, commit 96608ac, ``doc/jitter.csv``), with each source's
+share of the noise power.
 
 .. jitter begin (written by doc/record.py)
 
@@ -283,11 +281,11 @@ The shares are in % of the noise power.
 =======  ===========  ============  =====  =======  ====  =========  ====  ===  =====  ==========  =====
 Corner   Jitter (ps)  Slope (V/ns)  Input  Cascode  Load  Gate bias  Rb    R_L  fbamp  Comparator  Other
 =======  ===========  ============  =====  =======  ====  =========  ====  ===  =====  ==========  =====
-tt       27.9         0.228         25.3   7.1      21.2  13.9       10.0  0.2  1.7    13.0        7.6
-ss_cold  26.6         0.230         28.3   6.8      23.0  12.8       12.0  0.1  2.1    8.8         6.1
-ss_hot   35.5         0.179         26.2   6.3      21.1  13.2       9.9   0.2  1.6    15.6        5.8
-ff_cold  23.5         0.257         26.1   6.8      22.3  15.4       10.8  0.1  1.8    9.5         7.1
-ff_hot   29.8         0.240         23.1   7.4      19.3  15.3       9.3   0.2  1.3    15.2        9.0
+tt       27.8         0.228         25.4   7.2      21.3  14.0       10.0  0.2  1.7    12.8        7.5
+ss_cold  26.7         0.230         28.0   6.7      22.7  12.8       11.9  0.1  2.0    9.9         5.9
+ss_hot   35.5         0.180         26.0   6.3      21.0  13.2       9.9   0.2  1.6    16.2        5.7
+ff_cold  23.4         0.257         26.3   6.9      22.5  15.5       10.9  0.1  1.8    9.1         6.9
+ff_hot   29.6         0.240         23.4   7.4      19.5  15.5       9.4   0.2  1.3    14.5        8.8
 =======  ===========  ============  =====  =======  ====  =========  ====  ===  =====  ==========  =====
 
 .. jitter end
@@ -351,7 +349,7 @@ on the pending list with the reason given below the table.
 
 .. results begin (written by doc/results.py)
 
-The table below is written by ``doc/results.py`` from the reports of ``signoff run`` at commit 6d3d83b.
+The table below is written by ``doc/results.py`` from the reports of ``signoff run`` at commit 96608ac.
 
 ===============  ================  =========  ============  =================================  =============  ================  =============
 Row              Limit             View       Worst corner  Figure                             Margin         Status            Configuration
@@ -359,24 +357,26 @@ Row              Limit             View       Worst corner  Figure              
 counted_typ      max 0 events      schematic  tt            0 events                           +0 events      met               urbeam
 counted          max 0 events      schematic  tt            0 events                           +0 events      met               urbeam
 dark             max 0 counts      schematic  tt sample 1   0 counts                           +0 counts      met               urbeam
-jitter           max 40 ps         schematic  ss_hot        35.508 ps                          +4.492 ps      met               urbeam
+jitter           max 40 ps         schematic  ss_hot        35.525 ps                          +4.475 ps      met               urbeam
 bias             14 to 16 uA       schematic  ff_cold       15.747 uA (3sigma of 20 samples)   +0.2526 uA     met               urbeam
-wake             max 1000 ns       schematic  ss_hot        876.83 ns                          +123.2 ns      met               urbeam
-power            max 100 uW        schematic  tt            77.354 uW                          +22.65 uW      met               urbeam
-sleep            max 1 uA          schematic  ff_hot        0.80952 uA                         +0.1905 uA     met               urbeam
-loop_phase       min 45 deg        schematic  ff_cold       73.647 deg                         +28.65 deg     met               urbeam
-loop_gain        min 10 dB         schematic  ff_cold       20.295 dB                          +10.3 dB       met               urbeam
-startup          max 400 ns        schematic  ss_hot        980.96 ns                          -581 ns        not met           urbeam
-model_latency    max 15 %          schematic  tt            1.9912 %                           +13.01 %       met               urbeam
+wake             max 1000 ns       schematic  ss_hot        876.84 ns                          +123.2 ns      met               urbeam
+power            max 100 uW        schematic  tt            77.653 uW                          +22.35 uW      met               urbeam
+sleep            max 1 uA          schematic  ff_hot        0.82136 uA                         +0.1786 uA     met               urbeam
+loop_phase       min 45 deg        schematic  ff_cold       73.627 deg                         +28.63 deg     met               urbeam
+loop_gain        min 10 dB         schematic  ff_cold       20.3 dB                            +10.3 dB       met               urbeam
+startup          max 400 ns        schematic  ss_cold       980.03 ns                          -580 ns        not met           urbeam
+model_latency    max 15 %          schematic  tt            1.7577 %                           +13.24 %       met               urbeam
 sequencer_bench  max 0 failures    logic      none (logic)  0 failures                         +0 failures    met               urbeam
 sequencer_reset  max 0 outputs     logic      none (logic)  0 outputs                          +0 outputs     met               urbeam
 sequencer_slack  min 0 ns          logic      none (logic)  0.0898 ns                          +0.0898 ns     met               urbeam
 sequencer_route  max 0 violations  logic      none (logic)  0 violations                       +0 violations  met               urbeam
 counted_20mhz    max 0 events      schematic  tt            0 events                           +0 events      met, stretch      urbeam
-jitter_25ps      max 25 ps         schematic  ss_hot        35.508 ps                          -10.51 ps      not met, stretch  urbeam
-gain             min 28 dB         extracted  ss_hot        29.475 dB                          +1.475 dB      met               amp
-phase            min 45 deg        extracted  ff_cold       71.705 deg                         +26.71 deg     met               fbamp
-offset           -31.8 to 31.8 mV  extracted  tt            -40.478 mV (3sigma of 30 samples)  -8.678 mV      not met           comparator
+jitter_25ps      max 25 ps         schematic  ss_hot        35.525 ps                          -10.52 ps      not met, stretch  urbeam
+counted_crossed  max 0 events      schematic  ss_1v32_cold  0 events                           +0 events      met               crossed
+startup_crossed  max 400 ns        schematic  ss_1v32_cold  983.52 ns                          -583.5 ns      not met           crossed
+gain             min 28 dB         extracted  ss_hot        29.484 dB                          +1.484 dB      met               amp
+phase            min 45 deg        extracted  ff_cold       71.686 deg                         +26.69 deg     met               fbamp
+offset           -31.8 to 31.8 mV  extracted  tt            -42.352 mV (3sigma of 30 samples)  -10.55 mV      not met           comparator
 ===============  ================  =========  ============  =================================  =============  ================  =============
 
 The rows below are not met, or gave no figure, with the reason that the report gives.
@@ -389,6 +389,10 @@ The rows below are not met, or gave no figure, with the reason that the report g
   by 35 to 50 mV of vload at ss_hot, and the fbamp slews vload's 2.2 pF at
   0.23 V/us, which leaves 80 ns for the slow gear after preset
 * jitter_25ps (urbeam): a stretch row, printed only
+* startup_crossed (crossed): missed as urbeam:spec:startup is at the locked
+  corners, after the same three recorded attempts (design notes, section
+  2.5): 983.52 ns at ss, 1.32 V, -40 C (make crossed, design notes, section
+  8.2)
 * offset (comparator): three recorded attempts (design notes, section
   3.2.1): the kept sizes give -40.5 to +25.1 mV against 31.8 mV (3 sigma of
   30 samples at tt, extracted, CI run of commit c5437c2); a pair and load
@@ -405,8 +409,8 @@ Block       Area (um2)  Configuration
 ==========  ==========  =============
 amp         13685       amp
 fbamp       5456        fbamp
-comparator  430         comparator
-total       19571
+comparator  548         comparator
+total       19689
 ==========  ==========  =============
 
 .. results end
@@ -448,7 +452,7 @@ Record                     Written by                  Run
 doc/sweep_rate.csv         model/sweep.py record       make sweeps, commit eff4aec, tt
 doc/sweep_code.csv         model/sweep.py record       make sweeps, commit eff4aec, tt
 doc/bias_spread.csv        doc/record.py bias          signoff sim bias at five corners, 20 samples, commit 2ca40e9
-doc/jitter.csv             doc/record.py jitter        signoff sim jitter at five corners, commit 2ca40e9
+doc/jitter.csv             doc/record.py jitter        signoff sim jitter at five corners, commit 96608ac
 doc/wake_trace.csv         doc/record.py wake          signoff sim wake_trace, tt, commit 2ca40e9
 doc/power_split.csv        doc/record.py power         signoff sim power_split, tt, commit 2ca40e9
 results tables             doc/results.py              signoff run of each configuration, commit named in section 8

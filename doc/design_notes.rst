@@ -1271,10 +1271,42 @@ showed no invalid access, only reads of uninitialised values in the
 XSPICE digital bridges (digital.cm). The whole gear run at ff with wcs
 passives, cold, under valgrind stopped at the same 893.28 ns with no
 invalid read or write, and only those reads of uninitialised values, so
-the NaN comes from arithmetic, not from a stray write. That every retry
-down to 3e-22 s stays NaN suggests a value kept across the retries, such
-as a device's stored state; the cause inside ngspice was not traced
-further, since its binary has no symbols.
+the NaN comes from arithmetic, not from a stray write.
+
+A preloaded debug library (outside the project) that unmasks the
+processor's invalid-operation trap from a signal sent shortly before the
+stop found the first NaN made. In ``train`` with gear, without rshunt, at
+ff_hot (883.16 ns, as the count set), it is made inside the kit's PSP
+model (psp103.osdi) while it evaluates the latch's Xqn_p2, whose gate q
+the Newton iterate had put at -8.6e7 V and drain q_n at +1.2e7 V; no
+overflow or division by zero came before it. The NAND pair regenerates
+with a time constant of a few tens of picoseconds (1 fF and the devices'
+own capacitance on q and q_n against 1e-4 S), so over a 0.25 ns step the
+linearised latch can be all but singular and one Newton step can throw
+its nodes to such voltages. The kit's MOS models are compiled Verilog-A
+and limit no step, as SPICE's own MOS models do, so PSP evaluates the
+wild iterate and returns NaN. The retries at smaller steps stay NaN,
+which fits an OSDI device reading the last iterate rather than a
+predicted one; that part was inferred, not traced. Half the step, trap,
+rshunt or not, or a femtofarad more somewhere each move the iterate, so
+each cured some runs and not others:
+
+=====================================  ==============  ================
+Run                                    Stops           Runs through
+=====================================  ==============  ================
+train, gear, rshunt, hysteresis        ff_cold,        the other four
+                                       ff_wcs_cold     corners, five
+                                                       crossings
+train, gear, no rshunt, hysteresis     ff_hot,         tt, ss_cold,
+                                       ss_1v32_cold,   ss_hot, ff_cold,
+                                       ff_wcs_cold     four crossings
+train, trap, rshunt, hysteresis        none            five corners,
+                                                       six crossings
+train on the drawn core, trap,         tt, ff_cold
+rshunt
+train on the drawn core, trap or                       tt; ff_cold
+gear, no rshunt                                        with trap
+=====================================  ==============  ================
 
 The whole-channel transient decks (``train`` and ``train20``, ``wake``,
 ``wake_step``, ``wake_trace``, ``sleep``, ``dark`` and the model's
@@ -1282,9 +1314,13 @@ channel runs) now integrate by trap. ``sleep`` joined them after the first
 CI run with the hysteresis (commit e274b86), where with gear it stopped at
 385 ns at ss_cold the same way, while trap gives 0.030 uA there and 0.82
 uA at ff_hot (0.81 uA with gear in that CI run); ``dark`` at ss_hot
-counts nothing in two samples with trap. On the hysteresis comparator ``train`` counts every photon once
-with trap at the five corners and at the six crossings of section 8.2, as
-it does at the 0.125 ns step. Their pairs, the CI step of 0.25 ns against
+counts nothing in two samples with trap. Trap is kept because every run
+on the schematic above ran through with it, not because it removes the
+cause: on the drawn core ``train`` still stops with it (row
+extracted_rows of the pending list), and the cause stays listed there.
+On the hysteresis comparator ``train`` counts every photon once with trap
+at the five corners and at the six crossings of section 8.2, as it does
+at the 0.125 ns step. Their pairs, the CI step of 0.25 ns against
 0.125 ns, are below (``signoff sim``, schematic, commit 28352dc with these
 changes).
 
@@ -1615,8 +1651,7 @@ stopped in the third, and mended both.
   all 12 photons, so the run was not converged. The comparator now has
   16 to 22 mV of hysteresis (section 3.2.2), which makes each edge of
   fire regenerate, and the channel decks integrate by trap, since with
-  gear ngspice met NaN in cascades of logic edges at two other corners
-  (section 4.3.1).
+  gear ngspice met NaN at two other corners (section 4.3.1).
 
 signoff/crossed.toml keeps both cases in CI, with the rows counted_crossed
 and startup_crossed of the project's own at this crossing (the limits of

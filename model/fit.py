@@ -351,7 +351,7 @@ Xh       vdd 0 en photon det count arm harness
 
 * The step is held to 0.25 ns as in the train bench, since the pad rings
 * near 560 MHz after the shunt opens, and it integrates by trap, as the
-* train bench does, since gear met NaN there in cascades of logic edges.
+* train bench does, since gear met NaN there as the latch switched.
 .options method=trap reltol=1e-3
 .save v(count) v(arm) v(det) i(v.xh.xdet.vphoton)
 .tran 1n {STOP * 1e9:.4g}n 0 0.25n uic

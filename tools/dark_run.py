@@ -167,7 +167,7 @@ Xh      vdd 0 en photon det count arm harness
 * picoseconds for the whole run.
 Inoise  0       xh.xdut.xamp.gate trrandom(2 {SAMPLE_S:g} 0 {sigma:.6e} 0)
 * Trapezoidal integration, as in the train deck: with gear, ngspice met
-* NaN in the channel's cascades of logic edges.
+* NaN as the latch switched (design notes, section 4.3.1).
 .options method=trap reltol=1e-3
 .save v(count) v(arm) v(en) v(photon) i(v.xh.xdet.vwire) @inoise[current]
 .tran 1n {STOP_S:g} 0 {STEP_S:g} uic
