@@ -27,13 +27,8 @@ Xh      vdd 0 en photon det count arm harness
 * are. A 1 ns step let the wire nucleate again on the undersampled ring,
 * and met 'timestep too small' at the bench reference.
 .param tmax = 0.25n
-* Trapezoidal integration: with gear, ngspice 45 turned every node to
-* NaN as the logic switched and stopped with a time step too small at
-* the bench reference (train at ss, 1.32 V, -40 C, at ff with wcs
-* passives, cold, and at ff_cold), where a Newton step threw the latch's
-* nodes to megavolts and the kit's PSP model returned NaN. Trap ran each
-* of them through; it moves the iterate and does not remove the cause
-* (design notes, section 4.3.1).
+* Trapezoidal integration, as in the train deck (design notes, section
+* 4.3.1).
 .options method=trap reltol=1e-3
 .save v(count) v(arm) i(v.xh.xdet.vwire)
 .tran 1n 980n 0 {tmax} uic

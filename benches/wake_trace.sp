@@ -17,13 +17,8 @@ Iph     0   photon pulse(0 1u 13n 20p 20p 100p 80n)
 Xh      vdd 0 en photon det count arm harness
 
 .param tmax = 0.25n
-* Trapezoidal integration: with gear, ngspice 45 turned every node to
-* NaN as the logic switched and stopped with a time step too small at
-* the bench reference (train at ss, 1.32 V, -40 C, at ff with wcs
-* passives, cold, and at ff_cold), where a Newton step threw the latch's
-* nodes to megavolts and the kit's PSP model returned NaN. Trap ran each
-* of them through; it moves the iterate and does not remove the cause
-* (design notes, section 4.3.1).
+* Trapezoidal integration, as in the train deck (design notes, section
+* 4.3.1).
 .options method=trap reltol=1e-3
 .save v(en) v(xh.en_bias) v(xh.replica) v(xh.preset) v(xh.hold) v(arm)
 +     v(xh.xdut.aout) v(xh.xdut.vload) v(det) v(count) i(v.xh.xdet.vphoton)

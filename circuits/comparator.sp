@@ -43,7 +43,7 @@ Xinv2_n      fire     stage_n  vss      vss    sg13_lv_nmos w=0.5u  l=0.13u as=0
 * ------------------------------------------------------------------
 * While fire is high, stage_n switches one pb unit into stage, which the
 * mirror must cancel before stage can fall, so aout has to rise 16 to
-* 22 mV above the firing trip point before fire clears (hysteresis bench
+* 22 mV above the firing trip point before fire clears (offset bench
 * at the five corners and two crossings). As stage falls, stage_n cuts that current,
 * so both edges regenerate and fire switches once for each crossing, even
 * as aout creeps back through the trip point after a count. With fire

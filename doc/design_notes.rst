@@ -760,10 +760,10 @@ a time step too small, while a 0.125 ns step counted all 12 photons. One
 pb unit (2 uA), switched into the stage node by a small PMOS whose gate is
 stage_n, now gives hysteresis: while fire is high the mirror must cancel
 it before stage can fall, and as stage falls stage_n cuts it, so both
-edges regenerate. ``hysteresis`` of signoff/comparator.toml sweeps aout
-down and up against vref_cmp at 0.35 V, with the bias and source
-impedances of the offset bench (``signoff sim signoff/comparator.toml
-hysteresis``, the five corners and, with ``--at vdd``, two crossings; the
+edges regenerate. The ``offset`` bench of signoff/comparator.toml now
+sweeps aout down and then back up against vref_cmp at 0.35 V and prints
+both trip points (``signoff sim signoff/comparator.toml offset --samples
+0``, the five corners and, with ``--at vdd``, two crossings; the
 extracted and schematic comparators give the same DC figures):
 
 ==================  ==========  ==========  ==========
