@@ -232,6 +232,29 @@ def test_arrival_latching():
         assert figures["latched"] == latched
 
 
+# pairs
+def test_pair_counted_and_recovered():
+    table = events(photons=ns(200, 211.25), counts=ns(203.5, 215.0))
+    figures = train_events.score_pair(table, VDD)
+    assert (figures["photons"], figures["counted"], figures["latched"]) == (2, 2, 0)
+    assert figures["latency_max_ns"] == pytest.approx(3.8, abs=0.05)
+
+
+def test_pair_latched_wire_in_either_order_of_the_dips():
+    # The second photon is not counted and the wire stays low to the end,
+    # or the wire dips after the first photon and recovers.
+    latched = np.where(TIME > 211e-9, 4.6e-6, 15e-6)
+    recovered = np.where((TIME > 200e-9) & (TIME < 230e-9), 4.6e-6, 15e-6)
+    for wire, counts, expect in ((latched, ns(203.5), (1, 1)), (recovered, ns(203.5, 214.8), (2, 0))):
+        figures = train_events.score_pair(events(photons=ns(200, 211.25), counts=counts, wire=wire), VDD)
+        assert (figures["counted"], figures["latched"]) == expect
+
+
+def test_pair_without_a_photon_fails():
+    with pytest.raises(train_events.EventsError, match="no photon"):
+        train_events.score_pair(events(photons=()), VDD)
+
+
 def test_low_stretches_longer_than_a_limit():
     time = np.arange(0.0, 1000.0)
     signal = np.ones_like(time)

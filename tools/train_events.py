@@ -5,7 +5,7 @@
 
     python3 tools/train_events.py MODE [FILE]
 
-MODE is train, dark or wake. FILE defaults to $SIGNOFF_DIR/events.txt.
+MODE is train, pair, dark or wake. FILE defaults to $SIGNOFF_DIR/events.txt.
 """
 
 import os
@@ -239,6 +239,16 @@ def score_arrivals(events, photons, vdd, close_s=None):
     return figures
 
 
+def score_pair(events, vdd):
+    """Counts and latching of a few photons that may come closer than the window.
+
+    The photons are read from the run itself. A wire is latched where it
+    stays below its recovered share for longer than LATCHED_S, or where the
+    run ends with it low.
+    """
+    return score_arrivals(events, photon_times(events["time"], events["photon"]), vdd)
+
+
 def score_dark(events, vdd):
     """Counts after arm in a run with no photon."""
     time = events["time"]
@@ -276,7 +286,7 @@ def score_wake(events, vdd):
             "wake_best_ns": 1e9 * min(waits)}
 
 
-SCORES = {"train": score_train, "dark": score_dark, "wake": score_wake}
+SCORES = {"train": score_train, "pair": score_pair, "dark": score_dark, "wake": score_wake}
 
 
 def main(argv):
