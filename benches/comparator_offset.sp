@@ -1,4 +1,4 @@
-comparator offset bench: trip points of fire against vref_cmp
+comparator offset bench: trip point of fire against vref_cmp
 * ------------------------------------------------------------------
 * comparator_offset.sp  trip point of the comparator, DC
 * ------------------------------------------------------------------
@@ -29,22 +29,12 @@ Rset     vdd      set      100k
 
 .options method=gear reltol=1e-4
 
-* The offset is the trip point of aout falling, which fires a count.
-* aout is then swept back up; the comparator's hysteresis clears fire
-* above it, and the difference is printed as hysteresis_mv.
 .control
 set num_threads=1
 dc Vin 0.45 0.25 -0.1m
 meas dc trip find v(in) when v(fire)=v(half) cross=1
 let offset_mv = (trip - 0.35) * 1000
 echo "offset_mv = $&offset_mv"
-set down = "$&trip"
-dc Vin 0.25 0.45 0.1m
-meas dc trip_up find v(in) when v(fire)=v(half) cross=1
-let trip_up_mv = (trip_up - 0.35) * 1000
-let hysteresis_mv = (trip_up - $down) * 1000
-echo "trip_up_mv = $&trip_up_mv"
-echo "hysteresis_mv = $&hysteresis_mv"
 .endc
 
 .end

@@ -150,24 +150,14 @@ let vlow = v(vref_cmp) - 0.1
 let vhigh = v(vref_cmp) + 0.1
 set vlow = "$&vlow"
 set vhigh = "$&vhigh"
-* The sweep runs down, as aout does when it fires, so it finds the firing
-* trip point; the comparator's hysteresis puts the clearing one 16 to
-* 22 mV higher. At the firing trip point the hysteresis unit's switch is
-* turning on and the stage regenerates, so no small-signal gain holds
-* there. The noise is taken 2 mV above it, where fire is still low and
-* the unit off, and that operating point is printed with it.
+* The sweep runs down, as aout does when it fires, so it finds the trip
+* point that fires a count, and the noise is taken there.
 dc Vtrip $vhigh $vlow -0.2m
 let half = v(vdd)/2
 meas dc cmp_trip when v(c_fire)=half cross=1
 let cmp_offset_mv = 1000*(cmp_trip - v(r_vcmp)[0])
 echo "cmp_offset_mv = $&cmp_offset_mv"
-let cmp_noise_at = cmp_trip + 2m
-alter Vtrip dc = $&cmp_noise_at
-op
-let cmp_fire_v = v(c_fire)
-let cmp_stage_n_v = v(xcmpr.stage_n)
-echo "cmp_fire_v = $&cmp_fire_v"
-echo "cmp_stage_n_v = $&cmp_stage_n_v"
+alter Vtrip dc = $&cmp_trip
 
 * The band runs from 100 kHz, where the load loop already holds aout,
 * to 1 GHz, well above the amplifier. The output is the first inverter's,

@@ -57,11 +57,13 @@ Iph      0        photon   pulse(0 1u {first} 20p 20p 100p {spacing} 2)
 * hotspot state at zero in the operating point, as in the loop deck.
 Lclamp   xdet.rhs 0        1k
 
-* The step is held to 0.1 ns through both counts; trap as in the train
-* deck (its comment gives the reason).
+* The step is held to 0.1 ns through both counts, and halving it leaves
+* counts and latching as they are at tt and ff_cold. Trapezoidal
+* integration as in the train deck (its comment gives the reason).
+.param tmax = 0.1n
 .options method=trap reltol=1e-3
 .save v(count) v(arm) v(en_bias) i(vdd) i(v.xdet.vphoton) i(v.xdet.vwire)
-.tran 0.1n {tstop} 0 0.1n
+.tran 0.1n {tstop} 0 {tmax}
 
 .control
 run

@@ -31,9 +31,8 @@ Xdet    det photon 0 snspd
 
 * en falls before arm, so no count fires and the event benches'
 * tolerance serves.
-* Trapezoidal integration, as in the train deck: with gear, ngspice
-* turned every node to NaN at 385 ns at ss_cold with the hysteresis
-* comparator (design notes, section 4.3.1).
+* Trapezoidal integration, as in the train deck (its comment gives the
+* reason).
 .options method=trap reltol=1e-3
 .save i(vdd) i(vseq) i(v.xref.viref) i(v.xseq.vclk) v(xseq.clk_src) v(arm)
 .tran 1n 2040n uic

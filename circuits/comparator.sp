@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* comparator.sp  asymmetric 4:1 PMOS-input comparator with hysteresis
+* comparator.sp  asymmetric 4:1 PMOS-input comparator
 * ------------------------------------------------------------------
 
 .subckt comparator vdd vss pb aout vref_cmp fire
@@ -37,18 +37,5 @@ Xinv1_p      stage_n  stage    vdd      vdd    sg13_lv_pmos w=0.3u  l=0.3u  as=0
 Xinv1_n      stage_n  stage    vss      vss    sg13_lv_nmos w=1u    l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ strong, trips low on the rising stage
 Xinv2_p      fire     stage_n  vdd      vdd    sg13_lv_pmos w=1u    l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u            $ drives the latch set gate
 Xinv2_n      fire     stage_n  vss      vss    sg13_lv_nmos w=0.5u  l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u          $ drives the latch set gate
-
-* ------------------------------------------------------------------
-* hysteresis, 16 to 22 mV at aout
-* ------------------------------------------------------------------
-* While fire is high, stage_n switches one pb unit into stage, which the
-* mirror must cancel before stage can fall, so aout has to rise 16 to
-* 22 mV above the firing trip point before fire clears (offset bench
-* at the five corners and two crossings). As stage falls, stage_n cuts that current,
-* so both edges regenerate and fire switches once for each crossing, even
-* as aout creeps back through the trip point after a count. With fire
-* low the unit is off and the firing trip point is unchanged.
-Xhys_src     hys_a    pb       vdd      vdd    sg13_lv_pmos w=2u    l=2u    as=0.58p ad=0.58p ps=4.58u pd=4.58u            $ one tail unit, 2 uA
-Xhys_sw      stage    stage_n  hys_a    vdd    sg13_lv_pmos w=0.3u  l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u          $ small switch, small drain on stage
 
 .ends comparator

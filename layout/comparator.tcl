@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# comparator.tcl  layout of the 4:1 PMOS-input comparator with hysteresis
+# comparator.tcl  layout of the 4:1 PMOS-input comparator
 # ------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] rows.tcl]
@@ -16,8 +16,7 @@ proc unit {name type size drain gate source} {
 load comparator
 
 # ---------------------------------------------------------------- rows
-# Tail units, the output PMOS and the hysteresis unit with its switch
-# share the vdd well.
+# Tail units and the output PMOS share the vdd well.
 rows::row tail pmos [list \
     {tap vdd} \
     [unit dummy_t1 sg13_lv_pmos $tail vdd vdd vdd] \
@@ -29,9 +28,6 @@ rows::row tail pmos [list \
     {space 0.4} \
     [unit inv1_p sg13_lv_pmos {0.3 0.3} stage_n stage vdd] \
     [unit inv2_p sg13_lv_pmos {1.0 0.13} fire stage_n vdd] \
-    {space 0.4} \
-    [unit hys_sw sg13_lv_pmos {0.3 0.13} stage stage_n hys_a] \
-    [unit hys_src sg13_lv_pmos $tail hys_a pb vdd] \
     {tap vdd}]
 
 # Pair in its own well on source, the single device at the centre of four.

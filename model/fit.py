@@ -267,8 +267,7 @@ Xw_fire  fire     0        cparasitic c=2f
 
 .options method=gear reltol=1e-4
 
-* aout is swept down, as it falls when it fires: the comparator's
-* hysteresis puts the point where fire clears 16 to 22 mV higher.
+* aout is swept down, as it falls when it fires a count.
 .control
 dc Vaout 0.5 0.25 -1m
 meas dc trip when v(fire)={vdd / 2:g} cross=1
