@@ -14,8 +14,8 @@ detector (SNSPD) on IHP SG13G2, built from sg13_lv devices at 1.2 V, rppd
 resistors and cap_cmim capacitors. A 6-bit PMOS current DAC biases the wire
 through the pad. A photon makes a hotspot, the bias current leaves the wire
 for the 10 kOhm readout resistor, and the step at the pad is amplified by an
-AC-coupled common-source stage, compared by a 4:1 asymmetric comparator with
-16 to 22 mV of hysteresis, and latched. The latch raises count and closes a coded shunt across the wire,
+AC-coupled common-source stage, compared by a 4:1 asymmetric comparator,
+and latched. The latch raises count and closes a coded shunt across the wire,
 which holds the wire below its latching resistance until the hotspot has
 collapsed. A current-starved delay chain then resets the latch and blanks the
 count while the pad rings after release. A SystemVerilog sequencer, clocked
@@ -179,8 +179,11 @@ bench, commit 042d4d2, urbeam design notes, section 3.4). The latch takes a
 count only on a fresh rise of fire after the blanking, so a slow recovery of
 aout cannot count twice. A photon that makes a hotspot while fire is still
 high after the blanking is not counted and leaves the shunt open, so the
-wire latches (a second photon 10 ns after the first at tt, urbeam design
-notes, section 3.3). This is open. A longer T_d only lowers the overshoot edge.
+wire latches. The ``pair`` bench finds a second photon 9.25 to 10.5 ns
+after the first at tt, and 9.5 to 12.0 ns after it at ff_cold, latches
+the wire, and at tt also one 5.0 to 5.25 ns after it (urbeam design
+notes, sections 3.2.2 and 3.3). This is open. A longer T_d only lowers the
+overshoot edge.
 
 4.2 Shunt codes
 ---------------
@@ -255,7 +258,8 @@ eff4aec with only documents changed, tt). With the latch's ready flag the
 model latches the wire in two of five runs at 1 MHz and in every run from
 5 MHz on, at the first photon that comes while fire is still high from the
 last count, and counts 11.6 % of the photons at 12.5 MHz. The transistors
-latch in the same way for a photon 10 ns after another at tt (section 4.1).
+latch in the same way for a photon 9.25 to 10.5 ns after another at tt
+(section 4.1).
 Regular trains of 12 photons at 12.5 and 20 MHz were counted whole on the
 model and on the schematic. The Poisson rates were not run on the
 transistors.
@@ -268,11 +272,11 @@ transistors.
 
 Jitter is estimated as the rms noise at the comparator input over the slope
 of aout at the threshold. The noise is the integrated .noise at aout at the
-armed operating point plus the comparator's input-referred noise 2 mV above
-its firing trip point, where its hysteresis is still off, because ngspice has no periodic noise analysis and its devices are
-silent in transient. The table gives the ``jitter`` bench at the five
-corners (schematic, commit 96608ac, ``doc/jitter.csv``), with each source's
-share of the noise power.
+armed operating point plus the comparator's input-referred noise at the
+trip point that fires a count, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The table gives the
+``jitter`` bench at the five corners (schematic, commit d98ea9b,
+``doc/jitter.csv``), with each source's share of the noise power.
 
 .. jitter begin (written by doc/record.py)
 
@@ -281,11 +285,11 @@ The shares are in % of the noise power.
 =======  ===========  ============  =====  =======  ====  =========  ====  ===  =====  ==========  =====
 Corner   Jitter (ps)  Slope (V/ns)  Input  Cascode  Load  Gate bias  Rb    R_L  fbamp  Comparator  Other
 =======  ===========  ============  =====  =======  ====  =========  ====  ===  =====  ==========  =====
-tt       27.8         0.228         25.4   7.2      21.3  14.0       10.0  0.2  1.7    12.8        7.5
-ss_cold  26.7         0.230         28.0   6.7      22.7  12.8       11.9  0.1  2.0    9.9         5.9
-ss_hot   35.5         0.180         26.0   6.3      21.0  13.2       9.9   0.2  1.6    16.2        5.7
-ff_cold  23.4         0.257         26.3   6.9      22.5  15.5       10.9  0.1  1.8    9.1         6.9
-ff_hot   29.6         0.240         23.4   7.4      19.5  15.5       9.4   0.2  1.3    14.5        8.8
+tt       27.9         0.228         25.3   7.1      21.2  13.9       10.0  0.2  1.7    13.0        7.6
+ss_cold  26.6         0.230         28.3   6.8      23.0  12.8       12.0  0.1  2.1    8.8         6.1
+ss_hot   35.5         0.179         26.2   6.3      21.1  13.2       9.9   0.2  1.6    15.6        5.8
+ff_cold  23.5         0.257         26.1   6.8      22.3  15.4       10.8  0.1  1.8    9.5         7.1
+ff_hot   29.8         0.240         23.1   7.4      19.3  15.3       9.3   0.2  1.3    15.2        9.0
 =======  ===========  ============  =====  =======  ====  =========  ====  ===  =====  ==========  =====
 
 .. jitter end
@@ -431,9 +435,9 @@ The corners are tt, ss and ff at 1.08 to 1.32 V and -40 to 85 C, with
 fixed-seed mismatch where a row asks for it. Operation at 4 K is untested, and
 no run here is colder than -40 C. The rows of CI run on the schematic.
 On the drawn amplifier, fbamp and comparator the train counts every photon
-once at ss_cold, ss_hot and ff_hot, but stops with a time step too small at
-tt and ff_cold, and the jitter is 43.3 ps at ss_hot, over its limit (urbeam
-design notes, section 7.1). The crossed corners (ss at 1.32 V, ff at 1.08 V,
+once at the five corners, with a mean latency of 5.97 to 6.54 ns against
+3.8 to 4.1 ns on the schematic, and the jitter is 43.3 ps at ss_hot, over
+its limit (urbeam design notes, section 7.1). The crossed corners (ss at 1.32 V, ff at 1.08 V,
 and each process with the opposite passives) are run outside CI by make
 crossed (urbeam design notes, section 8.2), and signoff/crossed.toml runs
 the train and the start-up at ss, 1.32 V, -40 C in CI. The model was compared with
@@ -452,7 +456,7 @@ Record                     Written by                  Run
 doc/sweep_rate.csv         model/sweep.py record       make sweeps, commit eff4aec, tt
 doc/sweep_code.csv         model/sweep.py record       make sweeps, commit eff4aec, tt
 doc/bias_spread.csv        doc/record.py bias          signoff sim bias at five corners, 20 samples, commit 2ca40e9
-doc/jitter.csv             doc/record.py jitter        signoff sim jitter at five corners, commit 96608ac
+doc/jitter.csv             doc/record.py jitter        signoff sim jitter at five corners, commit d98ea9b
 doc/wake_trace.csv         doc/record.py wake          signoff sim wake_trace, tt, commit 2ca40e9
 doc/power_split.csv        doc/record.py power         signoff sim power_split, tt, commit 2ca40e9
 results tables             doc/results.py              signoff run of each configuration, commit named in section 8

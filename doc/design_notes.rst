@@ -749,60 +749,41 @@ the blanking, and at 0.974 us with the idle floor of section 1.10, so the
 channel was not shown to count with it at every corner. The kept
 comparator stays, and the row stays open after three recorded attempts.
 
-3.2.2 Hysteresis
-~~~~~~~~~~~~~~~~
+3.2.2 Hysteresis, tried and taken out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After a count aout creeps back up through the trip point at 0.02 to
-0.04 V/ns, and the comparator's stage crossed its inverter's threshold over
-about a nanosecond. At ss, 1.32 V, -40 C (section 8.2) that slow edge fell
-in the same 0.25 ns step as the delay's return, and ``train`` stopped with
-a time step too small, while a 0.125 ns step counted all 12 photons. One
-pb unit (2 uA), switched into the stage node by a small PMOS whose gate is
-stage_n, now gives hysteresis: while fire is high the mirror must cancel
-it before stage can fall, and as stage falls stage_n cuts it, so both
-edges regenerate. The ``offset`` bench of signoff/comparator.toml now
-sweeps aout down and then back up against vref_cmp at 0.35 V and prints
-both trip points (``signoff sim signoff/comparator.toml offset --samples
-0``, the five corners and, with ``--at vdd``, two crossings; the
-extracted and schematic comparators give the same DC figures):
+At ss, 1.32 V, -40 C (section 8.2) ``train`` stopped under gear with a
+time step too small as aout crept back through the trip point after a
+count. Commit e274b86 gave the comparator hysteresis for it: one pb unit
+(2 uA) switched into the stage node by a small PMOS gated by stage_n
+while fire was high. It gave 16 to 22 mV of hysteresis at the five
+corners and two crossings, moved the firing trip point by at most 4.6 mV,
+and drew 548 um2 against 430 um2.
 
-==================  ==========  ==========  ==========
-Corner              Down trip   Up trip     Hysteresis
-==================  ==========  ==========  ==========
-tt                  -7.95 mV    +11.35 mV   19.3 mV
-ss_cold             -3.15 mV    +14.75 mV   17.9 mV
-ss_hot              -4.35 mV    +17.55 mV   21.9 mV
-ff_cold             -11.55 mV   +4.85 mV    16.4 mV
-ff_hot              -10.45 mV   +8.05 mV    18.5 mV
-ss, 1.32 V, -40 C   -7.45 mV    +9.75 mV    17.2 mV
-ff, 1.08 V, 85 C    -7.85 mV    +12.05 mV   19.9 mV
-==================  ==========  ==========  ==========
+The unit failed on pairs of photons. The mirror must cancel its current
+before stage can fall, so fire stayed high longer after each count, and a
+second photon that comes while fire is still high takes no count and
+latches the wire (section 3.3). The ``pair`` bench gives the spacings of
+the second photon that latch the wire (schematic, 0.1 ns step, a 0.25 ns
+grid at tt and a 0.5 ns grid at ff_cold; ``signoff sim pair``, commit
+5c82ff9 with the unit and commit d98ea9b without it):
 
-The down trip, which decides a count, lies 0.2 to 4.6 mV nearer the
-baseline than without the unit (scratch sweeps of both comparators with
-vref_cmp at 0.40 V, at tt and at ss, -40 C and ff, 85 C, each at 1.08
-and 1.32 V; most at ff, 85 C), because stage_n starts to fall and to open the switch just before
-fire turns. Half the width (1 uA) gave 9 to 10 mV of hysteresis and 1.5
-times (3 uA) 27 to 28 mV. While fire is low the switch is off, so the idle
-current is unchanged, and the unit adds 2 uA only for the
-few nanoseconds of a count. ``quench`` of both comparators at three
-crossings (ss, 1.32 V, -40 C; ff, 1.08 V, 85 C; ss with bcs passives,
--40 C) gives t_fire 0.01 to 0.05 ns longer and the dead time 0.04 to
-0.14 ns shorter with the unit.
+=========  =============================  =============================
+Corner     Without the unit               With the unit
+=========  =============================  =============================
+tt         5.0 to 5.25, 9.25 to 10.5 ns   5.0, 9.25 to 11.75 ns
+ff_cold    9.5 to 12.0 ns                 9.0 to 13.0 ns
+=========  =============================  =============================
 
-Two benches read the comparator's trip point from a DC sweep of aout
-upward, which with the hysteresis finds the point where fire clears. In
-the first CI run with the unit (commit e274b86), ``jitter`` gave 32.9 to
-84.0 ps, with the comparator 64 % of the noise at tt, since its .noise
-sat where the stage regenerates and no small-signal gain holds. The
-jitter deck now sweeps down to the firing trip point and takes the
-comparator's noise 2 mV above it, where fire is low and the unit off: the
-five corners give 23.4 to 35.5 ps (comparator 9 to 16 %), against 23.5
-to 35.5 ps before the unit (the record of commit 2ca40e9), and at ss_hot
-1, 2 and 5 mV above give 35.48, 35.53 and 36.39 ps. The model's threshold
-deck sweeps down for the same reason. The drawn comparator has the unit
-and its switch at the end of its tail row, and stays DRC and LVS clean
-(548 um2 against 430 um2).
+The latching range grew from 2.0 to 3.0 ns at tt and from 3.0 to 4.5 ns at
+ff_cold. Trap integration (section 4.3.1) runs the train at ss, 1.32 V,
+-40 C without the unit: 12 photons, 0 events, mean latency 4.001 ns
+(``signoff sim signoff/crossed.toml train``, commit d98ea9b). The unit was
+taken out again (commit d98ea9b), and the comparator and its layout are
+those of commit 28352dc (DRC and LVS clean, 429.82 um2). The rows pair_tt
+and pair_ff_cold of signoff/urbeam.toml hold a second photon 11.25 ns
+after the first at tt and 12.5 ns at ff_cold, just past the ranges without
+the unit, to 0 latched wires.
 
 3.3 Latch and delay
 -------------------
@@ -827,7 +808,9 @@ every rate (``make sweeps``, commit eff4aec). On the transistors a second
 photon 10 ns after the first at tt made a hotspot while fire was still
 high, no count followed, the shunt stayed open and the wire latched at
 4.6 uA (spacings of 6, 7, 9, 11, 12, 15 and 18 ns recovered, commit
-d87113e). Closing the shunt also on fire while ready is low (commit
+d87113e). The ``pair`` bench finds the spacings that latch at 5.0 to
+5.25 and 9.25 to 10.5 ns at tt and 9.5 to 12.0 ns at ff_cold (section
+3.2.2, commit d98ea9b). Closing the shunt also on fire while ready is low (commit
 28e997c) let the wire recover at 8, 10 and 13 ns, and ``train`` counted
 every photon once at the five corners, but in its CI run ``sleep`` at tt
 stopped with a time step too small as the supply rose, and the model's fit
@@ -1316,28 +1299,30 @@ CI run with the hysteresis (commit e274b86), where with gear it stopped at
 uA at ff_hot (0.81 uA with gear in that CI run); ``dark`` at ss_hot
 counts nothing in two samples with trap. Trap is kept because every run
 on the schematic above ran through with it, not because it removes the
-cause: on the drawn core ``train`` still stops with it (row
-extracted_rows of the pending list), and the cause stays listed there.
-On the hysteresis comparator ``train`` counts every photon once with trap
-at the five corners and at the six crossings of section 8.2, as it does
-at the 0.125 ns step. Their pairs, the CI step of 0.25 ns against
-0.125 ns, are below (``signoff sim``, schematic, commit 28352dc with these
-changes).
+cause: with the hysteresis unit, the drawn core's ``train`` still stopped
+with it at tt and ff_cold.
+On the comparator without the hysteresis unit (section 3.2.2) ``train``
+counts every photon once with trap at the five corners, at the six
+crossings of section 8.2 and on the drawn core (section 7.1). Its pairs,
+the CI step of 0.25 ns against 0.125 ns, are below (``signoff sim``,
+schematic, commit d98ea9b).
 
 ====================  =====  ======  ======  =================  =================
 Bench, corner         Step   Counts  Events  Mean latency (ns)  Max latency (ns)
 ====================  =====  ======  ======  =================  =================
-train, tt             0.25   12      0       3.797              3.877
-train, tt             0.125  12      0       3.800              3.874
-train, ff_cold        0.25   12      0       4.054              4.302
-train, ff_cold        0.125  12      0       4.046              4.297
-train, ss_1v32_cold   0.25   12      0       4.075              4.313
-train, ss_1v32_cold   0.125  12      0       4.071              4.300
+train, tt             0.25   12      0       3.780              3.860
+train, tt             0.125  12      0       3.779              3.847
+train, ff_cold        0.25   12      0       4.015              4.225
+train, ff_cold        0.125  12      0       4.018              4.238
+train, ss_1v32_cold   0.25   12      0       4.001              4.205
+train, ss_1v32_cold   0.125  12      0       4.002              4.211
 ====================  =====  ======  ======  =================  =================
 
-Active power at tt is 77.653 uW at 0.25 ns and 77.642 uW at 0.125 ns, and
-``wake`` at ss_hot gives 876.84 ns against 876.85 ns (best wake 856.85 and
-856.86 ns). The block decks (``quench``, ``startup``, ``seqcells`` and the
+Active power at tt is 77.389 uW at 0.25 ns and 77.375 uW at 0.125 ns, and
+``wake`` at ss_hot gives 876.83 ns at both steps (best wake 856.84 ns).
+The ``pair`` deck holds its step to 0.1 ns; at 0.05 ns it gives the same
+counts and latching at 11.25 and 10 ns at tt and at 12.5 and 10.5 ns at
+ff_cold. The block decks (``quench``, ``startup``, ``seqcells`` and the
 small-signal decks) keep gear: they ran through at the five corners in
 CI, and ``quench``, ``startup``, ``seqcells``, ``loop``, ``levels`` and
 ``bias`` also at the six crossings. No convergence pair was rerun for
@@ -1501,6 +1486,13 @@ of section 4.3, the drawn core counted 12 photons with 0 events at tt,
 ss_cold and ss_hot before the latch had its wire loads, and at ff_cold and
 ff_hot with them (commit cb532ed), where ff_cold had stopped without.
 
+With trap integration (section 4.3.1) and the comparator without the
+hysteresis unit of section 3.2.2, the drawn core counts 12 photons with 0
+events at all five corners, with a mean latency of 6.02 ns at tt, 5.97 ns
+at ss_cold, 6.05 ns at ss_hot, 6.40 ns at ff_cold and 6.54 ns at ff_hot
+(``train -D drawn``, commit d98ea9b, at the 0.25 ns step; no half-step pair
+was run). With the unit and trap it had stopped at tt and ff_cold.
+
 ``jitter`` on the drawn core gives 32.3 ps at tt and 43.3 ps at ss_hot,
 over the 40 ps limit (commit cb532ed). The slope of aout at the threshold
 falls from 0.228 to 0.175 V/ns at tt, because the drawn amplifier puts
@@ -1642,44 +1634,50 @@ stopped in the third, and mended both.
   zero for DC by the 1 kH inductor of the loop and jitter decks, the
   point converges, so the model's latched DC solution drew Newton off.
   The start-up deck now holds the state as those decks do. Over the 1 us
-  run the inductor carries under a nanoampere; with it and the hysteresis
-  below, ``startup`` at ss_hot gives 979.84 ns against 980.96 ns in the
-  CI run of commit 28352dc.
+  run the inductor carries under a nanoampere; with it (and the
+  hysteresis of section 3.2.2, since taken out), ``startup`` at ss_hot
+  gave 979.84 ns against 980.96 ns in the CI run of commit 28352dc.
 - ``train`` stopped at 972.65 ns, 12.7 ns after the second photon, where
   aout crept back through the comparator's trip point at 0.04 V/ns in the
   same 0.25 ns step as the delay's output fell. At 0.125 ns it counted
-  all 12 photons, so the run was not converged. The comparator now has
-  16 to 22 mV of hysteresis (section 3.2.2), which makes each edge of
-  fire regenerate, and the channel decks integrate by trap, since with
-  gear ngspice met NaN at two other corners (section 4.3.1).
+  all 12 photons, so the run was not converged. The comparator was
+  given hysteresis for it, which widened the range of photon spacings
+  that latch the wire and was taken out again (section 3.2.2). The
+  channel decks integrate by trap, since with gear ngspice met NaN at two
+  other corners (section 4.3.1), and with trap ``train`` counts 12
+  photons with 0 events here at 0.25 and at 0.125 ns (mean latency 4.001
+  and 4.002 ns, commit d98ea9b).
 
 signoff/crossed.toml keeps both cases in CI, with the rows counted_crossed
 and startup_crossed of the project's own at this crossing (the limits of
-counted and startup). The table gives the fourth run (``make crossed``,
-schematic, commit 28352dc with these changes; ``bias`` with two samples a
-corner, run again by hand after ``startup``'s miss had stopped make
-before it; the Makefile now runs both and fails at the end).
+counted and startup). The table gives the fifth run, on the comparator
+without the hysteresis unit (the benches of ``make crossed`` by ``signoff
+sim`` on its scratch configuration, schematic, commit d98ea9b; ``bias``
+with two samples a corner). The fourth run, with the unit (commit 28352dc
+with trap and the start-up clamp), met and missed the same rows, with
+the start-up within 1 ns, the dead time within 0.15 ns, the mean latency
+within 0.01 ns and the phase margin within 0.2 deg of these.
 
 ==========  ===============================================================
 Bench       Result at the crossings
 ==========  ===============================================================
 bias        14.87 to 15.24 uA with two samples a corner, met
-loop        both gears 70.4 deg or more and 20.3 dB or more, met
-startup     872.65 to 985.87 ns, open as at the locked corners; every
+loop        both gears 70.6 deg or more and 20.3 dB or more, met
+startup     871.65 to 985.87 ns, open as at the locked corners; every
             run finished
-quench      dead time 7.66 to 10.96 ns, t_fire 1.64 to 1.87 ns, and no
+quench      dead time 7.80 to 11.04 ns, t_fire 1.59 to 1.90 ns, and no
             blanked or disarmed count
 levels      worst margin against the 100 mV guard -41 to -81 mV at the
             fast and 1.32 V crossings and -171 to -174 mV at ss with bcs
             passives, 1.08 V (comparator tail), as in the third run
 seqcells    the wake order at every crossing
-train       12 photons, 0 events at all six crossings, mean latency 3.86
-            to 4.13 ns
+train       12 photons, 0 events at all six crossings, mean latency 3.87
+            to 4.14 ns
 ==========  ===============================================================
 
 What fails at the crossings is the start-up time, open as at the locked
 corners, and the 100 mV guard of the levels run. Both are listed in
-signoff/pending. A first pass of this run, with the hysteresis but still
+signoff/pending. A first pass of the fourth run, with the unit but still
 with gear, stopped once more with a time step too small, at ff with wcs
 passives, cold (893.28 ns), which section 4.3.1 traces to NaN inside
 ngspice.

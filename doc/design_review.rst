@@ -241,3 +241,10 @@ table below keeps every finding with its fix and the run that covers it.
      - The pin table limits the line to 50 fF, and the power figure is
        stated without the clock.
      - None, documents only.
+   * - CH1
+     - serious
+     - Comparator hysteresis held fire high longer, widening the photon
+       spacings that latch the wire.
+     - Unit removed; trap runs the crossing.
+     - ``pair``: latching spans 2.0 against 3.0 ns at tt; rows at 11.25 and
+       12.5 ns met (commit d98ea9b).
