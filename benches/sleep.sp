@@ -32,8 +32,12 @@ Xdet    det photon 0 snspd
 * en falls before arm, so no count fires and the event benches'
 * tolerance serves.
 * Trapezoidal integration, as in the train deck (its comment gives the
-* reason).
-.options method=trap reltol=1e-3
+* reason). With the train's reltol of 1e-3 the run stopped with a time
+* step too small at tt and ff_hot about a nanosecond after en_bias fell;
+* 1e-4 runs through at the five corners at 1 and 0.5 ns (design notes,
+* section 4.3.1). Like trap, it moves the Newton iterate and does not
+* remove the cause.
+.options method=trap reltol=1e-4
 .save i(vdd) i(vseq) i(v.xref.viref) i(v.xseq.vclk) v(xseq.clk_src) v(arm)
 .tran 1n 2040n uic
 

@@ -1297,7 +1297,18 @@ channel runs) now integrate by trap. ``sleep`` joined them after the first
 CI run with the hysteresis (commit e274b86), where with gear it stopped at
 385 ns at ss_cold the same way, while trap gives 0.030 uA there and 0.82
 uA at ff_hot (0.81 uA with gear in that CI run); ``dark`` at ss_hot
-counts nothing in two samples with trap. Trap is kept because every run
+counts nothing in two samples with trap. On the comparator without the
+hysteresis unit, ``sleep`` with trap at reltol 1e-3 stopped with a time
+step too small at tt (404.14 ns) and ff_hot (402.88 ns), about a
+nanosecond after en_bias fell, with every logic node quiet and only
+trap's alternating ringing of some microvolts on them (CI run of commit
+e2aed2e). A 0.25 ns step and trap's damping (xmu 0.45) still stopped at
+tt; trtol 1 or reltol 1e-4 ran through at tt and ff_hot. The deck now
+takes reltol 1e-4, which runs through at the five corners at the 1 ns
+step and at 0.5 ns, with 0.8059 against 0.8058 uA at ff_hot and 0.0418
+against 0.0421 uA at tt (``signoff sim`` on a scratch copy of the deck,
+commit e2aed2e). Gear at reltol 1e-3 also runs through at the five
+corners on these circuits (0.8095 uA at ff_hot). Trap is kept because every run
 on the schematic above ran through with it, not because it removes the
 cause: with the hysteresis unit, the drawn core's ``train`` still stopped
 with it at tt and ff_cold.
@@ -2062,10 +2073,9 @@ run takes the clean side from its own spec check.
 
 With the latch's ready flag (section 3.3) the ladder fault's train at tt
 stopped with a time step too small at 1.456 us (CI run of commit
-c5437c2). With trap (section 4.3.1) and the hysteresis comparator it runs
-through and counts all 12 photons once with 0 events, at a mean latency
-of 2.965 ns against 3.797 ns clean (``signoff sim train`` at tt on a copy
-with the patch, commit 28352dc with those changes). The ready flag takes
+c5437c2). With trap (section 4.3.1) it runs through and counts all 12
+photons once with 0 events, at a mean latency of 2.930 ns against
+3.780 ns clean (faults check of the CI run of commit e2aed2e). The ready flag takes
 one count for each crossing, so the early threshold no longer counts a
 photon twice, and counted_typ does not catch the fault. It stays in as a
 listed miss.

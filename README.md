@@ -82,8 +82,9 @@ Every row runs on the schematic of the channel, and the drawn amplifier,
 fbamp and comparator are judged in their own configurations. On the drawn
 core the channel does not yet meet its rows (the pending row
 extracted_rows). The latch has an open hazard that the regular trains do
-not show: a second photon about 9 to 12 ns after another can latch the
-wire (the pending row pair_latch, and the model's Poisson sweep in `doc/`).
+not show: a second photon 9.25 to 12.0 ns after another (and 5.0 to
+5.25 ns at tt) can latch the wire (the pending row pair_latch, and the
+model's Poisson sweep in `doc/`).
 The rows pair_tt and pair_ff_cold hold a spacing just past that range at
 tt and at ff_cold to no latched wire.
 Rows that are not met are listed in `signoff/pending` with their reason,
