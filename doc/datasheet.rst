@@ -353,35 +353,37 @@ on the pending list with the reason given below the table.
 
 .. results begin (written by doc/results.py)
 
-The table below is written by ``doc/results.py`` from the reports of ``signoff run`` at commit 96608ac.
+The table below is written by ``doc/results.py`` from the reports of ``signoff run`` at commit 081497d.
 
-===============  ================  =========  ============  =================================  =============  ================  =============
-Row              Limit             View       Worst corner  Figure                             Margin         Status            Configuration
-===============  ================  =========  ============  =================================  =============  ================  =============
-counted_typ      max 0 events      schematic  tt            0 events                           +0 events      met               urbeam
-counted          max 0 events      schematic  tt            0 events                           +0 events      met               urbeam
-dark             max 0 counts      schematic  tt sample 1   0 counts                           +0 counts      met               urbeam
-jitter           max 40 ps         schematic  ss_hot        35.525 ps                          +4.475 ps      met               urbeam
-bias             14 to 16 uA       schematic  ff_cold       15.747 uA (3sigma of 20 samples)   +0.2526 uA     met               urbeam
-wake             max 1000 ns       schematic  ss_hot        876.84 ns                          +123.2 ns      met               urbeam
-power            max 100 uW        schematic  tt            77.653 uW                          +22.35 uW      met               urbeam
-sleep            max 1 uA          schematic  ff_hot        0.82136 uA                         +0.1786 uA     met               urbeam
-loop_phase       min 45 deg        schematic  ff_cold       73.627 deg                         +28.63 deg     met               urbeam
-loop_gain        min 10 dB         schematic  ff_cold       20.3 dB                            +10.3 dB       met               urbeam
-startup          max 400 ns        schematic  ss_cold       980.03 ns                          -580 ns        not met           urbeam
-model_latency    max 15 %          schematic  tt            1.7577 %                           +13.24 %       met               urbeam
-sequencer_bench  max 0 failures    logic      none (logic)  0 failures                         +0 failures    met               urbeam
-sequencer_reset  max 0 outputs     logic      none (logic)  0 outputs                          +0 outputs     met               urbeam
-sequencer_slack  min 0 ns          logic      none (logic)  0.0898 ns                          +0.0898 ns     met               urbeam
-sequencer_route  max 0 violations  logic      none (logic)  0 violations                       +0 violations  met               urbeam
-counted_20mhz    max 0 events      schematic  tt            0 events                           +0 events      met, stretch      urbeam
-jitter_25ps      max 25 ps         schematic  ss_hot        35.525 ps                          -10.52 ps      not met, stretch  urbeam
-counted_crossed  max 0 events      schematic  ss_1v32_cold  0 events                           +0 events      met               crossed
-startup_crossed  max 400 ns        schematic  ss_1v32_cold  983.52 ns                          -583.5 ns      not met           crossed
-gain             min 28 dB         extracted  ss_hot        29.484 dB                          +1.484 dB      met               amp
-phase            min 45 deg        extracted  ff_cold       71.686 deg                         +26.69 deg     met               fbamp
-offset           -31.8 to 31.8 mV  extracted  tt            -42.352 mV (3sigma of 30 samples)  -10.55 mV      not met           comparator
-===============  ================  =========  ============  =================================  =============  ================  =============
+===============  ================  =========  =====================  =================================  =============  ================  =============
+Row              Limit             View       Worst corner           Figure                             Margin         Status            Configuration
+===============  ================  =========  =====================  =================================  =============  ================  =============
+counted_typ      max 0 events      schematic  tt                     0 events                           +0 events      met               urbeam
+counted          max 0 events      schematic  tt                     0 events                           +0 events      met               urbeam
+dark             max 0 counts      schematic  tt sample 1            0 counts                           +0 counts      met               urbeam
+jitter           max 40 ps         schematic  ss_hot                 35.508 ps                          +4.492 ps      met               urbeam
+bias             14 to 16 uA       schematic  ff_cold                15.747 uA (3sigma of 20 samples)   +0.2526 uA     met               urbeam
+wake             max 1000 ns       schematic  ss_hot                 876.83 ns                          +123.2 ns      met               urbeam
+power            max 100 uW        schematic  tt                     77.389 uW                          +22.61 uW      met               urbeam
+sleep            max 1 uA          schematic  ff_hot                 0.80589 uA                         +0.1941 uA     met               urbeam
+loop_phase       min 45 deg        schematic  ff_cold                73.647 deg                         +28.65 deg     met               urbeam
+loop_gain        min 10 dB         schematic  ff_cold                20.295 dB                          +10.3 dB       met               urbeam
+startup          max 400 ns        schematic  ss_hot                 980.96 ns                          -581 ns        not met           urbeam
+model_latency    max 15 %          schematic  tt                     2.2033 %                           +12.8 %        met               urbeam
+sequencer_bench  max 0 failures    logic      none (logic)           0 failures                         +0 failures    met               urbeam
+sequencer_reset  max 0 outputs     logic      none (logic)           0 outputs                          +0 outputs     met               urbeam
+sequencer_slack  min 0 ns          logic      none (logic)           0.0898 ns                          +0.0898 ns     met               urbeam
+sequencer_route  max 0 violations  logic      none (logic)           0 violations                       +0 violations  met               urbeam
+counted_20mhz    max 0 events      schematic  tt                     0 events                           +0 events      met, stretch      urbeam
+jitter_25ps      max 25 ps         schematic  ss_hot                 35.508 ps                          -10.51 ps      not met, stretch  urbeam
+pair_tt          max 0 wires       schematic  tt spacing=11.25n      0 wires                            +0 wires       met               urbeam
+pair_ff_cold     max 0 wires       schematic  ff_cold spacing=12.5n  0 wires                            +0 wires       met               urbeam
+counted_crossed  max 0 events      schematic  ss_1v32_cold           0 events                           +0 events      met               crossed
+startup_crossed  max 400 ns        schematic  ss_1v32_cold           984.14 ns                          -584.1 ns      not met           crossed
+gain             min 28 dB         extracted  ss_hot                 29.475 dB                          +1.475 dB      met               amp
+phase            min 45 deg        extracted  ff_cold                71.705 deg                         +26.71 deg     met               fbamp
+offset           -31.8 to 31.8 mV  extracted  tt                     -40.478 mV (3sigma of 30 samples)  -8.678 mV      not met           comparator
+===============  ================  =========  =====================  =================================  =============  ================  =============
 
 The rows below are not met, or gave no figure, with the reason that the report gives.
 
@@ -395,16 +397,16 @@ The rows below are not met, or gave no figure, with the reason that the report g
 * jitter_25ps (urbeam): a stretch row, printed only
 * startup_crossed (crossed): missed as urbeam:spec:startup is at the locked
   corners, after the same three recorded attempts (design notes, section
-  2.5): 983.52 ns at ss, 1.32 V, -40 C (make crossed, design notes, section
-  8.2)
+  2.5): 984.14 ns at ss, 1.32 V, -40 C (CI run of commit e2aed2e; design
+  notes, section 8.2)
 * offset (comparator): three recorded attempts (design notes, section
   3.2.1): the kept sizes give -40.5 to +25.1 mV against 31.8 mV (3 sigma of
-  30 samples at tt, extracted, CI run of commit c5437c2); a pair and load
-  sized for matching meet the row at -18.9 to +17.5 mV, but with the first
-  latch they repeat a photon at ff_cold, with a ready flag cleared by q_n
-  they lost counts, and with the ready flag cleared by the reset and T_d of
-  4 ns the train at ff_cold stopped with a time step too small, so the
-  channel was not shown to count with them
+  30 samples at tt, extracted, CI run of commit c5437c2, and signoff run of
+  commit d98ea9b); a pair and load sized for matching meet the row at -18.9
+  to +17.5 mV, but with the first latch they repeat a photon at ff_cold,
+  with a ready flag cleared by q_n they lost counts, and with the ready flag
+  cleared by the reset and T_d of 4 ns the train at ff_cold stopped with a
+  time step too small, so the channel was not shown to count with them
 
 The drawn blocks have the areas below, from the layout check of the same reports.
 
@@ -413,8 +415,8 @@ Block       Area (um2)  Configuration
 ==========  ==========  =============
 amp         13685       amp
 fbamp       5456        fbamp
-comparator  548         comparator
-total       19689
+comparator  430         comparator
+total       19571
 ==========  ==========  =============
 
 .. results end

@@ -1308,9 +1308,9 @@ takes reltol 1e-4, which runs through at the five corners at the 1 ns
 step and at 0.5 ns, with 0.8059 against 0.8058 uA at ff_hot and 0.0418
 against 0.0421 uA at tt (``signoff sim`` on a scratch copy of the deck,
 commit e2aed2e). Gear at reltol 1e-3 also runs through at the five
-corners on these circuits (0.8095 uA at ff_hot). Trap is kept because every run
-on the schematic above ran through with it, not because it removes the
-cause: with the hysteresis unit, the drawn core's ``train`` still stopped
+corners on these circuits (0.8095 uA at ff_hot). Trap is kept because
+with it, and reltol 1e-4 in ``sleep``, every run on the schematic above
+ran through, not because it removes the cause: with the hysteresis unit, the drawn core's ``train`` still stopped
 with it at tt and ff_cold.
 On the comparator without the hysteresis unit (section 3.2.2) ``train``
 counts every photon once with trap at the five corners, at the six

@@ -42,42 +42,45 @@ The short table below is written by `doc/results.py` from the reports of
 
 <!-- results begin (written by doc/results.py) -->
 
-Figures from `signoff run` of each configuration at commit 96608ac, written by `doc/results.py`.
+Figures from `signoff run` of each configuration at commit 081497d, written by `doc/results.py`.
 
 | Row | Limit | Worst figure | Margin | View | Status |
 |---|---|---|---|---|---|
 | Missed, repeated and false counts plus latching, 12.5 MHz train, typical | max 0 events | 0 events at tt | +0 events | schematic | met |
 | Missed, repeated and false counts plus latching, 12.5 MHz train | max 0 events | 0 events at tt | +0 events | schematic | met |
 | Counts in 2 us of dark after wake-up, with mismatch | max 0 counts | 0 counts at tt sample 1 | +0 counts | schematic | met |
-| Count jitter, rms, from .noise over the slope at threshold | max 40 ps | 35.525 ps at ss_hot | +4.475 ps | schematic | met |
+| Count jitter, rms, from .noise over the slope at threshold | max 40 ps | 35.508 ps at ss_hot | +4.492 ps | schematic | met |
 | Detector bias at code 30 before trim, mean and 3 sigma of mismatch | 14 to 16 uA | 15.747 uA (3sigma of 20 samples) at ff_cold | +0.2526 uA | schematic | met |
-| Enable to first valid count | max 1000 ns | 876.84 ns at ss_hot | +123.2 ns | schematic | met |
-| Active power on the 12.5 MHz train | max 100 uW | 77.653 uW at tt | +22.35 uW | schematic | met |
-| Power-down current into the macro | max 1 uA | 0.82136 uA at ff_hot | +0.1786 uA | schematic | met |
-| Phase margin of the load-bias feedback loop | min 45 deg | 73.627 deg at ff_cold | +28.63 deg | schematic | met |
-| Gain margin of the load-bias feedback loop | min 10 dB | 20.3 dB at ff_cold | +10.3 dB | schematic | met |
-| Load-bias loop within 5 mV of its point, from any rail pair, after enable | max 400 ns | 980.03 ns at ss_cold | -580 ns | schematic | not met |
-| Model against transistors, photon-to-count latency | max 15 % | 1.7577 % at tt | +13.24 % | schematic | met |
+| Enable to first valid count | max 1000 ns | 876.83 ns at ss_hot | +123.2 ns | schematic | met |
+| Active power on the 12.5 MHz train | max 100 uW | 77.389 uW at tt | +22.61 uW | schematic | met |
+| Power-down current into the macro | max 1 uA | 0.80589 uA at ff_hot | +0.1941 uA | schematic | met |
+| Phase margin of the load-bias feedback loop | min 45 deg | 73.647 deg at ff_cold | +28.65 deg | schematic | met |
+| Gain margin of the load-bias feedback loop | min 10 dB | 20.295 dB at ff_cold | +10.3 dB | schematic | met |
+| Load-bias loop within 5 mV of its point, from any rail pair, after enable | max 400 ns | 980.96 ns at ss_hot | -581 ns | schematic | not met |
+| Model against transistors, photon-to-count latency | max 15 % | 2.2033 % at tt | +12.8 % | schematic | met |
 | Sequencer self-checking bench failures | max 0 failures | 0 failures | +0 failures | logic | met |
 | Sequencer outputs unknown after reset in Icarus | max 0 outputs | 0 outputs | +0 outputs | logic | met |
 | Sequencer setup and hold slack, slow and fast corners, 5% derate | min 0 ns | 0.0898 ns | +0.0898 ns | logic | met |
 | Sequencer routing violations | max 0 violations | 0 violations | +0 violations | logic | met |
 | Missed, repeated and false counts plus latching, 20 MHz train | max 0 events | 0 events at tt | +0 events | schematic | met, stretch |
-| Count jitter, rms, stretch | max 25 ps | 35.525 ps at ss_hot | -10.52 ps | schematic | not met, stretch |
+| Count jitter, rms, stretch | max 25 ps | 35.508 ps at ss_hot | -10.51 ps | schematic | not met, stretch |
+| Wires latched by a second photon 11.25 ns after the first, armed channel | max 0 wires | 0 wires at tt spacing=11.25n | +0 wires | schematic | met |
+| Wires latched by a second photon 12.5 ns after the first, armed channel | max 0 wires | 0 wires at ff_cold spacing=12.5n | +0 wires | schematic | met |
 | Missed, repeated, false and latched counts on the 12.5 MHz train at ss, 1.32 V, -40 C | max 0 events | 0 events at ss_1v32_cold | +0 events | schematic | met |
-| Load-bias loop settled from each rail pair of aout and vload at ss, 1.32 V, -40 C | max 400 ns | 983.52 ns at ss_1v32_cold | -583.5 ns | schematic | not met |
-| Closed-loop gain from gate to aout at 30 MHz, load loop closed | min 28 dB | 29.484 dB at ss_hot | +1.484 dB | extracted | met |
-| Phase margin of the load-bias loop, slow and fast gear | min 45 deg | 71.686 deg at ff_cold | +26.69 deg | extracted | met |
-| Trip point of aout against vref_cmp, mean and 3 sigma of mismatch | -31.8 to 31.8 mV | -42.352 mV (3sigma of 30 samples) at tt | -10.55 mV | extracted | not met |
+| Load-bias loop settled from each rail pair of aout and vload at ss, 1.32 V, -40 C | max 400 ns | 984.14 ns at ss_1v32_cold | -584.1 ns | schematic | not met |
+| Closed-loop gain from gate to aout at 30 MHz, load loop closed | min 28 dB | 29.475 dB at ss_hot | +1.475 dB | extracted | met |
+| Phase margin of the load-bias loop, slow and fast gear | min 45 deg | 71.705 deg at ff_cold | +26.71 deg | extracted | met |
+| Trip point of aout against vref_cmp, mean and 3 sigma of mismatch | -31.8 to 31.8 mV | -40.478 mV (3sigma of 30 samples) at tt | -8.678 mV | extracted | not met |
 
 <!-- results end -->
 
 The active power figure leaves out the sequencer's clock power (datasheet,
 section 7).
 
-The run was `bash .ci/run` in a fresh clone with an empty HOME. It took
-22.0 minutes on 8 cores and 126 CPU-minutes of user time (2 more of
-system time), within the plan's budget of 150 CPU-minutes.
+The run was `bash .ci/run` in a fresh clone of commit 081497d with an
+empty HOME. It took 26.7 minutes on 8 cores and 144 CPU-minutes of user
+time (2 more of system time), within the plan's budget of 150
+CPU-minutes.
 Every row runs on the schematic of the channel, and the drawn amplifier,
 fbamp and comparator are judged in their own configurations. On the drawn
 core the channel does not yet meet its rows (the pending row
