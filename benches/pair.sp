@@ -62,7 +62,7 @@ Lclamp   xdet.rhs 0        1k
 * integration as in the train deck (its comment gives the reason).
 .param tmax = 0.1n
 .options method=trap reltol=1e-3
-.save v(count) v(arm) v(en_bias) i(vdd) i(v.xdet.vphoton) i(v.xdet.vwire)
+.save v(count) v(arm) v(en_bias) i(v.xdet.vphoton) i(v.xdet.vwire)
 .tran 0.1n {tstop} 0 {tmax}
 
 .control
